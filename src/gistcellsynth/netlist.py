@@ -1,0 +1,197 @@
+"""CDL reader for one cell subcircuit."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .rules import Rules
+
+SUPPLIES = {"VPWR", "VGND"}
+BODIES = {"VPB", "VNB"}
+
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+_SCALE = {"": 1.0, "u": 1.0, "um": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+
+
+class NetlistError(ValueError):
+    """A netlist the synthesiser refuses, with the line that caused it."""
+
+    def __init__(self, path: str, line: int | None, message: str):
+        where = f"{path}:{line}" if line else path
+        super().__init__(f"{where}: {message}")
+        self.line = line
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str  # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: float
+    l: float
+    m: int
+    nf: int
+    line: int
+
+    @property
+    def total_width(self) -> float:
+        return self.w * self.m
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple[str, ...]
+    devices: tuple[Device, ...]
+    path: str
+
+    @property
+    def signal_ports(self) -> tuple[str, ...]:
+        return tuple(p for p in self.ports if p not in SUPPLIES | BODIES)
+
+
+def _logical_lines(text: str):
+    """Join '+' continuations, drop comments, keep the first physical line number."""
+    pending: tuple[int, str] | None = None
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if "$" in line:
+            line = line.split("$", 1)[0].rstrip()
+        if line.startswith("+"):
+            if pending is None:
+                raise NetlistError("", number, "continuation line with nothing to continue")
+            pending = (pending[0], pending[1] + " " + line[1:].strip())
+            continue
+        if pending is not None:
+            yield pending
+        pending = (number, line)
+    if pending is not None:
+        yield pending
+
+
+def _value(text: str, path: str, line: int, key: str) -> float:
+    match = _NUMBER.match(text)
+    if not match or match.group(2).lower() not in _SCALE:
+        raise NetlistError(path, line, f"cannot read {key}={text!r}")
+    return float(match.group(1)) * _SCALE[match.group(2).lower()]
+
+
+def parse(text: str, rules: Rules, path: str = "<cdl>", cell: str | None = None) -> Cell:
+    try:
+        lines = list(_logical_lines(text))
+    except NetlistError as error:
+        raise NetlistError(path, error.line, str(error).split(": ", 1)[1]) from None
+
+    models = {rules.devices["nmos"]: "n", rules.devices["pmos"]: "p"}
+    prefix = rules.devices["prefix"]
+    found: list[Cell] = []
+    name = None
+    ports: tuple[str, ...] = ()
+    devices: list[Device] = []
+    start = 0
+
+    for number, line in lines:
+        words = line.split()
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            if name is not None:
+                raise NetlistError(path, number, "nested .SUBCKT")
+            if len(words) < 2:
+                raise NetlistError(path, number, ".SUBCKT without a name")
+            name, ports, devices, start = words[1], tuple(words[2:]), [], number
+            if len(set(ports)) != len(ports):
+                raise NetlistError(path, number, "a port is listed twice")
+            continue
+        if head == ".ENDS":
+            if name is None:
+                raise NetlistError(path, number, ".ENDS without .SUBCKT")
+            found.append(_finish(name, ports, devices, path, start))
+            name = None
+            continue
+        if head.startswith("*.") or head in (".GLOBAL", ".PARAM", ".OPTION", ".OPTIONS"):
+            continue
+        if name is None:
+            raise NetlistError(path, number, f"line outside a subcircuit: {line!r}")
+        if head[0] not in "MX":
+            raise NetlistError(path, number, f"unknown device {words[0]!r} (only M and X devices)")
+
+        positional = [w for w in words[1:] if "=" not in w]
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, _, value = word.partition("=")
+                if not key or not value:
+                    raise NetlistError(path, number, f"garbled parameter {word!r}")
+                params[key.lower()] = value
+        if len(positional) != 5:
+            raise NetlistError(path, number, f"a MOS device needs D G S B and a model, got {len(positional)} fields")
+        drain, gate, source, body, model = positional
+        model_name = model[len(prefix):] if model.startswith(prefix) else model
+        if model_name not in models:
+            raise NetlistError(path, number, f"unknown device model {model!r}")
+        kind = models[model_name]
+        for key in ("w", "l"):
+            if key not in params:
+                raise NetlistError(path, number, f"{words[0]} has no {key.upper()}")
+        w = _value(params["w"], path, number, "W")
+        l = _value(params["l"], path, number, "L")
+        multiplier = params.get("m", params.get("mult", "1"))
+        fingers = params.get("nf", "1")
+        try:
+            m, nf = int(multiplier), int(fingers)
+        except ValueError:
+            raise NetlistError(path, number, f"m and nf must be whole numbers: m={multiplier} nf={fingers}") from None
+        if m < 1 or nf < 1:
+            raise NetlistError(path, number, "m and nf must be at least 1")
+        floor = rules.nfet_w_min if kind == "n" else rules.pfet_w_min
+        if w / nf < floor - 1e-9:
+            raise NetlistError(path, number, f"W {w / nf:g} per finger is under the floor {floor:g} of {model_name}")
+        if l < rules.gate_l_min - 1e-9:
+            raise NetlistError(path, number, f"L {l:g} is under the floor {rules.gate_l_min:g}")
+        if kind == "p" and body != "VPB":
+            raise NetlistError(path, number, f"P device {words[0]} has body {body}, not VPB")
+        if kind == "n" and body != "VNB":
+            raise NetlistError(path, number, f"N device {words[0]} has body {body}, not VNB")
+        devices.append(Device(words[0], kind, drain, gate, source, body, w, l, m, nf, number))
+
+    if name is not None:
+        raise NetlistError(path, start, f".SUBCKT {name} has no .ENDS")
+    if not found:
+        raise NetlistError(path, None, "no .SUBCKT found")
+    if cell is None:
+        if len(found) != 1:
+            raise NetlistError(path, None, f"{len(found)} subcircuits; name the one to build")
+        return found[0]
+    for item in found:
+        if item.name == cell:
+            return item
+    raise NetlistError(path, None, f"no subcircuit {cell}")
+
+
+def _finish(name: str, ports, devices, path: str, line: int) -> Cell:
+    used = set()
+    for device in devices:
+        used.update((device.drain, device.gate, device.source, device.body))
+    for port in ports:
+        if port not in used:
+            raise NetlistError(path, line, f"port {port} of {name} is never used")
+    for supply in ("VPWR", "VGND", "VPB", "VNB"):
+        if devices and supply not in ports:
+            raise NetlistError(path, line, f"{name} has no {supply} port")
+    return Cell(name, ports, tuple(devices), path)
+
+
+def read(path: str | Path, rules: Rules, cell: str | None = None) -> Cell:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(str(path), None, f"cannot read: {error.strerror}") from None
+    return parse(text, rules, str(path), cell)

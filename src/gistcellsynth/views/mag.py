@@ -1,0 +1,62 @@
+"""Magic layouts, written by Magic itself in batch from the GDS."""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def magicrc() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MagicError("PDK_ROOT is not set")
+    pdk = os.environ.get("PDK", "sky130A")
+    path = Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not path.is_file():
+        raise MagicError(f"no Magic start-up file at {path}")
+    return path
+
+
+def script(cells: list[str], gds_dir: Path, mag_dir: Path) -> str:
+    lines = ["gds readonly false", "gds rescale false"]
+    for cell in cells:
+        lines += [
+            f"gds read {gds_dir.resolve() / (cell + '.gds')}",
+            f"load {cell}",
+            f"save {mag_dir.resolve() / (cell + '.mag')}",
+        ]
+    lines.append("quit -noprompt")
+    return "\n".join(lines) + "\n"
+
+
+def write(cells: list[str], gds_dir: str | Path, mag_dir: str | Path, timeout: float = 300) -> list[Path]:
+    if shutil.which("magic") is None:
+        raise MagicError("magic is not on PATH")
+    gds_dir, mag_dir = Path(gds_dir), Path(mag_dir)
+    mag_dir.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        if not (gds_dir / f"{cell}.gds").is_file():
+            raise MagicError(f"no GDS for {cell} in {gds_dir}")
+    with tempfile.TemporaryDirectory(prefix="gcs-mag-") as work:
+        tcl = Path(work) / "write_mag.tcl"
+        tcl.write_text(script(cells, gds_dir, mag_dir))
+        done = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
+            cwd=work, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL,
+        )
+        if done.returncode != 0:
+            raise MagicError(f"magic exited {done.returncode}: {done.stderr.strip()[-400:]}")
+    written = []
+    for cell in cells:
+        path = mag_dir / f"{cell}.mag"
+        if not path.is_file():
+            raise MagicError(f"magic wrote no {path}")
+        written.append(path)
+    return written
