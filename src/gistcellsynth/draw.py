@@ -194,3 +194,13 @@ class Drawing:
             return None
         return (min(s.x0 for s in shapes), min(s.y0 for s in shapes),
                 max(s.x1 for s in shapes), max(s.y1 for s in shapes))
+
+
+def graded_offsets(count: int, rules: Rules) -> list[float]:
+    """Pad offsets for a run of neighbouring contacted gates, spread about the run's middle."""
+    if count < 1:
+        raise ValueError("a run holds at least one gate")
+    if count > rules.max_graded_run:
+        raise ValueError(f"a run of {count} contacted gates is longer than {rules.max_graded_run}; "
+                         "break it with an uncontacted gate or a wider pitch")
+    return [rules.snap(rules.pad_grade * (k - (count - 1) / 2)) for k in range(count)]
