@@ -1,0 +1,51 @@
+# gistcellsynth: the gcs7t library for SKY130 at 0.5 V
+
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+GCS := $(BIN)/gcs
+
+CELLS := gcs_inv_1 gcs_tap_1 gcs_fill_1 gcs_fill_2
+STRUCTURES := gcs_gates2_test
+CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
+
+.PHONY: all setup cells views extract signoff test clean
+
+all: cells
+
+# set-up
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.installed
+
+# layout, LEF and Magic views into build/
+cells: setup
+	$(GCS) build $(CELLS)
+	$(GCS) build --out build/structures $(STRUCTURES)
+	$(GCS) mag $(CELLS)
+
+# committed views from build/
+views: cells
+	cp build/lef/gcs7t_site.lef $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+extract: cells
+	signoff extract signoff/gcs.toml
+	signoff extract signoff/gcs_vmin.toml
+
+# SIGNOFF OPEN and PASS exit 0; only a last line of SIGNOFF PASS is signed off
+signoff: extract
+	@mkdir -p build/logs
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).txt 2>&1 || status=1; \
+	  cat build/logs/$$(basename $$config .toml).txt; \
+	done; exit $$status
+
+test: cells
+	$(BIN)/python -m pytest
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,199 @@
+"""Builds of the template cells: geometry, views and repeatability."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gistcellsynth import cli, draw, netlist, rules, structures, synth
+from gistcellsynth.views import gds, lef
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = rules.load()
+CELLS = ["gcs_inv_1", "gcs_tap_1", "gcs_fill_1", "gcs_fill_2"]
+
+
+def inverter(text=None):
+    path = ROOT / "cells" / "gcs_inv_1.cdl"
+    return netlist.parse(text or path.read_text(), TABLE, str(path))
+
+
+def drawn(cell):
+    return cli.drawing_for(cell, TABLE, ROOT / "cells")
+
+
+# repeatability
+
+def test_two_builds_give_the_same_bytes(tmp_path):
+    for run in ("first", "second"):
+        assert cli.main(["build", "--out", str(tmp_path / run), *CELLS]) == 0
+    for cell in CELLS:
+        first = (tmp_path / "first" / "gds" / f"{cell}.gds").read_bytes()
+        second = (tmp_path / "second" / "gds" / f"{cell}.gds").read_bytes()
+        assert first == second, cell
+        assert (tmp_path / "first" / "lef" / f"{cell}.lef").read_text() == \
+            (tmp_path / "second" / "lef" / f"{cell}.lef").read_text()
+
+
+def test_build_prints_one_line_per_cell(tmp_path, capsys):
+    assert cli.main(["build", "--out", str(tmp_path), *CELLS]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert len(lines) == len(CELLS)
+    for index, (line, cell) in enumerate(zip(lines, CELLS), start=1):
+        assert line.startswith(f"[{index}/{len(CELLS)}] {cell}: ")
+        assert re.search(r"\d+ sites, [\d.]+ x 2\.38 um, [\d.]+ s$", line)
+
+
+def test_build_of_an_unknown_cell_fails(tmp_path, capsys):
+    assert cli.main(["build", "--out", str(tmp_path), "gcs_inv_1", "gcs_nothing_1"]) == 1
+    out = capsys.readouterr().out
+    assert "gcs_nothing_1: FAILED" in out and "cannot read" in out
+    assert (tmp_path / "gds" / "gcs_inv_1.gds").is_file()
+
+
+def test_gcs_command_runs():
+    done = subprocess.run([sys.executable, "-m", "gistcellsynth.cli", "build", "--help"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0 and "CELL" in done.stdout
+
+
+# template geometry
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cells_are_whole_sites_and_one_height(cell):
+    drawing = drawn(cell)
+    assert drawing.height == 2.38
+    sites = drawing.width / TABLE.site_width
+    assert abs(sites - round(sites)) < 1e-9
+    assert drawing.bbox("areaid.standardc") == (0, 0, drawing.width, 2.38)
+
+
+@pytest.mark.parametrize("cell", ["gcs_inv_1", "gcs_fill_1", "gcs_fill_2"])
+def test_well_implant_and_lvtn_edges_are_shared(cell):
+    drawing = drawn(cell)
+    assert drawing.bbox("nwell")[1] == TABLE.nwell_y
+    assert drawing.bbox("nsdm")[3] == TABLE.implant_y
+    assert drawing.bbox("psdm")[1] == TABLE.implant_y
+    assert drawing.bbox("lvtn")[3] == TABLE.lvtn_y
+
+
+def test_every_shape_lies_on_the_grid():
+    for cell in CELLS:
+        for shape in drawn(cell).rects:
+            for value in (shape.x0, shape.y0, shape.x1, shape.y1):
+                assert TABLE.on_grid(value), (cell, shape)
+
+
+def test_inverter_pins_sit_on_tracks():
+    drawing = drawn("gcs_inv_1")
+    tracks = TABLE.li1_tracks(drawing.width)
+    half = TABLE.mcon_size / 2
+    for net in ("A", "Y"):
+        (shape,) = drawing.pins[net].rects
+        assert drawing.pins[net].layer == "li1"
+        assert any(shape.x0 <= t - half and t + half <= shape.x1 for t in tracks), net
+        assert any(shape.y0 <= y - half and y + half <= shape.y1 for y in TABLE.free_met1_tracks), net
+
+
+def test_inverter_device_sizes_come_from_the_netlist():
+    drawing = drawn("gcs_inv_1")
+    diffs = sorted((s for s in drawing.rects if s.layer == "diff"), key=lambda s: s.y0)
+    (gate,) = [s for s in drawing.rects if s.layer == "poly" and s.height > 1.0]
+    assert [round(d.height, 3) for d in diffs] == [0.42, 0.895]
+    assert round(gate.width, 3) == 0.15
+
+
+# antenna figures against a hand calculation
+
+def test_lef_antenna_areas_match_the_drawn_devices():
+    text = lef.text(drawn("gcs_inv_1"))
+    gate = re.search(r"PIN A\b.*?ANTENNAGATEAREA ([\d.]+)", text, re.S)
+    diff = re.search(r"PIN Y\b.*?ANTENNADIFFAREA ([\d.]+)", text, re.S)
+    # (0.42 + 0.895) x 0.15 of gate; drain from the gate edge at 0.765 to the diffusion end at 1.245
+    assert float(gate.group(1)) == pytest.approx((0.42 + 0.895) * 0.15, abs=1e-6)
+    assert float(diff.group(1)) == pytest.approx((1.245 - 0.765) * (0.42 + 0.895), abs=1e-6)
+    assert "ANTENNAGATEAREA" not in text.split("PIN Y")[1].split("END Y")[0]
+
+
+def test_lef_names_site_and_size():
+    text = lef.text(drawn("gcs_inv_1"))
+    assert "SIZE 1.380 BY 2.380 ;" in text and "SITE gcs7t ;" in text
+    assert "CLASS CORE WELLTAP ;" in lef.text(drawn("gcs_tap_1"))
+    assert "CLASS CORE SPACER ;" in lef.text(drawn("gcs_fill_1"))
+    site = lef.site_text(TABLE)
+    assert "SITE gcs7t" in site and "SIZE 0.46 BY 2.38 ;" in site
+
+
+# channel resolution
+
+def test_graded_offsets_for_a_pair_and_the_longest_run():
+    assert draw.graded_offsets(2, TABLE) == [-0.01, 0.01]
+    assert draw.graded_offsets(1, TABLE) == [0.0]
+    run = draw.graded_offsets(7, TABLE)
+    assert run[0] == -0.06 and run[-1] == 0.06
+    with pytest.raises(ValueError, match="longer than 7"):
+        draw.graded_offsets(8, TABLE)
+    with pytest.raises(ValueError):
+        draw.graded_offsets(0, TABLE)
+
+
+def test_neighbouring_gate_pads_keep_poly_space():
+    drawing = structures.gates2(TABLE)
+    pads = sorted((s for s in drawing.rects if s.layer == "poly" and s.height < 0.5), key=lambda s: s.x0)
+    assert len(pads) == 2
+    assert pads[1].x0 - pads[0].x1 == pytest.approx(TABLE.poly_space, abs=1e-9)
+
+
+# refusals of the one-column path
+
+def test_a_device_wider_than_its_strip_needs_folding():
+    source = (ROOT / "cells" / "gcs_inv_1.cdl").read_text().replace("W=0.895", "W=0.9")
+    with pytest.raises(synth.SynthError, match="needs folding"):
+        synth.build(inverter(source), TABLE)
+
+
+def test_the_widest_strip_device_still_fits():
+    source = (ROOT / "cells" / "gcs_inv_1.cdl").read_text()
+    assert "W=0.895" in source and "W=0.42" in source
+    synth.build(inverter(source), TABLE)
+
+
+def test_one_column_refuses_two_gates_and_three_devices():
+    source = (ROOT / "cells" / "gcs_inv_1.cdl").read_text()
+    split = source.replace("MP0 Y A VPWR", "MP0 Y B VPWR").replace("gcs_inv_1 A VGND", "gcs_inv_1 A B VGND")
+    with pytest.raises(synth.SynthError, match="different gates"):
+        synth.build(inverter(split), TABLE)
+    extra = source.replace(".ENDS", "MN1 Y A VGND VNB nfet_01v8_lvt W=0.42 L=0.15\n.ENDS")
+    with pytest.raises(synth.SynthError, match="found 3 devices"):
+        synth.build(inverter(extra), TABLE)
+
+
+def test_unknown_physical_cell_is_refused():
+    with pytest.raises(synth.SynthError):
+        synth.physical("gcs_fill_3", TABLE)
+
+
+def test_gds_holds_the_cell_by_its_netlist_name(tmp_path):
+    import gdstk
+    path = gds.write(drawn("gcs_inv_1"), tmp_path / "inv.gds")
+    library = gdstk.read_gds(str(path))
+    assert [cell.name for cell in library.cells] == ["gcs_inv_1"]
+    texts = {label.text for label in library.cells[0].labels}
+    assert texts == {"A", "Y", "VPWR", "VGND", "VPB", "VNB"}
+
+
+def test_magic_writes_the_layout(tmp_path):
+    from gistcellsynth.views import mag
+    gds.write(drawn("gcs_inv_1"), tmp_path / "gds" / "gcs_inv_1.gds")
+    (written,) = mag.write(["gcs_inv_1"], tmp_path / "gds", tmp_path / "mag")
+    text = written.read_text()
+    assert text.startswith("magic")
+    assert "<< nmoslvt >>" in text and "<< locali >>" in text
+
+
+def test_magic_refuses_a_missing_gds(tmp_path):
+    from gistcellsynth.views import mag
+    with pytest.raises(mag.MagicError, match="no GDS"):
+        mag.write(["gcs_inv_1"], tmp_path / "gds", tmp_path / "mag")

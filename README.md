@@ -1,0 +1,39 @@
+# gistcellsynth
+
+gistcellsynth is a standard-cell library for SKY130 that runs from a harvested supply near
+0.5 V, and the Python package that draws it. The package reads a transistor netlist in CDL and
+writes row-cell layout on the `gcs7t` template: 2.38 um high, seven 0.34 um met1 pitches, on a
+0.46 um site. Every shape is generated from the rule table `rules/gcs7t.toml`.
+
+## Building and testing
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make         # creates .venv, builds every cell into build/ (GDS, LEF, Magic)
+make test    # the unit tests, then signoff extract and signoff run on both configurations
+```
+
+`make views` copies the built LEF into the committed `lef/`. One cell is built with
+`.venv/bin/gcs build gcs_inv_1`, which prints one line per cell.
+
+## Required tools
+
+The project needs Python 3.11, ngspice, Magic, Netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT` and the sign-off command `signoff`. `signoff` is the project's sign-off: `make test`
+runs `signoff run signoff/gcs.toml` and `signoff run signoff/gcs_vmin.toml`, and only a last
+line of `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` still has open items,
+which are listed with their reasons in `signoff/pending`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
+| `cells/` | the cell schematics, written from each cell's function |
+| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `synth`, `structures`, `views/`, `kit`, `cli` |
+| `lef/` | committed LEF views, made by `make views` |
+| `signoff/` | the sign-off configurations, their locked limits and `pending` |
+| `tests/` | unit tests; `cases/` holds netlists we write, `faults/` planted patches |
+| `reports/` | short reports, each naming the command and commit that made it |
+| `doc/design_review.rst` | the design-review findings and what covers each |
