@@ -70,6 +70,12 @@ def test_continuation_comments_prefix_and_x_device(table):
     assert (pmos.name, pmos.kind, pmos.w, pmos.l, pmos.line) == ("MP0", "p", 0.84, 0.15, 7)
 
 
+# A '$' opens a comment anywhere on a line, the first column included.
+def test_dollar_comment_line(table):
+    cell = netlist.parse(inverter("$ pull-down", NMOS, "  $ pull-up", PMOS), table, PATH)
+    assert [device.line for device in cell.devices] == [3, 5]
+
+
 def test_multiplier_and_fingers(table):
     cell = netlist.parse(inverter(
         "MN0 Y A VGND VNB nfet_01v8_lvt W=0.84 L=0.15 nf=2 m=3",

@@ -143,11 +143,10 @@ def test_one_step_past_limit_refused(tmp_path, key, value, named):
     assert refusal(edited(tmp_path, key, value)).startswith(f"{named}: ")
 
 
-# The fit check names wn_max whichever strip grew.
 @pytest.mark.parametrize("key, value", [("template.wp_max", 0.9), ("template.wn_max", 0.425)])
 def test_strips_that_do_not_fit_refused(tmp_path, key, value):
     message = refusal(edited(tmp_path, key, value))
-    assert message.startswith("template.wn_max: ")
+    assert message.startswith("template.wn_max + template.wp_max: ")
     assert "do not fit" in message
 
 

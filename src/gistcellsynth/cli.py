@@ -75,6 +75,18 @@ def write_mag(args) -> int:
     return 0
 
 
+def write_report(args) -> int:
+    from . import report
+    try:
+        text = report.template(ROOT, _commit())
+    except (report.ReportError, OSError, KeyError) as error:
+        print(f"gcs report: FAILED: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    print(f"gcs report: wrote {args.output}", flush=True)
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="gcs", description="gistcellsynth row-cell synthesiser")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -90,6 +102,11 @@ def main(argv: list[str] | None = None) -> int:
     mag_parser.add_argument("cells", nargs="+", metavar="CELL")
     mag_parser.add_argument("--out", default="build")
     mag_parser.set_defaults(run=write_mag)
+
+    report_parser = commands.add_parser("report", help="write a report into reports/")
+    report_parser.add_argument("name", choices=["template"])
+    report_parser.add_argument("--output", default="reports/template.md")
+    report_parser.set_defaults(run=write_report)
 
     args = parser.parse_args(argv)
     return args.run(args)

@@ -64,6 +64,8 @@ def _logical_lines(text: str):
             continue
         if "$" in line:
             line = line.split("$", 1)[0].rstrip()
+            if not line:
+                continue
         if line.startswith("+"):
             if pending is None:
                 raise NetlistError("", number, "continuation line with nothing to continue")

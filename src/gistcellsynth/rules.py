@@ -219,7 +219,7 @@ def _check(r: Rules) -> None:
     _need(r.channel >= r.pcon_diff_space + r.licon_size + r.pcon_pdiff_space - EPS,
           "template.channel", "no room for a row of gate contacts")
     _need(r.wn_max + r.channel + r.wp_max + 2 * r.strip_margin <= r.height + EPS,
-          "template.wn_max", "strips and channel do not fit the cell height")
+          "template.wn_max + template.wp_max", "strips and channel do not fit the cell height")
     _need(r.diff_edge_margin >= r.difftap_space / 2 - EPS, "template.diff_edge_margin",
           "diffusion of abutting cells would break difftap.3")
 
