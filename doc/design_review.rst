@@ -1,0 +1,156 @@
+Design review
+=============
+
+This table follows each finding of the plan's design review, and of the second review of the
+plan, to the test or run that covers it in this repository. A row whose part is not built yet
+names the step that brings it, and its open item stands in ``signoff/pending``.
+
+The first review
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - K1
+     - high
+     - The kit's ``sf`` section gives nfet_01v8_lvt 520 nA and pfet_01v8 2.2 nA at 0.5 V
+       (W/L 0.42/0.15), ``fs`` 3.5 nA and 180 nA, the reverse of the sizing paper's names.
+     - Corners keep the kit's names, and every hold test runs at ``sf`` and ``fs``.
+     - ``tests/test_kit_facts.py`` measures Ion of both devices at tt, sf and fs and asserts
+       which one is fast (measured: sf 523 nA and 2.20 nA, fs 3.49 nA and 181 nA). The
+       ``vmin_hold`` rows come with the Vmin search.
+   * - K2
+     - medium
+     - nfet_01v8_lvt at W = 0.36 um finds no model; the bins start at 0.42 um.
+     - The template's nfet floor is 0.42 um.
+     - ``tests/test_rules.py`` refuses ``nfet_w_min`` 0.415 naming the key;
+       ``tests/test_netlist.py`` refuses W 0.415 with its line number;
+       ``tests/test_kit_facts.py`` shows ngspice finding no bin at 0.415 um and one at 0.42 um.
+   * - K3
+     - high
+     - W_0 of equation (8) gives a maximum of E; the statement's "-1 branch" patch would
+       change nothing.
+     - The solver takes the branch with positive second derivative; the fault is W_0.
+     - Not built yet (the study, step 15); listed as ``plan:fault:lambert_branch``.
+   * - R1
+     - high
+     - Synthesis with the five central cells fails in ABC and never picks some row cells, so
+       ``routed`` fails.
+     - A five-cell RTL variant and a full one, DONT_USE_CELLS, dont_touch on named instances.
+     - Not built yet (the block, steps 11 and 13); ``gcs:routed`` is pending.
+   * - R2
+     - high
+     - signoff does not check senses or missing arcs of a dual-edge cell.
+     - Our own dual-edge Liberty check, with the dual-edge fault as a ``command`` fault.
+     - Not built yet (step 8); ``plan:fault:dual_edge_arc`` is pending.
+   * - R3
+     - high
+     - Flops with minimum keepers hold below the locked 0.50 V row, so the keeper fault
+       cannot fail it.
+     - Our own tighter hold row between the sized and the minimum keeper.
+     - Not built yet (step 10); ``plan:row:vmin_hold_own`` and ``plan:fault:keeper`` are
+       pending.
+   * - R4
+     - high
+     - Generators wrote into the committed views, so ``rebuilt`` compared a view with itself.
+     - Generators write only into ``build/``; ``make views`` copies; ``rebuilt`` pairs
+       ``lef/`` with ``build/lef/``.
+     - The fault ``stale_lef`` in ``signoff/gcs.toml`` grows one committed LEF rectangle by
+       2%, and ``signoff run --only faults`` shows ``rebuilt`` failing on it. The Liberty half
+       of the case comes with the Liberty writer.
+   * - R5
+     - high
+     - A Vmin window scaled from the last point calls a working cell failed at ss.
+     - Window from equation (2) with k = 10, undecided points extended once, an independent
+       10 mV sweep.
+     - Not built yet (step 9); the Vmin rows in ``gcs_vmin`` are pending.
+   * - R6
+     - high
+     - Exact ordering of the flops blows up with folded devices.
+     - Fingers stay one group; greedy Euler with its bound, bounded branch-and-bound.
+     - Not built yet (step 3).
+   * - R7
+     - high
+     - CI on two cores takes about four times as long as on eight.
+     - Budgets in CPU-minutes; ``.ci/run`` logs each step's wall and CPU time.
+     - ``.ci/run`` prints ``ci step NAME: wall ... s, cpu ... s`` for every step; the
+       closing note of each issue that changes CI records ``taskset -c 0,1 .ci/run``.
+   * - R8
+     - medium
+     - Issues held several days of work and faults landed late.
+     - Fifteen smaller steps; each fault lands with its part.
+     - The issue list; each fault is a pending ``plan:fault`` row until its part lands.
+   * - R9
+     - low
+     - Equation (2) fixes only n and K exp(V_T / n V_th) / I_0.
+     - Fit and report the identifiable product only.
+     - Not built yet (step 15).
+
+The second review
+-----------------
+
+Each case was run as the shortest simulation that shows it. The decks and testbenches are in
+``tests/cases/review2`` (``run.sh shift``, ``run.sh hold``, ``run.sh pulse ss tt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - S1
+     - high
+     - A dual-edge bit b between rising-edge bits a and c in the coefficient shift chain
+       copies a with the clock stopped low and c with it stopped high. In an 8-bit chain
+       only 128 of 256 words can be held at either stop, and no held word has 010 or 101
+       around b.
+     - gcs_dedff_1 is used only as an extra serial-input stage ahead of the 32 coefficient
+       bits. With that change every one of the 256 words is held at both stops. The block
+       must be simulated loading and holding coefficients whose neighbouring bits differ.
+     - ``run.sh shift``. The block is not built yet; ``plan:block:coefficient_hold`` is
+       pending.
+   * - S2
+     - high
+     - The planned hold test flips D after a rising-edge capture and then holds CK low, so a
+       correct gcs_dedff_1 takes the flipped D at the falling edge and fails. The same test
+       passes a dual-edge cell whose low-level latch flips its value.
+     - For gcs_dedff_1, D is set to v before each clock edge and to the opposite value after
+       the hold time, each level is held 1 ms, and both levels and both values are judged.
+       This sequence fails every faulty model tried and passes the correct one.
+     - ``run.sh hold``; ``tests/cases/review2/hold_sequence.md`` gives the sequence. The
+       bench is not built yet; the ``vmin_*gcs_dedff_1`` rows are pending.
+   * - S3
+     - high
+     - No minimum pulse width is characterised. A schematic master-slave flop with
+       minimum devices did not capture with a 50 ns clock pulse at ss or tt, 0.5 V. Its
+       least capturing high pulse was about 0.59 us at ss and 0.12 us at tt, and its least
+       low pulse about 0.42 us at ss.
+     - The minimum high and low CK pulse widths of all three flops are measured at each
+       Liberty corner and written to Liberty and as ``$width`` checks to Verilog.
+     - ``run.sh pulse ss tt``. Characterisation is not built yet;
+       ``plan:liberty:min_pulse_width`` is pending.
+   * - S4
+     - medium
+     - The LEF had no antenna data. gcs_inv_1 has (0.42 + 0.895) x 0.15 = 0.197 um2 of gate;
+       at the kit's met1 side-wall ratio of 400 (0.35 um thick), about 113 um of minimum
+       met1 reaches the limit, and a router could not see it.
+     - Every signal pin's LEF gives ANTENNAGATEAREA and ANTENNADIFFAREA from the drawn
+       devices, and the library gets an antenna diode cell.
+     - ``tests/test_build.py`` compares gcs_inv_1's LEF antenna areas with a hand
+       calculation. The diode cell is not built yet; ``plan:cell:gcs_diode_2`` is pending.
+   * - S5
+     - medium
+     - The planned CI steps add up to 104 CPU-minutes of parallel work, 52 minutes on two
+       cores, plus 10 serial minutes: 62 minutes, over the 60-minute limit.
+     - The study sweep is committed as a generated table with its generator, and CI tests
+       the solver against it, which leaves 89 CPU-minutes (about 55 minutes on two cores).
+     - Arithmetic only. The study is not built yet; ``plan:budget:study_sweep`` is pending.
