@@ -318,3 +318,40 @@ def test_unknown_key(table):
         table.metal9_width
     with pytest.raises(RuleError, match="no layer 'met9'"):
         table.layer("met9")
+
+
+# Citations against the kit's decks
+
+def test_every_cited_rule_is_in_its_deck(table):
+    assert rules.check_citations(table) == []
+
+
+def test_a_cited_value_off_the_deck_is_reported(tmp_path):
+    table = rules.load(edited(tmp_path, "kit.licon_space.value", 0.18))
+    assert rules.check_citations(table) == ["kit.licon_space: klayout has no rule licon.2 of 0.18"]
+
+
+def test_a_magic_rule_under_a_wrong_name_is_reported(tmp_path):
+    table = rules.load(edited(tmp_path, "kit.poly_endcap.rule", "poly.9"))
+    assert rules.check_citations(table) == ["kit.poly_endcap: magic has no rule poly.9 of 0.13"]
+
+
+def test_an_area_rule_is_read_in_square_nanometres(tmp_path):
+    table = rules.load(edited(tmp_path, "kit.tap_area.value", 0.0702))
+    assert rules.check_citations(table) == ["kit.tap_area: magic has no rule nsd.10b of 0.0702"]
+
+
+def test_a_missing_deck_fails(table, tmp_path):
+    decks = rules.kit_decks()
+    decks["magic"] = tmp_path / "none.tech"
+    with pytest.raises(RuleError, match="cannot read the magic deck"):
+        rules.check_citations(table, decks)
+
+
+def test_a_garbled_deck_reports_every_rule(table, tmp_path):
+    garbled = tmp_path / "garbled.drc"
+    garbled.write_text("poly.2 0.21\n\x00\x01 not a deck\n")
+    decks = dict(rules.kit_decks(), klayout=garbled)
+    problems = rules.check_citations(table, decks)
+    cited = [key for key, entry in table.kit.items() if entry.deck == "klayout"]
+    assert len(problems) == len(cited)

@@ -271,3 +271,54 @@ def _check(r: Rules) -> None:
           "template.tap_cell_width", "not whole sites")
     _need(math.isclose(r.tap_spacing / r.site_width, round(r.tap_spacing / r.site_width)),
           "template.tap_spacing", "not whole sites")
+
+
+def kit_decks() -> dict[str, Path]:
+    import os
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set")
+    pdk = os.environ.get("PDK", "sky130A")
+    tech = Path(root) / pdk / "libs.tech"
+    return {"klayout": tech / "klayout" / "drc" / f"{pdk}_mr.drc", "magic": tech / "magic" / f"{pdk}.tech"}
+
+
+def _cites(deck: str, text: str, rule: str, value: float) -> bool:
+    """Does the deck hold the rule under this name with this value?"""
+    import re
+    if deck == "klayout":
+        # output("poly.2", "poly.2 : min. poly spacing : 0.21um")
+        pattern = rf'"{re.escape(rule)}\s*:[^"]*?:\s*([\d.]+)\s*um'
+        return any(abs(float(v) - value) < 1e-9 for v in re.findall(pattern, text))
+    # A Magic rule gives its value in nm (areas in nm2) just before the message that
+    # names it; the latch-up rules give theirs in the message, in um.
+    numbers = {str(round(value * 1000)), str(round(value * 1e6))}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if f"({rule})" in line:
+            before = " ".join(lines[max(0, index - 2):index + 1])
+            if re.search(rf"< {re.escape(f'{value:.1f}')}um \({re.escape(rule)}\)", line):
+                return True
+            if any(re.search(rf"(?<![\d.]){n}(?![\d.])", before) for n in numbers):
+                return True
+    return False
+
+
+def check_citations(rules: Rules, decks: Mapping[str, Path] | None = None) -> list[str]:
+    """Kit values whose rule is not in the named deck with the same value."""
+    decks = decks or kit_decks()
+    texts = {}
+    for name, path in decks.items():
+        try:
+            texts[name] = Path(path).read_text(errors="replace")
+        except OSError as error:
+            raise RuleError(f"cannot read the {name} deck {path}: {error.strerror}") from None
+    problems = []
+    for key, entry in rules.kit.items():
+        if not entry.deck:
+            continue
+        if entry.deck not in texts:
+            raise RuleError(f"kit.{key}: no {entry.deck} deck to compare with")
+        if not _cites(entry.deck, texts[entry.deck], entry.rule, entry.value):
+            problems.append(f"kit.{key}: {entry.deck} has no rule {entry.rule} of {entry.value:g}")
+    return problems

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from .draw import Drawing, graded_offsets
 from .rules import Rules
+from .synth import fit_gates
 
 STRUCTURES = ("gcs_gates2_test",)
 
@@ -14,12 +15,9 @@ def gates2(rules: Rules) -> Drawing:
     The outer contacts hold Y1 and Y2 and the shared middle contacts hold the supplies.
     """
     r = rules
-    drawing = Drawing("gcs_gates2_test", r, 4 * r.site_width)
+    width, gates, contacts = fit_gates(r, 2, r.gate_l_min)
+    drawing = Drawing("gcs_gates2_test", r, width)
     drawing.frame()
-    tracks = r.li1_tracks(drawing.width)
-    gates = (tracks[1], tracks[1] + r.contacted_gate_pitch)
-    end = r.diff_edge_margin + r.diff_enclose_licon + r.licon_size / 2
-    contacts = (r.snap(end), r.snap((gates[0] + gates[1]) / 2), r.snap(drawing.width - end))
     x0, x1 = r.diff_edge_margin, drawing.width - r.diff_edge_margin
 
     n_span = (r.n_strip[1] - r.nfet_w_min, r.n_strip[1])

@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import math
-
 from .draw import Drawing
 from .netlist import SUPPLIES, Cell, Device
 from .rules import Rules
@@ -63,6 +61,26 @@ def _stretch_to(drawing: Drawing, shape, y: float):
     return drawing.rect("li1", shape.x0, min(shape.y0, y), shape.x1, max(shape.y1, y))
 
 
+def fit_gates(rules: Rules, count: int, length: float) -> tuple[float, list[float], list[float]]:
+    """The narrowest cell holding count gates on neighbouring li1 tracks, contacted at both
+    ends and between them; returns the width, the gate centres and the contact centres."""
+    if count < 1:
+        raise SynthError("a column needs at least one gate")
+    r = rules
+    end = r.snap(r.diff_edge_margin + r.diff_enclose_licon + r.licon_size / 2)
+    reach = length / 2 + r.licon_gate_space + r.licon_size / 2
+    sites = 1
+    while True:
+        width = sites * r.site_width
+        tracks = r.li1_tracks(width)
+        for first in range(len(tracks) - count + 1):
+            gates = tracks[first:first + count]
+            if gates[0] - reach >= end - 1e-9 and gates[-1] + reach <= width - end + 1e-9:
+                middles = [r.snap((a + b) / 2) for a, b in zip(gates, gates[1:])]
+                return width, gates, [end, *middles, r.snap(width - end)]
+        sites += 1
+
+
 def _column_pair(cell: Cell) -> tuple[Device, Device]:
     if len(cell.devices) != 2:
         raise SynthError(f"{cell.name}: the one-column path takes one P and one N device, "
@@ -90,17 +108,11 @@ def one_column(cell: Cell, rules: Rules) -> Drawing:
     if abs(n.l - p.l) > 1e-9:
         raise SynthError(f"{cell.name}: one column needs one gate length, got {n.l:g} and {p.l:g}")
 
-    # width: contact, gate on the middle track, contact
-    end = r.diff_edge_margin + r.diff_enclose_licon + r.licon_size / 2
-    sites = max(3, math.ceil(2 * end / r.site_width))
-    drawing = Drawing(cell.name, r, sites * r.site_width)
+    # width: contact, the gate on a track, contact
+    width, (gate_x,), (left_x, right_x) = fit_gates(r, 1, n.l)
+    drawing = Drawing(cell.name, r, width)
     drawing.frame()
     tracks = r.li1_tracks(drawing.width)
-    gate_x = tracks[len(tracks) // 2]
-    left_x = r.snap(end)
-    right_x = r.snap(drawing.width - end)
-    if gate_x - n.l / 2 - r.licon_gate_space - r.licon_size / 2 < left_x - 1e-9:
-        raise SynthError(f"{cell.name}: no room between contact and gate")
 
     # strips, aligned to the channel
     n_top = r.n_strip[1]
