@@ -9,7 +9,7 @@ CELLS := gcs_inv_1 gcs_tap_1 gcs_fill_1 gcs_fill_2
 STRUCTURES := gcs_gates2_test
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
 
-.PHONY: all setup cells views extract signoff test clean
+.PHONY: all setup cells views reports extract signoff test clean
 
 all: cells
 
@@ -30,6 +30,9 @@ cells: setup
 # committed views from build/
 views: cells
 	cp build/lef/gcs7t_site.lef $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+reports: setup
+	$(GCS) report template
 
 extract: cells
 	signoff extract signoff/gcs.toml

@@ -23,7 +23,8 @@ The first review
        (W/L 0.42/0.15), ``fs`` 3.5 nA and 180 nA, the reverse of the sizing paper's names.
      - Corners keep the kit's names, and every hold test runs at ``sf`` and ``fs``.
      - ``tests/test_kit_facts.py`` measures Ion of both devices at tt, sf and fs and asserts
-       which one is fast (measured: sf 523 nA and 2.20 nA, fs 3.49 nA and 181 nA). The
+       which one is fast. ``gistcellsynth.kit.ion_table`` measured sf 523 nA and 2.20 nA, and fs
+       3.49 nA and 181 nA. The
        ``vmin_hold`` rows come with the Vmin search.
    * - K2
      - medium

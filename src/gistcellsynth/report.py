@@ -57,6 +57,12 @@ def template(root: Path, commit: str) -> str:
         f"| pad grade for neighbouring gate contacts | {table.pad_grade:.3f} | poly.2 between 0.27 pads at the contacted pitch |",
         f"| tap spacing | {table.tap_spacing:.2f} | LU.2 ({table.latchup_distance:.0f} um) |",
         "",
+        "Neighbouring contacted gates are resolved in one channel row by graded pad offsets: a run",
+        f"of such gates shifts its poly pads apart in steps of {table.pad_grade:.2f} um about the run's middle, so",
+        f"neighbouring 0.27 um pads keep poly.2, and a run holds at most {table.max_graded_run} gates.",
+        "The test structure gcs_gates2_test (two inverters, gates one contacted pitch apart) passes",
+        "the kit's DRC in signoff/gcs_vmin.toml.",
+        "",
         "## Cells beside hd",
         "",
         "| cell | sites | width | area (um2) | hd cell | hd width | hd area (um2) | area ratio |",
@@ -69,5 +75,11 @@ def template(root: Path, commit: str) -> str:
         lines.append(
             f"| {name} | {round(drawing.width / table.site_width)} | {drawing.width:.2f} | {area:.4f} | "
             f"{entry['hd']} | {width:.2f} | {width * height:.4f} | {area / (width * height):.2f} |")
-    lines.append("")
+    lines += [
+        "",
+        "gcs_tap_1 is two sites wide where the hd tap is one. One site leaves 0.19 um of tap",
+        "across, too little for licon.7 along x, and under the 2.38 um template the psdm band below",
+        "VGND is too low for licon.7 along y.",
+        "",
+    ]
     return "\n".join(lines)
