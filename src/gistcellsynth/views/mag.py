@@ -24,16 +24,7 @@ def magicrc() -> Path:
     return path
 
 
-def script(cells: list[str], gds_dir: Path, mag_dir: Path) -> str:
-    lines = ["gds readonly false", "gds rescale false"]
-    for cell in cells:
-        lines += [
-            f"gds read {gds_dir.resolve() / (cell + '.gds')}",
-            f"load {cell}",
-            f"save {mag_dir.resolve() / (cell + '.mag')}",
-        ]
-    lines.append("quit -noprompt")
-    return "\n".join(lines) + "\n"
+SCRIPT = Path(__file__).with_name("write_mag.tcl")
 
 
 def write(cells: list[str], gds_dir: str | Path, mag_dir: str | Path, timeout: float = 300) -> list[Path]:
@@ -44,12 +35,15 @@ def write(cells: list[str], gds_dir: str | Path, mag_dir: str | Path, timeout: f
     for cell in cells:
         if not (gds_dir / f"{cell}.gds").is_file():
             raise MagicError(f"no GDS for {cell} in {gds_dir}")
+        # an old layout must not pass for one Magic failed to write
+        (mag_dir / f"{cell}.mag").unlink(missing_ok=True)
+    environment = dict(os.environ, GCS_GDS_DIR=str(gds_dir.resolve()),
+                       GCS_MAG_DIR=str(mag_dir.resolve()), GCS_CELLS=" ".join(cells))
     with tempfile.TemporaryDirectory(prefix="gcs-mag-") as work:
-        tcl = Path(work) / "write_mag.tcl"
-        tcl.write_text(script(cells, gds_dir, mag_dir))
         done = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
-            cwd=work, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL,
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)],
+            cwd=work, env=environment, capture_output=True, text=True, timeout=timeout,
+            stdin=subprocess.DEVNULL,
         )
         if done.returncode != 0:
             raise MagicError(f"magic exited {done.returncode}: {done.stderr.strip()[-400:]}")
