@@ -79,7 +79,7 @@ class Drawing:
 
     # template layers
 
-    def frame(self, *, wells: bool = True, tap: bool = False) -> None:
+    def frame(self, *, tap: bool = False) -> None:
         """Boundary, marker, rails, well and implant edges shared by every cell."""
         r = self.rules
         w, h = self.width, self.height
@@ -105,15 +105,13 @@ class Drawing:
             self.rect("psdm", 0, r.implant_y, w, h + band)
         self.rect("lvtn", 0, 0, w, r.lvtn_y)
 
-        # body labels
-        x = r.li1_tracks(w)[0]
-        size = r.li_width
-        self.pins.setdefault("VNB", Pin("VNB", "pwell", direction="INOUT", use="GROUND"))
-        self.pins.setdefault("VPB", Pin("VPB", "nwell", direction="INOUT", use="POWER"))
-        self.rect("pwell.pin", x - size / 2, -size / 2, x + size / 2, size / 2)
-        self.label("pwell.label", "VNB", x, 0)
-        self.rect("nwell.pin", x - size / 2, h - size / 2, x + size / 2, h + size / 2)
-        self.label("nwell.label", "VPB", x, h)
+        # body pins; the tap cell ties the well and substrate itself and has none
+        if not tap:
+            x = r.li1_tracks(w)[0]
+            half = r.li_width / 2
+            for net, layer, y, use in (("VNB", "pwell", 0.0, "GROUND"), ("VPB", "nwell", h, "POWER")):
+                mark = Rect(layer, *(r.snap(v) for v in (x - half, y - half, x + half, y + half)))
+                self.pin(net, layer, mark, direction="INOUT", use=use)
 
     # devices and contacts
 
@@ -174,6 +172,11 @@ class Drawing:
         self.centred("mcon", x, y, r.mcon_size, r.mcon_size)
         self.centred("met1", x, y, r.mcon_size + 2 * r.met1_enclose_mcon,
                      r.mcon_size + 2 * r.met1_enclose_mcon_end)
+
+    def stretch(self, shape: Rect, y: float) -> Rect:
+        """Replace a li1 rectangle by one reaching y, as a strap to a rail."""
+        self.rects.remove(shape)
+        return self.rect("li1", shape.x0, min(shape.y0, y), shape.x1, max(shape.y1, y))
 
     # output
 

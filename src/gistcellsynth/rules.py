@@ -3,6 +3,8 @@
 from __future__ import annotations
 
 import math
+import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -274,7 +276,6 @@ def _check(r: Rules) -> None:
 
 
 def kit_decks() -> dict[str, Path]:
-    import os
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuleError("PDK_ROOT is not set")
@@ -285,7 +286,6 @@ def kit_decks() -> dict[str, Path]:
 
 def _cites(deck: str, text: str, rule: str, value: float) -> bool:
     """Does the deck hold the rule under this name with this value?"""
-    import re
     if deck == "klayout":
         # output("poly.2", "poly.2 : min. poly spacing : 0.21um")
         pattern = rf'"{re.escape(rule)}\s*:[^"]*?:\s*([\d.]+)\s*um'

@@ -32,8 +32,7 @@ def gates2(rules: Rules) -> Drawing:
         for x, net in zip(contacts, ("Y1", None, "Y2")):
             shape = drawing.diff_contacts(x, *span)
             if net is None:
-                drawing.rects.remove(shape)
-                drawing.rect("li1", shape.x0, min(shape.y0, rail), shape.x1, max(shape.y1, rail))
+                drawing.stretch(shape, rail)
             else:
                 outputs.setdefault(net, []).append(shape)
     for net, shapes in outputs.items():

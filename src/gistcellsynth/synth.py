@@ -31,11 +31,6 @@ def _tap(drawing: Drawing) -> None:
     r = drawing.rules
     w, h = drawing.width, r.height
     drawing.frame(tap=True)
-    # the substrate and well are tied here and are no ports of the tap cell
-    drawing.pins.pop("VNB")
-    drawing.pins.pop("VPB")
-    drawing.rects = [s for s in drawing.rects if s.layer not in ("pwell.pin", "nwell.pin")]
-    drawing.labels = [l for l in drawing.labels if l[0] not in ("pwell.label", "nwell.label")]
 
     # Implants: the neighbours' nsdm and psdm run on along each rail in a band that
     # straddles the row edge, and each tap implant keeps nsdm.1 from the neighbours'
@@ -52,13 +47,7 @@ def _tap(drawing: Drawing) -> None:
     for (y0, y1), rail in ((ptap, 0.0), (ntap, h)):
         drawing.rect("tap", x0, y0, x1, y1)
         strap = drawing.tap_contact(w / 2, y0, y1)
-        _stretch_to(drawing, strap, rail)
-
-
-def _stretch_to(drawing: Drawing, shape, y: float):
-    """Extend a li1 rectangle vertically so it reaches y."""
-    drawing.rects.remove(shape)
-    return drawing.rect("li1", shape.x0, min(shape.y0, y), shape.x1, max(shape.y1, y))
+        drawing.stretch(strap, rail)
 
 
 def fit_gates(rules: Rules, count: int, length: float) -> tuple[float, list[float], list[float]]:
@@ -153,7 +142,7 @@ def one_column(cell: Cell, rules: Rules) -> Drawing:
         if net in SUPPLIES:
             rail_y = 0.0 if net == "VGND" else r.height
             for _, shape in pieces:
-                _stretch_to(drawing, shape, rail_y)
+                drawing.stretch(shape, rail_y)
 
     # signal nets: join N and P contacts of one net with one li1 bar
     ports = set(cell.signal_ports)

@@ -48,9 +48,6 @@ def text(drawing: Drawing, header: str = "") -> str:
         if net in drawing.antenna_diff:
             lines.append(f"    ANTENNADIFFAREA {drawing.antenna_diff[net]:.6f} ;")
         shapes = list(pin.rects)
-        if pin.layer in ("nwell", "pwell"):
-            layer = pin.layer
-            shapes = [s for s in drawing.rects if s.layer == f"{layer}.pin"]
         lines += ["    PORT", f"      LAYER {pin.layer} ;"]
         lines += [_rect(s) for s in shapes]
         lines += ["    END", f"  END {net}"]
