@@ -132,7 +132,7 @@ REFUSED = [
     ("template.tap_spacing", 27.62, "template.tap_spacing"),
     ("template.tap_spacing", 28.52, "template.tap_spacing"),
     ("template.pad_grade", 0.015, "template.pad_grade"),
-    ("template.max_graded_run", 8, "template.max_graded_run"),
+    ("template.max_graded_run", 6, "template.max_graded_run"),
     ("devices.nmos", "nfet_01v8", "devices.nmos"),
     ("layers.poly", [66, 21], "layers.poly"),
 ]
@@ -163,7 +163,7 @@ ACCEPTED = [
     ("kit.gate_l_min.value", 0.155),
     ("template.wp_max", 0.89),
     ("template.tap_spacing", 28.06),
-    ("template.max_graded_run", 6),
+    ("template.max_graded_run", 4),
 ]
 
 
@@ -355,3 +355,9 @@ def test_a_garbled_deck_reports_every_rule(table, tmp_path):
     problems = rules.check_citations(table, decks)
     cited = [key for key, entry in table.kit.items() if entry.deck == "klayout"]
     assert len(problems) == len(cited)
+
+
+def test_pad_run_limit_by_hand(tmp_path):
+    # outermost pad of a run of five: 0.46 - 0.075 - 0.135 - 0.02 * 4 / 2 = 0.21, poly.2 exactly
+    assert rules.load().max_graded_run == 5
+    assert "poly.2 of the next gate line" in refusal(edited(tmp_path, "template.max_graded_run", 6))

@@ -253,8 +253,10 @@ def _check(r: Rules) -> None:
     pad = r.licon_size + 2 * r.poly_enclose_licon
     _need(r.contacted_gate_pitch - pad + r.pad_grade >= r.poly_space - EPS, "template.pad_grade",
           "graded pads still break poly.2")
-    _need(r.pad_grade * (r.max_graded_run - 1) / 2 <= (pad - r.poly_width) / 2 + EPS,
-          "template.max_graded_run", "the outermost pad would leave its gate")
+    shift = r.pad_grade * (r.max_graded_run - 1) / 2
+    _need(shift <= (pad - r.poly_width) / 2 + EPS, "template.max_graded_run", "the outermost pad would leave its gate")
+    _need(r.contacted_gate_pitch - r.poly_width / 2 - pad / 2 - shift >= r.poly_space - EPS,
+          "template.max_graded_run", "the outermost pad would come within poly.2 of the next gate line")
 
     # taps: the tap implants sit between a rail band and nsdm.1 from the neighbours' implant
     band = r.implant_space / 2
