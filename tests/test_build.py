@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,8 @@ from gistcellsynth.views import gds, lef
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = rules.load()
-CELLS = ["gcs_inv_1", "gcs_tap_1", "gcs_fill_1", "gcs_fill_2"]
+CELLS = ["gcs_inv_1", "gcs_buf_2", "gcs_tap_1", "gcs_fill_1", "gcs_fill_2"]
+LOGIC = ["gcs_inv_1", "gcs_buf_2"]
 
 
 def inverter(text=None):
@@ -20,8 +22,17 @@ def inverter(text=None):
     return netlist.parse(text or path.read_text(), TABLE, str(path))
 
 
+CHAINS = sorted(path.stem for path in (ROOT / "tests" / "cases" / "chains").glob("*.cdl"))
+
+
 def drawn(cell):
-    return cli.drawing_for(cell, TABLE, ROOT / "cells")
+    folder = ROOT / "tests" / "cases" / "chains" if cell.startswith("case_") else ROOT / "cells"
+    return cli.drawing_for(cell, TABLE, folder)
+
+
+def ports(cell):
+    folder = ROOT / "tests" / "cases" / "chains" if cell.startswith("case_") else ROOT / "cells"
+    return netlist.read(folder / f"{cell}.cdl", TABLE).signal_ports
 
 
 # repeatability
@@ -86,15 +97,39 @@ def test_every_shape_lies_on_the_grid():
                 assert TABLE.on_grid(value), (cell, shape)
 
 
-def test_inverter_pins_sit_on_tracks():
-    drawing = drawn("gcs_inv_1")
-    tracks = TABLE.li1_tracks(drawing.width)
+def access_points(drawing, net):
+    """(x, y) where an mcon on a li1 track and a free met1 track lands wholly on the pin."""
     half = TABLE.mcon_size / 2
-    for net in ("A", "Y"):
-        (shape,) = drawing.pins[net].rects
+    points = []
+    for shape in drawing.pins[net].rects:
+        for x in TABLE.li1_tracks(drawing.width):
+            for y in TABLE.free_met1_tracks:
+                if (shape.x0 <= x - half + 1e-9 and x + half <= shape.x1 + 1e-9
+                        and shape.y0 <= y - half + 1e-9 and y + half <= shape.y1 + 1e-9):
+                    points.append((x, y))
+    return points
+
+
+def clear_of_met1(drawing, point):
+    """No met1 of the cell comes within m1.2 of an mcon landing pad at the point."""
+    x, y = point
+    pad = (x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+    for shape in drawing.rects:
+        if shape.layer != "met1" or shape.y1 < 0.5 or shape.y0 > 1.9:
+            continue
+        dx = max(pad[0] - shape.x1, shape.x0 - pad[2], 0.0)
+        dy = max(pad[1] - shape.y1, shape.y0 - pad[3], 0.0)
+        if (dx * dx + dy * dy) ** 0.5 < TABLE.met1_space - 1e-9:
+            return False
+    return True
+
+
+@pytest.mark.parametrize("cell", LOGIC + CHAINS)
+def test_every_pin_has_a_free_access_point(cell):
+    drawing = drawn(cell)
+    for net in ports(cell):
         assert drawing.pins[net].layer == "li1"
-        assert any(shape.x0 <= t - half and t + half <= shape.x1 for t in tracks), net
-        assert any(shape.y0 <= y - half and y + half <= shape.y1 for y in TABLE.free_met1_tracks), net
+        assert any(clear_of_met1(drawing, p) for p in access_points(drawing, net)), net
 
 
 def test_inverter_device_sizes_come_from_the_netlist():
@@ -111,9 +146,9 @@ def test_lef_antenna_areas_match_the_drawn_devices():
     text = lef.text(drawn("gcs_inv_1"))
     gate = re.search(r"PIN A\b.*?ANTENNAGATEAREA ([\d.]+)", text, re.S)
     diff = re.search(r"PIN Y\b.*?ANTENNADIFFAREA ([\d.]+)", text, re.S)
-    # (0.42 + 0.895) x 0.15 of gate; drain from the gate edge at 0.765 to the diffusion end at 1.245
+    # (0.42 + 0.895) x 0.15 of gate; drain from the diffusion end at 0.335 to the gate edge at 0.615
     assert float(gate.group(1)) == pytest.approx((0.42 + 0.895) * 0.15, abs=1e-6)
-    assert float(diff.group(1)) == pytest.approx((1.245 - 0.765) * (0.42 + 0.895), abs=1e-6)
+    assert float(diff.group(1)) == pytest.approx((0.615 - 0.335) * (0.42 + 0.895), abs=1e-6)
     assert "ANTENNAGATEAREA" not in text.split("PIN Y")[1].split("END Y")[0]
 
 
@@ -131,10 +166,10 @@ def test_lef_names_site_and_size():
 def test_graded_offsets_for_a_pair_and_the_longest_run():
     assert draw.graded_offsets(2, TABLE) == [-0.01, 0.01]
     assert draw.graded_offsets(1, TABLE) == [0.0]
-    run = draw.graded_offsets(7, TABLE)
-    assert run[0] == -0.06 and run[-1] == 0.06
-    with pytest.raises(ValueError, match="longer than 7"):
-        draw.graded_offsets(8, TABLE)
+    run = draw.graded_offsets(5, TABLE)
+    assert run[0] == -0.04 and run[-1] == 0.04
+    with pytest.raises(ValueError, match="longer than 5"):
+        draw.graded_offsets(6, TABLE)
     with pytest.raises(ValueError):
         draw.graded_offsets(0, TABLE)
 
@@ -146,28 +181,74 @@ def test_neighbouring_gate_pads_keep_poly_space():
     assert pads[1].x0 - pads[0].x1 == pytest.approx(TABLE.poly_space, abs=1e-9)
 
 
-# refusals of the one-column path
+def test_buffer_antenna_areas_by_hand():
+    text = lef.text(drawn("gcs_buf_2"))
+    gate = re.search(r"PIN A\b.*?ANTENNAGATEAREA ([\d.]+)", text, re.S)
+    diff = re.search(r"PIN X\b.*?ANTENNADIFFAREA ([\d.]+)", text, re.S)
+    # X lies between the two output gates, 0.46 - 0.15 apart, over both strips
+    assert float(gate.group(1)) == pytest.approx((0.42 + 0.895) * 0.15, abs=1e-6)
+    assert float(diff.group(1)) == pytest.approx((0.46 - 0.15) * (0.42 + 0.895), abs=1e-6)
 
-def test_a_device_wider_than_its_strip_needs_folding():
-    source = (ROOT / "cells" / "gcs_inv_1.cdl").read_text().replace("W=0.895", "W=0.9")
-    with pytest.raises(synth.SynthError, match="needs folding"):
-        synth.build(inverter(source), TABLE)
+
+# the buffer
+
+def test_buffer_folds_its_output_stage_into_two_gates():
+    drawing = drawn("gcs_buf_2")
+    gates = sorted((s for s in drawing.rects if s.layer == "poly" and s.height > 1.0), key=lambda s: s.x0)
+    assert len(gates) == 3
+    assert [round((g.x0 + g.x1) / 2, 3) for g in gates] == [0.69, 1.15, 1.61]
+    assert round(drawing.width, 3) == 2.3
 
 
-def test_the_widest_strip_device_still_fits():
+@pytest.mark.parametrize("cell", LOGIC + CHAINS)
+def test_one_cell_builds_within_a_second(cell):
+    start = time.perf_counter()
+    drawn(cell)
+    assert time.perf_counter() - start < 1.0
+
+
+def test_the_chain_cases_are_all_here():
+    assert CHAINS == ["case_aoi21", "case_inv4", "case_invp", "case_nand2", "case_nor2", "case_split"]
+
+
+# the chain synthesiser on netlists other than the library's
+
+def inverter_variant(old, new):
+    return inverter((ROOT / "cells" / "gcs_inv_1.cdl").read_text().replace(old, new))
+
+
+def test_a_device_wider_than_its_strip_is_folded():
+    drawing = synth.build(inverter_variant("W=0.895", "W=0.9"), TABLE)
+    gates = [s for s in drawing.rects if s.layer == "poly" and s.height > 1.0]
+    assert len(gates) == 2
+
+
+def test_the_widest_strip_device_still_fits_one_gate():
     source = (ROOT / "cells" / "gcs_inv_1.cdl").read_text()
     assert "W=0.895" in source and "W=0.42" in source
-    synth.build(inverter(source), TABLE)
+    drawing = synth.build(inverter(source), TABLE)
+    assert len([s for s in drawing.rects if s.layer == "poly" and s.height > 1.0]) == 1
 
 
-def test_one_column_refuses_two_gates_and_three_devices():
-    source = (ROOT / "cells" / "gcs_inv_1.cdl").read_text()
-    split = source.replace("MP0 Y A VPWR", "MP0 Y B VPWR").replace("gcs_inv_1 A VGND", "gcs_inv_1 A B VGND")
-    with pytest.raises(synth.SynthError, match="different gates"):
-        synth.build(inverter(split), TABLE)
-    extra = source.replace(".ENDS", "MN1 Y A VGND VNB nfet_01v8_lvt W=0.42 L=0.15\n.ENDS")
-    with pytest.raises(synth.SynthError, match="found 3 devices"):
-        synth.build(inverter(extra), TABLE)
+def test_an_n_width_that_cannot_fold_names_the_device():
+    with pytest.raises(synth.SynthError, match="gcs_inv_1: MN0: W=0.63 cannot be cut"):
+        synth.build(inverter_variant("W=0.42", "W=0.63"), TABLE)
+
+
+def test_a_gate_on_a_supply_is_refused():
+    text = (ROOT / "cells" / "gcs_inv_1.cdl").read_text().replace(
+        ".ENDS", "MN1 Y VGND VGND VNB nfet_01v8_lvt W=0.42 L=0.15\n.ENDS")
+    with pytest.raises(synth.SynthError, match="gate on VGND"):
+        synth.build(inverter(text), TABLE)
+
+
+def test_split_gates_and_a_parallel_device_build():
+    split = (ROOT / "cells" / "gcs_inv_1.cdl").read_text().replace("MP0 Y A VPWR", "MP0 Y B VPWR")
+    split = split.replace("gcs_inv_1 A VGND", "gcs_inv_1 A B VGND")
+    assert set(synth.build(inverter(split), TABLE).pins) >= {"A", "B", "Y"}
+    extra = (ROOT / "cells" / "gcs_inv_1.cdl").read_text().replace(
+        ".ENDS", "MN1 Y A VGND VNB nfet_01v8_lvt W=0.42 L=0.15\n.ENDS")
+    assert set(synth.build(inverter(extra), TABLE).pins) >= {"A", "Y"}
 
 
 def test_unknown_physical_cell_is_refused():

@@ -1,9 +1,15 @@
-"""Netlist to row-cell layout: the one-column path and the physical cells."""
+"""Netlist to row-cell layout, and the physical cells drawn from the table."""
 
 from __future__ import annotations
 
-from .draw import Drawing
-from .netlist import SUPPLIES, Cell, Device
+import math
+from collections import defaultdict
+
+from .draw import Drawing, Rect, graded_offsets
+from .fold import FoldError, fold_all
+from .netlist import SUPPLIES, Cell
+from .place import PlaceError, Placement, order, pair, place
+from .route import CellGrid, Route, RouteError, cell_grid, route_cell
 from .rules import Rules
 
 
@@ -70,132 +76,251 @@ def fit_gates(rules: Rules, count: int, length: float) -> tuple[float, list[floa
         sites += 1
 
 
-def _column_pair(cell: Cell) -> tuple[Device, Device]:
-    if len(cell.devices) != 2:
-        raise SynthError(f"{cell.name}: the one-column path takes one P and one N device, "
-                         f"found {len(cell.devices)} devices")
-    n = [d for d in cell.devices if d.kind == "n"]
-    p = [d for d in cell.devices if d.kind == "p"]
-    if len(n) != 1 or len(p) != 1:
-        raise SynthError(f"{cell.name}: the one-column path takes one P and one N device")
-    if n[0].gate != p[0].gate:
-        raise SynthError(f"{cell.name}: {n[0].name} and {p[0].name} have different gates")
-    for device in (n[0], p[0]):
-        if device.m != 1 or device.nf != 1:
-            raise SynthError(f"{cell.name}: {device.name} has m or nf above 1, which needs folding")
-    return n[0], p[0]
-
-
-def one_column(cell: Cell, rules: Rules) -> Drawing:
-    """One P/N column under one gate, contacts at both ends, routed on li1."""
-    n, p = _column_pair(cell)
-    r = rules
-    for device, limit in ((n, r.wn_max), (p, r.wp_max)):
-        if device.w > limit + 1e-9:
-            raise SynthError(f"{cell.name}: {device.name} W={device.w:g} is wider than its strip "
-                             f"({limit:g}) and needs folding")
-    if abs(n.l - p.l) > 1e-9:
-        raise SynthError(f"{cell.name}: one column needs one gate length, got {n.l:g} and {p.l:g}")
-
-    # width: contact, the gate on a track, contact
-    width, (gate_x,), (left_x, right_x) = fit_gates(r, 1, n.l)
-    drawing = Drawing(cell.name, r, width)
-    drawing.frame()
-    tracks = r.li1_tracks(drawing.width)
-
-    # strips, aligned to the channel
-    n_top = r.n_strip[1]
-    p_bottom = r.p_strip[0]
-    n_span = (n_top - n.w, n_top)
-    p_span = (p_bottom, p_bottom + p.w)
-    x0, x1 = r.diff_edge_margin, drawing.width - r.diff_edge_margin
-    drawing.diffusion(x0, x1, *n_span)
-    drawing.diffusion(x0, x1, *p_span)
-    drawing.gate(gate_x, n_span[0] - r.poly_endcap, p_span[1] + r.poly_endcap, n.l)
-
-    # source and drain: supplies to the left where the device allows it
-    terminals = {}
-    for device, span, rail_net in ((n, n_span, "VGND"), (p, p_span, "VPWR")):
-        left, right = device.source, device.drain
-        if right == rail_net and left != rail_net:
-            left, right = right, left
-        terminals[device.kind] = (left, right, span)
-
-    li_by_net: dict[str, list] = {}
-    # li1 per net, for the routes below
-    for kind, (left, right, span) in terminals.items():
-        for x, net in ((left_x, left), (right_x, right)):
-            shape = drawing.diff_contacts(x, *span)
-            li_by_net.setdefault(net, []).append((x, shape))
-            length = (gate_x - x0 if x == left_x else x1 - gate_x) - n.l / 2
-            if net not in SUPPLIES:
-                drawing.antenna_diff[net] = drawing.antenna_diff.get(net, 0.0) + length * (span[1] - span[0])
-
-    # gate contact and pad
-    drawing.npc_band()
-    pad = drawing.poly_contact(gate_x)
-    gate_net = n.gate
-    drawing.antenna_gate[gate_net] = n.w * n.l + p.w * p.l
-
-    # supplies strap to their rails
-    for net, pieces in li_by_net.items():
-        if net in SUPPLIES:
-            rail_y = 0.0 if net == "VGND" else r.height
-            for _, shape in pieces:
-                drawing.stretch(shape, rail_y)
-
-    # signal nets: join N and P contacts of one net with one li1 bar
-    ports = set(cell.signal_ports)
-    for net, pieces in li_by_net.items():
-        if net in SUPPLIES:
-            continue
-        if net == gate_net:
-            raise SynthError(f"{cell.name}: net {net} is both a gate and a diffusion node, "
-                             "which the one-column path cannot route")
-        xs = {x for x, _ in pieces}
-        if len(xs) != 1:
-            raise SynthError(f"{cell.name}: net {net} sits on both sides of the gate, "
-                             "which the one-column path cannot route")
-        x = xs.pop()
-        y0 = min(s.y0 for _, s in pieces)
-        y1 = max(s.y1 for _, s in pieces)
-        bar_x0 = min(s.x0 for _, s in pieces)
-        bar_x1 = max(s.x1 for _, s in pieces)
-        if net in ports:
-            track = min(tracks, key=lambda t: abs(t - x))
-            bar_x0 = min(bar_x0, track - r.li_width / 2)
-            bar_x1 = max(bar_x1, track + r.li_width / 2)
-            _check_track_crossing(cell.name, net, r, (bar_x0, bar_x1), (y0, y1), track)
-        bar = drawing.rect("li1", bar_x0, y0, bar_x1, y1)
-        if net in ports:
-            drawing.pin(net, "li1", bar, direction="OUTPUT")
-
-    if gate_net in ports:
-        _check_track_crossing(cell.name, gate_net, r, (pad.x0, pad.x1), (pad.y0, pad.y1), gate_x)
-        area = pad.width * pad.height
-        if area < r.li_area + 1e-9:
-            extra = r.snap((r.li_area - area) / pad.width + r.grid)
-            pad = drawing.rect("li1", pad.x0, pad.y0, pad.x1, pad.y1 + extra)
-        drawing.pin(gate_net, "li1", pad, direction="INPUT")
-    else:
-        raise SynthError(f"{cell.name}: gate net {gate_net} is internal; the one-column path has no route for it")
-
-    for port in cell.signal_ports:
-        if port not in drawing.pins:
-            raise SynthError(f"{cell.name}: port {port} was not routed to a pin")
-    return drawing
-
-
-def _check_track_crossing(name, net, r: Rules, xs, ys, track) -> None:
-    """A pin must hold an mcon on its li1 track at some free met1 track."""
-    half = r.mcon_size / 2
-    if not (xs[0] <= track - half + 1e-9 and track + half <= xs[1] + 1e-9):
-        raise SynthError(f"{name}: pin {net} does not cover li1 track x={track}")
-    for y in r.free_met1_tracks:
-        if ys[0] <= y - half + 1e-9 and y + half <= ys[1] + 1e-9:
-            return
-    raise SynthError(f"{name}: pin {net} covers no met1 track where an mcon fits")
+# orders tried, best first, and sites added when a cell will not route at its placed width
+ORDERS_TRIED = 8
+EXTRA_SITES = 2
 
 
 def build(cell: Cell, rules: Rules) -> Drawing:
-    return one_column(cell, rules)
+    """Fold, pair, order, place, route and draw one cell."""
+    if not cell.devices:
+        raise SynthError(f"{cell.name}: no devices; physical cells are drawn from the table")
+    try:
+        units = pair(fold_all(cell.devices, rules))
+        candidates = order(units)
+    except (FoldError, PlaceError) as error:
+        raise SynthError(f"{cell.name}: {error}") from None
+
+    failures = []
+    for lines in candidates[:ORDERS_TRIED]:
+        try:
+            placement = place(lines, rules)
+        except PlaceError as error:
+            failures.append(error)
+            continue
+        for extra in range(EXTRA_SITES + 1):
+            sites = placement.sites + extra
+            try:
+                grid = cell_grid(placement, cell.signal_ports, rules, sites)
+                routes = route_cell(grid)
+            except RouteError as error:
+                failures.append(error)
+                continue
+            return draw_cell(cell, placement, grid, routes, rules, sites)
+    raise SynthError(f"{cell.name}: no placement routed; {failures[0]}")
+
+
+def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str, Route],
+              rules: Rules, sites: int) -> Drawing:
+    r = rules
+    geo = grid.geometry
+    half = r.site_width / 2
+    drawing = Drawing(cell.name, r, sites * r.site_width)
+    drawing.frame()
+    x_of = lambda i: round(i * half, 6)
+    by_net: dict[str, dict[str, list[Rect]]] = defaultdict(lambda: defaultdict(list))
+
+    def add(net: str, layer: str, x0, y0, x1, y1) -> Rect:
+        box = tuple(sorted((r.snap(x0), r.snap(x1)))) + tuple(sorted((r.snap(y0), r.snap(y1))))
+        for shape in by_net[net][layer]:
+            if (shape.x0, shape.x1, shape.y0, shape.y1) == box:
+                return shape
+        shape = drawing.rect(layer, x0, y0, x1, y1)
+        by_net[net][layer].append(shape)
+        return shape
+
+    # diffusion and gates
+    for _, x0, x1, y0, y1 in placement.diffusion:
+        drawing.diffusion(x0, x1, y0, y1)
+    pcon0, pcon1 = r.pcon_y
+    strap = (r.snap(pcon0 - r.poly_enclose_licon_end), r.snap(pcon1 + r.poly_enclose_licon_end))
+    for line, g in zip(placement.lines, placement.gates):
+        bottom = (r.n_strip[1] - line.n.w - r.poly_endcap) if line.n else strap[0]
+        top = (r.p_strip[0] + line.p.w + r.poly_endcap) if line.p else strap[1]
+        shape = drawing.gate(x_of(g), bottom, top, line.l)
+        by_net[line.gate]["poly"].append(shape)
+        area = sum(h.w for h in (line.n, line.p) if h is not None) * line.l
+        drawing.antenna_gate[line.gate] = round(drawing.antenna_gate.get(line.gate, 0.0) + area, 6)
+    for node in placement.nodes:
+        if node.net not in SUPPLIES:
+            drawing.antenna_diff[node.net] = round(drawing.antenna_diff.get(node.net, 0.0) + node.area, 6)
+
+    # diffusion contacts and supply straps
+    for node, licons, (y0, y1), _ in grid.contacts:
+        x = x_of(node.position)
+        for bottom in licons:
+            drawing.rect("licon1", x - r.licon_size / 2, bottom, x + r.licon_size / 2, bottom + r.licon_size)
+        add(node.net, "li1", x - r.li_width / 2, y0, x + r.li_width / 2, y1)
+
+    # pads, with graded offsets along runs of neighbouring pads
+    pads = sorted((a[1], net) for net, route in routes.items() for edge in route.edges
+                  for a in edge if a[0] == "po" and any(b[0] == "li" for b in edge))
+    offsets = _pad_offsets(pads, r)
+    if pads:
+        drawing.npc_band()
+    for position, net in pads:
+        offset = offsets[position]
+        x = x_of(position)
+        pad_x = x + offset
+        drawing.rect("licon1", pad_x - r.licon_size / 2, pcon0, pad_x + r.licon_size / 2, pcon1)
+        add(net, "poly", pad_x - r.licon_size / 2 - r.poly_enclose_licon, strap[0],
+            pad_x + r.licon_size / 2 + r.poly_enclose_licon, strap[1])
+        level = geo.levels[geo.pad_level]
+        add(net, "li1", min(x, pad_x) - r.li_width / 2, level.y0, max(x, pad_x) + r.li_width / 2, level.y1)
+
+    # routed wires
+    for net, route in sorted(routes.items()):
+        fixed = {node for node, owner in grid.fixed.items() if owner == net}
+        for node in sorted(route.nodes, key=repr):
+            if node[0] == "li" and node not in fixed:
+                level = geo.levels[node[2]]
+                add(net, "li1", x_of(node[1]) - r.li_width / 2, level.y0, x_of(node[1]) + r.li_width / 2, level.y1)
+        for edge in sorted(route.edges, key=lambda e: sorted(map(repr, e))):
+            a, b = sorted(edge, key=repr)
+            kinds = {a[0], b[0]}
+            if kinds == {"li"}:
+                _li_edge(add, net, a, b, geo, r, x_of)
+            elif kinds == {"m1"}:
+                _m1_edge(add, net, a, b, geo, r, x_of)
+            elif kinds == {"po"}:
+                i, j = sorted((a[1], b[1]))
+                add(net, "poly", x_of(i) - r.poly_width / 2, strap[0], x_of(j) + r.poly_width / 2, strap[1])
+            elif kinds == {"mc", "m1"}:
+                mc = a if a[0] == "mc" else b
+                x, y = x_of(mc[1]), geo.tracks[mc[2]]
+                drawing.centred("mcon", x, y, r.mcon_size, r.mcon_size)
+                add(net, "met1", x - r.mcon_size / 2 - r.met1_enclose_mcon_end, y - r.mcon_size / 2 - r.met1_enclose_mcon,
+                    x + r.mcon_size / 2 + r.met1_enclose_mcon_end, y + r.mcon_size / 2 + r.met1_enclose_mcon)
+
+    # same-net neighbours that no edge joins would leave a notch, so they are joined
+    for net, route in sorted(routes.items()):
+        for kind, x0, y0, x1, y1 in _joins(route, grid, pads, r, x_of):
+            add(net, kind, x0, y0, x1, y1)
+    for net, layers in sorted(by_net.items()):
+        for x0, y0, x1, y1 in _li_column_joins(layers["li1"], r):
+            add(net, "li1", x0, y0, x1, y1)
+
+    # pins: every li1 shape of a port's net
+    diffusion_nets = {node.net for node in placement.nodes}
+    for port in cell.signal_ports:
+        shapes = by_net.get(port, {}).get("li1", [])
+        if not shapes:
+            raise SynthError(f"{cell.name}: port {port} was not routed to a pin")
+        direction = "OUTPUT" if port in diffusion_nets else "INPUT"
+        for shape in sorted(shapes, key=lambda s: (s.x0, s.y0, s.x1, s.y1)):
+            drawing.pin(port, "li1", shape, direction=direction)
+    return drawing
+
+
+def _li_edge(add, net, a, b, geo, r, x_of):
+    if a[1] == b[1]:
+        low, high = sorted((geo.levels[a[2]], geo.levels[b[2]]), key=lambda lv: lv.y0)
+        x = x_of(a[1])
+        add(net, "li1", x - r.li_width / 2, low.y0, x + r.li_width / 2, high.y1)
+    else:
+        level = geo.levels[a[2]]
+        i, j = sorted((a[1], b[1]))
+        add(net, "li1", x_of(i) - r.li_width / 2, level.y0, x_of(j) + r.li_width / 2, level.y1)
+
+
+def _m1_edge(add, net, a, b, geo, r, x_of):
+    half = r.met1_width / 2
+    if a[1] == b[1]:
+        x = x_of(a[1])
+        y0, y1 = sorted((geo.tracks[a[2]], geo.tracks[b[2]]))
+        add(net, "met1", x - half, y0 - half, x + half, y1 + half)
+    else:
+        y = geo.tracks[a[2]]
+        i, j = sorted((a[1], b[1]))
+        add(net, "met1", x_of(i) - half, y - half, x_of(j) + half, y + half)
+
+
+def _pad_offsets(pads: list[tuple[int, str]], rules: Rules) -> dict[int, float]:
+    """Graded offsets for runs of pads of different nets one contacted pitch apart."""
+    offsets = {}
+    run: list[tuple[int, str]] = []
+    for position, net in pads + [(None, None)]:
+        joined = (run and position is not None and position - run[-1][0] == 2 and net != run[-1][1])
+        if run and not joined:
+            try:
+                shifts = graded_offsets(len(run), rules)
+            except ValueError as error:
+                raise SynthError(f"gate contacts at positions {run[0][0]} to {run[-1][0]}: {error}") from None
+            for (p, _), shift in zip(run, shifts):
+                offsets[p] = shift
+            run = []
+        if position is not None:
+            run.append((position, net))
+    return offsets
+
+
+def _li_column_joins(shapes: list[Rect], r: Rules) -> list[tuple[float, float, float, float]]:
+    """Join neighbouring li1 columns of one net wherever both run side by side.
+
+    Columns sit half a site apart, so two li1 columns of one net that overlap in y leave a
+    0.06 um slot between them unless something bridges it.
+    """
+    half = r.site_width / 2
+    cover: dict[int, list[tuple[float, float]]] = defaultdict(list)
+    bridge: dict[int, list[tuple[float, float]]] = defaultdict(list)
+    for shape in shapes:
+        first = math.ceil((shape.x0 + r.li_width / 2) / half - 1e-6)
+        last = math.floor((shape.x1 - r.li_width / 2) / half + 1e-6)
+        for column in range(first, last + 1):
+            cover[column].append((shape.y0, shape.y1))
+            if column < last:
+                bridge[column].append((shape.y0, shape.y1))
+    fills = []
+    for column in sorted(cover):
+        for a0, a1 in cover[column]:
+            for b0, b1 in cover.get(column + 1, ()):
+                low, high = max(a0, b0), min(a1, b1)
+                if high <= low + 1e-9:
+                    continue
+                if any(c0 <= low + 1e-9 and high <= c1 + 1e-9 for c0, c1 in bridge[column]):
+                    continue
+                fills.append((column * half - r.li_width / 2, low, (column + 1) * half + r.li_width / 2, high))
+    return list(dict.fromkeys(fills))
+
+
+def _joins(route: Route, grid: CellGrid, pads, r: Rules, x_of):
+    """Rectangles that join same-net nodes lying within each other's spacing but not joined by an edge."""
+    geo = grid.geometry
+    nodes = route.nodes
+    edges = route.edges
+    mcons = {("m1", n[1], n[2]) for n in nodes if n[0] == "mc"}
+    padded = {p for p, net in pads if net == route.net}
+    found = []
+    for node in sorted(nodes, key=repr):
+        if node[0] == "li":
+            continue
+        elif node[0] == "m1":
+            _, i, t = node
+            for other in (("m1", i + 1, t), ("m1", i, t + 1), ("m1", i + 1, t + 1), ("m1", i - 1, t + 1)):
+                if other not in nodes or frozenset((node, other)) in edges:
+                    continue
+                if other[2] != t and not (node in mcons and other in mcons):
+                    continue
+                a, b = sorted((node, other))
+                half_x = r.mcon_size / 2 + r.met1_enclose_mcon_end
+                half_y = r.mcon_size / 2 + r.met1_enclose_mcon
+                found.append(("met1", x_of(a[1]) - half_x, geo.tracks[min(a[2], b[2])] - half_y,
+                              x_of(b[1]) + half_x, geo.tracks[max(a[2], b[2])] + half_y))
+        elif node[0] == "po":
+            _, i = node
+            joined = lambda j: frozenset((("po", j), ("po", j + 1))) in edges
+            if ("po", i + 1) in nodes and not joined(i):
+                found.append(("poly", i, i + 1))
+            elif (("po", i + 2) in nodes and i in padded and i + 2 in padded
+                  and not (joined(i) and joined(i + 1))):
+                found.append(("poly", i, i + 2))
+    shapes = []
+    pcon0, pcon1 = r.pcon_y
+    for item in found:
+        if item[0] == "poly":
+            _, i, j = item
+            shapes.append(("poly", x_of(i) - r.poly_width / 2, pcon0 - r.poly_enclose_licon_end,
+                           x_of(j) + r.poly_width / 2, pcon1 + r.poly_enclose_licon_end))
+        else:
+            shapes.append(item)
+    return shapes

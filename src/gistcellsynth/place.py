@@ -1,0 +1,289 @@
+"""Pairing of P and N groups into columns, and their placement in one row of gates.
+
+Positions count half sites: position i lies at x = i * site_width / 2, so odd positions are
+the li1 tracks. Gates sit one contacted pitch (two positions) apart where diffusion is
+shared, and diffusion contacts sit on the positions between them.
+"""
+
+from __future__ import annotations
+
+import itertools
+import math
+from dataclasses import dataclass
+
+from .fold import Finger, Group
+from .rules import Rules
+
+STRIPS = ("n", "p")
+
+
+class PlaceError(ValueError):
+    """A set of devices that cannot be placed, with the reason."""
+
+
+@dataclass(frozen=True)
+class Half:
+    """One finger as it is placed: its nets on the left and right of its gate."""
+
+    finger: Finger
+    left: str
+    right: str
+
+    @property
+    def w(self) -> float:
+        return self.finger.w
+
+
+@dataclass(frozen=True)
+class Line:
+    """One poly line with at most one finger in each strip."""
+
+    gate: str
+    l: float
+    n: Half | None
+    p: Half | None
+
+    def half(self, strip: str) -> Half | None:
+        return self.n if strip == "n" else self.p
+
+    def mirrored(self) -> "Line":
+        flip = lambda h: None if h is None else Half(h.finger, h.right, h.left)
+        return Line(self.gate, self.l, flip(self.n), flip(self.p))
+
+
+@dataclass(frozen=True)
+class Unit:
+    """Paired groups that stay together: an N group and a P group on one gate net, or one alone."""
+
+    n: Group | None
+    p: Group | None
+
+    @property
+    def gate(self) -> str:
+        return (self.n or self.p).gate
+
+    @property
+    def size(self) -> int:
+        return max(len(g.fingers) for g in (self.n, self.p) if g is not None)
+
+    def lines(self, orientation: tuple[bool, bool, bool]) -> list[Line]:
+        """Lines for an orientation (mirror, flip N, flip P)."""
+        mirror, flip_n, flip_p = orientation
+        halves = {}
+        for strip, group, flip in (("n", self.n, flip_n), ("p", self.p, flip_p)):
+            placed = []
+            if group is not None:
+                for k, finger in enumerate(group.fingers):
+                    drain_left = (k % 2 == 0) != flip
+                    left, right = (finger.drain, finger.source) if drain_left else (finger.source, finger.drain)
+                    placed.append(Half(finger, left, right))
+            halves[strip] = placed
+        lines = []
+        for k in range(self.size):
+            n = halves["n"][k] if k < len(halves["n"]) else None
+            p = halves["p"][k] if k < len(halves["p"]) else None
+            gates = {h.finger.gate for h in (n, p) if h is not None}
+            if len(gates) != 1:
+                raise PlaceError(f"one poly line would join gate nets {' and '.join(sorted(gates))}")
+            lengths = {h.finger.l for h in (n, p) if h is not None}
+            if len(lengths) != 1:
+                raise PlaceError(f"gate {gates.pop()}: one poly line needs one length, got "
+                                 f"{' and '.join(f'{x:g}' for x in sorted(lengths))}")
+            lines.append(Line(gates.pop(), lengths.pop(), n, p))
+        if mirror:
+            lines = [line.mirrored() for line in reversed(lines)]
+        return lines
+
+    def orientations(self) -> list[tuple[bool, bool, bool]]:
+        return list(itertools.product((False, True), repeat=3))
+
+
+def pair(groups: list[Group]) -> list[Unit]:
+    """P and N groups with the same gate net pair up in netlist order; the rest stand alone."""
+    by_gate: dict[str, dict[str, list[Group]]] = {}
+    for group in groups:
+        by_gate.setdefault(group.gate, {"n": [], "p": []})[group.kind].append(group)
+    units = []
+    for gate, kinds in by_gate.items():
+        for n, p in itertools.zip_longest(kinds["n"], kinds["p"]):
+            units.append(Unit(n, p))
+    return units
+
+
+@dataclass(frozen=True)
+class Node:
+    """A diffusion node between gates (or at a run end), with the position of its contact."""
+
+    strip: str
+    position: int
+    net: str
+    x0: float
+    x1: float
+    area: float
+
+
+@dataclass
+class Placement:
+    lines: list[Line]
+    gates: list[int]
+    nodes: list[Node]
+    diffusion: list[tuple[str, float, float, float, float]]
+    sites: int
+    breaks: int
+
+
+def boundary_breaks(left: Line, right: Line) -> int:
+    for strip in STRIPS:
+        a, b = left.half(strip), right.half(strip)
+        if a is not None and b is not None and a.right != b.left:
+            return 1
+    return 0
+
+
+def _strip_span(strip: str, w: float, rules: Rules) -> tuple[float, float]:
+    if strip == "n":
+        top = rules.n_strip[1]
+        return (round(top - w, 6), top)
+    bottom = rules.p_strip[0]
+    return (bottom, round(bottom + w, 6))
+
+
+def place(lines: list[Line], rules: Rules) -> Placement:
+    """Gates left to right on the half-site grid, sharing diffusion where the touching nets are equal."""
+    if not lines:
+        raise PlaceError("nothing to place")
+    half = rules.site_width / 2
+    end = diffusion_end(rules)
+    if half - lines[0].l / 2 + end < rules.diff_past_gate - 1e-9:
+        raise PlaceError("an end contact leaves too little diffusion past the gate (poly.7)")
+    # contacts of two runs in one strip stay difftap.3 apart
+    run_gap = math.ceil((2 * end + rules.difftap_space) / half - 1e-9)
+    break_positions = max(run_gap + 2, math.ceil(rules.break_width / half - 1e-9))
+
+    gates: list[int] = []
+    last: dict[str, int | None] = {"n": None, "p": None}
+    breaks = 0
+    for k, line in enumerate(lines):
+        need = 3 if k == 0 else gates[-1] + 2
+        for strip in STRIPS:
+            here = line.half(strip)
+            if here is None or last[strip] is None:
+                continue
+            before = lines[k - 1].half(strip)
+            if before is not None and before.right == here.left:
+                continue
+            need = max(need, last[strip] + break_positions)
+        if k and boundary_breaks(lines[k - 1], line):
+            breaks += 1
+        gates.append(need)
+        for strip in STRIPS:
+            if line.half(strip) is not None:
+                last[strip] = need
+
+    # diffusion runs and their nodes
+    nodes: list[Node] = []
+    diffusion = []
+    for strip in STRIPS:
+        run: list[int] = []
+        for k, line in enumerate(lines + [None]):
+            here = None if line is None else line.half(strip)
+            joins = (here is not None and run and run[-1] == k - 1
+                     and lines[k - 1].half(strip).right == here.left)
+            if run and not joins:
+                _run(strip, run, lines, gates, rules, end, nodes, diffusion)
+                run = []
+            if here is not None:
+                run.append(k)
+
+    right = max(d[2] for d in diffusion)
+    sites = max(1, math.ceil((right + rules.diff_edge_margin) / rules.site_width - 1e-9))
+    return Placement(lines, gates, nodes, diffusion, sites, breaks)
+
+
+def diffusion_end(rules: Rules) -> float:
+    """How far diffusion runs past the centre of an end contact."""
+    return rules.snap(rules.licon_size / 2 + rules.diff_enclose_licon)
+
+
+def _run(strip, run, lines, gates, rules, end, nodes, diffusion) -> None:
+    half = rules.site_width / 2
+    xs = [gates[k] * half for k in run]
+    first, last = lines[run[0]].half(strip), lines[run[-1]].half(strip)
+    left_x = xs[0] - half - end
+    right_x = xs[-1] + half + end
+
+    # rectangles: one per line, split at the contact between lines of unequal width
+    bounds = [left_x]
+    for a, b in zip(xs, xs[1:]):
+        bounds.append(a + half)
+    bounds.append(right_x)
+    widths = [lines[k].half(strip).w for k in run]
+    start = 0
+    for k in range(1, len(run) + 1):
+        if k == len(run) or abs(widths[k] - widths[start]) > 1e-9:
+            y0, y1 = _strip_span(strip, widths[start], rules)
+            x0 = bounds[start]
+            x1 = bounds[k] if k < len(run) else right_x
+            diffusion.append((strip, rules.snap(x0), rules.snap(x1), y0, y1))
+            start = k
+
+    # nodes: the run's two ends and one between each pair of lines
+    length = lambda k: lines[k].l
+    entries = [(gates[run[0]] - 1, first.left, left_x, xs[0] - length(run[0]) / 2, widths[0])]
+    for j in range(len(run) - 1):
+        a, b = run[j], run[j + 1]
+        x0 = xs[j] + length(a) / 2
+        x1 = xs[j + 1] - length(b) / 2
+        w = min(widths[j], widths[j + 1])
+        entries.append((gates[a] + 1, lines[a].half(strip).right, x0, x1, w))
+    entries.append((gates[run[-1]] + 1, last.right, xs[-1] + length(run[-1]) / 2, right_x, widths[-1]))
+    for position, net, x0, x1, w in entries:
+        nodes.append(Node(strip, position, net, rules.snap(x0), rules.snap(x1), round((x1 - x0) * w, 6)))
+
+
+def order(units: list[Unit], exhaustive_limit: int = 6) -> list[list[Line]]:
+    """Candidate line sequences, fewest breaks first.
+
+    Up to exhaustive_limit units every order is tried, with the orientations of each order
+    chosen by a dynamic programme along it; above that only the netlist order is used.
+    """
+    orders = itertools.permutations(range(len(units))) if len(units) <= exhaustive_limit else [tuple(range(len(units)))]
+    scored = []
+    seen = set()
+    for sequence in orders:
+        for breaks, lines in _orient(units, sequence):
+            key = tuple((l.gate, l.n and (l.n.finger, l.n.left), l.p and (l.p.finger, l.p.left)) for l in lines)
+            if key in seen:
+                continue
+            seen.add(key)
+            scored.append((breaks, len(scored), lines))
+    scored.sort(key=lambda item: (item[0], item[1]))
+    return [lines for _, _, lines in scored]
+
+
+def _orient(units, sequence):
+    """Every orientation choice with the fewest breaks for this order, as (breaks, lines)."""
+    options = [[(o, units[u].lines(o)) for o in units[u].orientations()] for u in sequence]
+    # best[k][j]: fewest breaks up to unit k ending in orientation j, with back pointers
+    best = [[(_inner(lines), [j]) for j, (_, lines) in enumerate(options[0])]]
+    for k in range(1, len(options)):
+        row = []
+        for j, (_, lines) in enumerate(options[k]):
+            choices = []
+            for i, (_, before) in enumerate(options[k - 1]):
+                cost = best[k - 1][i][0] + boundary_breaks(before[-1], lines[0]) + _inner(lines)
+                choices.append((cost, best[k - 1][i][1] + [j]))
+            low = min(c for c, _ in choices)
+            row.append((low, [path for c, path in choices if c == low][0]))
+        best.append(row)
+    low = min(c for c, _ in best[-1])
+    results = []
+    for cost, path in best[-1]:
+        if cost == low:
+            lines = [line for k, j in enumerate(path) for line in options[k][j][1]]
+            results.append((cost, lines))
+    return results
+
+
+def _inner(lines: list[Line]) -> int:
+    return sum(boundary_breaks(a, b) for a, b in zip(lines, lines[1:]))

@@ -1,0 +1,131 @@
+"""Pairing into columns and placement of one row of gates."""
+
+from pathlib import Path
+
+import pytest
+
+from gistcellsynth import fold, netlist, place, rules
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = rules.load()
+
+
+def units_of(text: str):
+    cell = netlist.parse(text, TABLE, "case.cdl")
+    return place.pair(fold.fold_all(cell.devices, TABLE))
+
+
+def cell_units(name: str):
+    return units_of((ROOT / "cells" / f"{name}.cdl").read_text())
+
+
+def nets(lines, strip):
+    return [(line.half(strip).left, line.half(strip).right) if line.half(strip) else None for line in lines]
+
+
+TWO_INVERTERS = """.SUBCKT two A B VGND VNB VPB VPWR Y Z
+MN0 Y A VGND VNB nfet_01v8_lvt W=0.42 L=0.15
+MP0 Y A VPWR VPB pfet_01v8 W=0.895 L=0.15
+MN1 Z B VGND VNB nfet_01v8_lvt W=0.42 L=0.15
+MP1 Z B VPWR VPB pfet_01v8 W=0.895 L=0.15
+.ENDS
+"""
+
+
+# pairing
+
+def test_n_and_p_groups_on_one_gate_pair_up():
+    units = cell_units("gcs_buf_2")
+    assert [(u.gate, u.n.device.name, u.p.device.name, u.size) for u in units] == [
+        ("A", "MN0", "MP0", 1), ("n1", "MN1", "MP1", 2)]
+
+
+def test_a_group_with_no_partner_stands_alone():
+    units = units_of(TWO_INVERTERS.replace("MP1 Z B", "MP1 Z A"))
+    described = [(u.gate, u.n and u.n.device.name, u.p and u.p.device.name) for u in units]
+    assert described == [("A", "MN0", "MP0"), ("A", None, "MP1"), ("B", "MN1", None)]
+
+
+def test_fingers_alternate_drain_and_source():
+    (_, output) = cell_units("gcs_buf_2")
+    lines = output.lines((False, False, False))
+    assert nets(lines, "n") == [("X", "VGND"), ("VGND", "X")]
+    flipped = output.lines((False, True, False))
+    assert nets(flipped, "n") == [("VGND", "X"), ("X", "VGND")]
+    mirrored = output.lines((True, False, False))
+    assert nets(mirrored, "n") == [("X", "VGND"), ("VGND", "X")]
+
+
+# ordering (a stand-in until the Euler construction)
+
+def test_buffer_orders_share_all_diffusion():
+    candidates = place.order(cell_units("gcs_buf_2"))
+    best = place.place(candidates[0], TABLE)
+    assert best.breaks == 0
+    assert [line.gate for line in candidates[0]] in (["A", "n1", "n1"], ["n1", "n1", "A"])
+
+
+def test_order_flips_a_group_rather_than_break():
+    # Y and Z touch unless one inverter turns round: VGND must meet VGND
+    best = place.place(place.order(units_of(TWO_INVERTERS))[0], TABLE)
+    assert best.breaks == 0
+    assert best.gates == [3, 5]
+
+
+# placement
+
+def test_inverter_placement():
+    (unit,) = cell_units("gcs_inv_1")
+    placed = place.place(unit.lines((False, False, False)), TABLE)
+    assert placed.gates == [3]
+    assert placed.sites == 3
+    assert sorted((n.strip, n.position, n.net) for n in placed.nodes) == [
+        ("n", 2, "Y"), ("n", 4, "VGND"), ("p", 2, "Y"), ("p", 4, "VPWR")]
+
+
+def test_end_node_area_by_hand():
+    (unit,) = cell_units("gcs_inv_1")
+    placed = place.place(unit.lines((False, False, False)), TABLE)
+    (node,) = [n for n in placed.nodes if n.strip == "n" and n.net == "Y"]
+    # contact at 0.46, diffusion from 0.46 - 0.125 to the gate edge at 0.69 - 0.075
+    assert (node.x0, node.x1) == (pytest.approx(0.335), pytest.approx(0.615))
+    assert node.area == pytest.approx(0.28 * 0.42)
+
+
+def test_a_break_keeps_difftap_space_and_the_break_width():
+    units = units_of(TWO_INVERTERS)
+    lines = units[0].lines((False, False, False)) + units[1].lines((False, False, False))
+    assert nets(lines, "n") == [("Y", "VGND"), ("Z", "VGND")]
+    placed = place.place(lines, TABLE)
+    assert placed.breaks == 1
+    gap = (placed.gates[1] - placed.gates[0]) * TABLE.site_width / 2
+    assert gap >= TABLE.break_width
+    n_diffusion = sorted((d[1], d[2]) for d in placed.diffusion if d[0] == "n")
+    assert len(n_diffusion) == 2
+    assert n_diffusion[1][0] - n_diffusion[0][1] >= TABLE.difftap_space - 1e-9
+
+
+def test_shared_diffusion_is_one_rectangle_per_strip():
+    candidates = place.order(cell_units("gcs_buf_2"))
+    placed = place.place(candidates[0], TABLE)
+    assert placed.gates == [3, 5, 7]
+    assert sorted(d[0] for d in placed.diffusion) == ["n", "p"]
+    assert placed.sites == 5
+
+
+def test_a_half_column_ends_its_strip_run():
+    # one N finger and two P fingers on one gate: the second line has no N diffusion
+    text = TWO_INVERTERS.split("MN1")[0].replace("W=0.895", "W=1.5") + ".ENDS\n"
+    text = text.replace("two A B VGND VNB VPB VPWR Y Z", "two A VGND VNB VPB VPWR Y")
+    (unit,) = units_of(text)
+    lines = unit.lines((False, False, False))
+    assert [line.n is not None for line in lines] == [True, False]
+    placed = place.place(lines, TABLE)
+    assert placed.gates == [3, 5]
+    n_right = max(d[2] for d in placed.diffusion if d[0] == "n")
+    assert n_right == pytest.approx(0.92 + 0.125)
+
+
+def test_nothing_to_place_is_refused():
+    with pytest.raises(place.PlaceError, match="nothing to place"):
+        place.place([], TABLE)
