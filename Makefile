@@ -3,13 +3,15 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
-GCS := $(BIN)/gcs
+# the tree's own sources come first, so a planted fault in a copy of the project takes effect
+GCS := PYTHONPATH=src $(BIN)/python -m gistcellsynth.cli
 
-CELLS := gcs_inv_1 gcs_tap_1 gcs_fill_1 gcs_fill_2
+CELLS := gcs_inv_1 gcs_buf_2 gcs_tap_1 gcs_fill_1 gcs_fill_2
 STRUCTURES := gcs_gates2_test
+CHAINS := case_nand2 case_nor2 case_aoi21 case_invp case_split case_inv4
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
 
-.PHONY: all setup cells views reports extract signoff test clean
+.PHONY: all setup cells cell views reports extract signoff test clean
 
 all: cells
 
@@ -25,7 +27,13 @@ setup: $(VENV)/.installed
 cells: setup
 	$(GCS) build $(CELLS)
 	$(GCS) build --out build/structures $(STRUCTURES)
+	$(GCS) build --out build/structures --cells-dir tests/cases/chains $(CHAINS)
 	$(GCS) mag $(CELLS)
+
+# one cell into build/, as a fault's build needs: make cell CELL=gcs_buf_2
+cell: setup
+	$(GCS) build $(CELL)
+	$(GCS) mag $(CELL)
 
 # committed views from build/
 views: cells
