@@ -75,7 +75,11 @@ The first review
      - high
      - Exact ordering of the flops blows up with folded devices.
      - Fingers stay one group; greedy Euler with its bound, bounded branch-and-bound.
-     - Not built yet (step 3).
+     - ``gistcellsynth.fold`` keeps a device's fingers as one group and ``gistcellsynth.place``
+       moves a group only whole (``tests/test_fold.py``, ``tests/test_place.py``). The Euler
+       construction, its bound and the branch-and-bound are not built yet (step 3); until
+       then ``place.order`` tries every order of up to six groups and keeps the netlist order
+       above that.
    * - R7
      - high
      - CI on two cores takes about four times as long as on eight.
@@ -86,7 +90,10 @@ The first review
      - medium
      - Issues held several days of work and faults landed late.
      - Fifteen smaller steps; each fault lands with its part.
-     - The issue list; each fault is a pending ``plan:fault`` row until its part lands.
+     - The issue list; each fault is a pending ``plan:fault`` row until its part lands. The
+       folder fault landed with gcs_buf_2: ``folder_floating_gate`` in ``signoff/gcs.toml``
+       puts the last finger of each folded device on a gate net of its own, and
+       ``signoff run --only faults`` shows ``lvs:gcs_buf_2`` failing on it.
    * - R9
      - low
      - Equation (2) fixes only n and K exp(V_T / n V_th) / I_0.
@@ -155,3 +162,25 @@ Each case was run as the shortest simulation that shows it. The decks and testbe
      - The study sweep is committed as a generated table with its generator, and CI tests
        the solver against it, which leaves 89 CPU-minutes (about 55 minutes on two cores).
      - Arithmetic only. The study is not built yet; ``plan:budget:study_sweep`` is pending.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - B1
+     - medium
+     - The rule table allowed a run of seven neighbouring contacted gates with graded pads.
+       The outermost pad of such a run moves 0.06 um towards the next gate line, which
+       leaves 0.46 - 0.075 - 0.135 - 0.06 = 0.19 um where poly.2 asks 0.21 um. Only a run
+       of two had been drawn.
+     - ``max_graded_run`` is 5, and ``gistcellsynth.rules`` refuses a table whose outermost
+       pad comes within poly.2 of the next gate line.
+     - ``tests/test_rules.py`` refuses a run of six and checks the limit by hand.

@@ -34,3 +34,16 @@ def test_a_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(report.ReportError, match="cannot read"):
         report.hd_sizes(["sky130_fd_sc_hd__inv_1"])
+
+
+def test_buffer_rows_match_a_hand_calculation():
+    text = report.template(ROOT, "abc1234")
+    # 2.30 x 2.38 beside hd's 1.84 x 2.72: 5.474 and 5.0048 um2, ratio 1.094
+    row = next(line for line in text.splitlines() if line.startswith("| gcs_buf_2 |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[1:4] == ["5", "2.30", "5.4740"]
+    assert cells[4] == "sky130_fd_sc_hd__buf_2"
+    assert float(cells[6]) == pytest.approx(1.84 * 2.72, abs=1e-4)
+    assert float(cells[7]) == pytest.approx(5.474 / 5.0048, abs=0.006)
+    assert "| gcs_buf_2 | MP1 | 1.790 | 0.895 + 0.895 |" in text
+    assert "| gcs_buf_2 | MN1 | 0.840 | 0.420 + 0.420 |" in text

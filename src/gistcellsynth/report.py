@@ -7,7 +7,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import cli, rules as rule_table
+from . import cli, fold, netlist, place, rules as rule_table, synth
 
 
 class ReportError(RuntimeError):
@@ -75,6 +75,32 @@ def template(root: Path, commit: str) -> str:
         lines.append(
             f"| {name} | {round(drawing.width / table.site_width)} | {drawing.width:.2f} | {area:.4f} | "
             f"{entry['hd']} | {width:.2f} | {width * height:.4f} | {area / (width * height):.2f} |")
+    first = 2 * table.site_width / 2
+    end = place.diffusion_end(table)
+    lines += [
+        "",
+        "A row of n gates that shares one diffusion is n + 2 sites wide. Its first contact sits at",
+        f"{first:.2f} um, because one at {first / 2:.2f} um would bring the diffusion within "
+        f"{table.diff_edge_margin:.3f} um of the",
+        f"cell edge. The last contact sits at {first:.2f} (n + 1) um, and the cell must reach "
+        f"{end + table.diff_edge_margin:.2f} um past it",
+        f"({end:.3f} um of diffusion and the {table.diff_edge_margin:.3f} um margin), which takes one more site. "
+        "gcs_buf_2 has three",
+        "gates (its input stage and two output fingers) and is five sites wide where hd's buf_2 is four.",
+        "",
+        "## Folded devices",
+        "",
+        "| cell | device | W (um) | fingers (um) |",
+        "|---|---|---|---|",
+    ]
+    for name in library:
+        path = root / "cells" / f"{name}.cdl"
+        if name in synth.PHYSICAL or not path.is_file():
+            continue
+        cell = netlist.read(path, table)
+        for group in fold.fold_all(cell.devices, table):
+            widths = " + ".join(f"{finger.w:.3f}" for finger in group.fingers)
+            lines.append(f"| {name} | {group.device.name} | {group.width:.3f} | {widths} |")
     lines += [
         "",
         "gcs_tap_1 is two sites wide where the hd tap is one. One site leaves 0.19 um of tap",
