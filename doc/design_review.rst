@@ -183,4 +183,4 @@ Found while building
        of two had been drawn.
      - ``max_graded_run`` is 5, and ``gistcellsynth.rules`` refuses a table whose outermost
        pad comes within poly.2 of the next gate line.
-     - ``tests/test_rules.py`` refuses a run of six and checks the limit by hand.
+     - ``tests/test_rules.py`` refuses a run of six, and a comment there works out the limit.

@@ -167,11 +167,12 @@ class Drawing:
         y0, y1 = r.pcon_y
         return self.rect("npc", 0, y0 - r.npc_enclose_pcon, self.width, y1 + r.npc_enclose_pcon)
 
-    def mcon(self, x: float, y: float) -> None:
+    def mcon(self, x: float, y: float) -> Rect:
+        """An mcon with its met1 pad, the longer enclosure along the horizontal met1 track."""
         r = self.rules
         self.centred("mcon", x, y, r.mcon_size, r.mcon_size)
-        self.centred("met1", x, y, r.mcon_size + 2 * r.met1_enclose_mcon,
-                     r.mcon_size + 2 * r.met1_enclose_mcon_end)
+        return self.centred("met1", x, y, r.mcon_size + 2 * r.met1_enclose_mcon_end,
+                            r.mcon_size + 2 * r.met1_enclose_mcon)
 
     def stretch(self, shape: Rect, y: float) -> Rect:
         """Replace a li1 rectangle by one reaching y, as a strap to a rail."""

@@ -161,12 +161,12 @@ def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str
     for position, net in pads:
         offset = offsets[position]
         x = x_of(position)
-        pad_x = x + offset
-        drawing.rect("licon1", pad_x - r.licon_size / 2, pcon0, pad_x + r.licon_size / 2, pcon1)
-        add(net, "poly", pad_x - r.licon_size / 2 - r.poly_enclose_licon, strap[0],
-            pad_x + r.licon_size / 2 + r.poly_enclose_licon, strap[1])
-        level = geo.levels[geo.pad_level]
-        add(net, "li1", min(x, pad_x) - r.li_width / 2, level.y0, max(x, pad_x) + r.li_width / 2, level.y1)
+        by_net[net]["li1"].append(drawing.poly_contact(x, offset))
+        if offset:
+            # a shifted pad still covers its own track, where mcons land
+            level = geo.levels[geo.pad_level]
+            add(net, "li1", min(x, x + offset) - r.li_width / 2, level.y0,
+                max(x, x + offset) + r.li_width / 2, level.y1)
 
     # routed wires
     for net, route in sorted(routes.items()):
@@ -187,10 +187,7 @@ def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str
                 add(net, "poly", x_of(i) - r.poly_width / 2, strap[0], x_of(j) + r.poly_width / 2, strap[1])
             elif kinds == {"mc", "m1"}:
                 mc = a if a[0] == "mc" else b
-                x, y = x_of(mc[1]), geo.tracks[mc[2]]
-                drawing.centred("mcon", x, y, r.mcon_size, r.mcon_size)
-                add(net, "met1", x - r.mcon_size / 2 - r.met1_enclose_mcon_end, y - r.mcon_size / 2 - r.met1_enclose_mcon,
-                    x + r.mcon_size / 2 + r.met1_enclose_mcon_end, y + r.mcon_size / 2 + r.met1_enclose_mcon)
+                by_net[net]["met1"].append(drawing.mcon(x_of(mc[1]), geo.tracks[mc[2]]))
 
     # same-net neighbours that no edge joins would leave a notch, so they are joined
     for net, route in sorted(routes.items()):
