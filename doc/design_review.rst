@@ -78,7 +78,7 @@ The first review
      - ``gistcellsynth.fold`` keeps a device's fingers as one group and ``gistcellsynth.place``
        moves a group only whole (``tests/test_fold.py``, ``tests/test_place.py``). The Euler
        construction, its bound and the branch-and-bound are not built yet (step 3); until
-       then ``place.order`` tries every order of up to six groups and keeps the netlist order
+       then ``place.order`` tries every order of up to five groups and keeps the netlist order
        above that.
    * - R7
      - high

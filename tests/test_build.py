@@ -102,6 +102,8 @@ def access_points(drawing, net):
     half = TABLE.mcon_size / 2
     points = []
     for shape in drawing.pins[net].rects:
+        if shape.layer != "li1":
+            continue
         for x in TABLE.li1_tracks(drawing.width):
             for y in TABLE.free_met1_tracks:
                 if (shape.x0 <= x - half + 1e-9 and x + half <= shape.x1 + 1e-9
@@ -110,12 +112,15 @@ def access_points(drawing, net):
     return points
 
 
-def clear_of_met1(drawing, point):
-    """No met1 of the cell comes within m1.2 of an mcon landing pad at the point."""
+def clear_of_met1(drawing, point, net):
+    """No met1 but the pin's own comes within m1.2 of an mcon landing pad at the point."""
     x, y = point
     pad = (x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+    own = {(s.x0, s.y0, s.x1, s.y1) for s in drawing.pins[net].rects if s.layer == "met1"}
     for shape in drawing.rects:
         if shape.layer != "met1" or shape.y1 < 0.5 or shape.y0 > 1.9:
+            continue
+        if (shape.x0, shape.y0, shape.x1, shape.y1) in own:
             continue
         dx = max(pad[0] - shape.x1, shape.x0 - pad[2], 0.0)
         dy = max(pad[1] - shape.y1, shape.y0 - pad[3], 0.0)
@@ -129,7 +134,7 @@ def test_every_pin_has_a_free_access_point(cell):
     drawing = drawn(cell)
     for net in ports(cell):
         assert drawing.pins[net].layer == "li1"
-        assert any(clear_of_met1(drawing, p) for p in access_points(drawing, net)), net
+        assert any(clear_of_met1(drawing, p, net) for p in access_points(drawing, net)), net
 
 
 def test_inverter_device_sizes_come_from_the_netlist():
@@ -150,6 +155,16 @@ def test_lef_antenna_areas_match_the_drawn_devices():
     assert float(gate.group(1)) == pytest.approx((0.42 + 0.895) * 0.15, abs=1e-6)
     assert float(diff.group(1)) == pytest.approx((0.615 - 0.335) * (0.42 + 0.895), abs=1e-6)
     assert "ANTENNAGATEAREA" not in text.split("PIN Y")[1].split("END Y")[0]
+
+
+def test_a_port_keeps_its_own_met1_in_its_pin():
+    text = lef.text(drawn("case_aoi222"))
+    pin = text.split("  PIN Y")[1].split("  END Y")[0]
+    obstructions = text.split("  OBS")[1]
+    met1 = re.findall(r"RECT ([\d. ]+) ;", pin.split("LAYER met1 ;")[1])
+    assert met1
+    for rect in met1:
+        assert rect not in obstructions
 
 
 def test_lef_names_site_and_size():
@@ -208,7 +223,7 @@ def test_one_cell_builds_within_a_second(cell):
 
 
 def test_the_chain_cases_are_all_here():
-    assert CHAINS == ["case_aoi21", "case_inv4", "case_invp", "case_nand2", "case_nor2", "case_split"]
+    assert CHAINS == ["case_aoi21", "case_aoi222", "case_inv4", "case_invp", "case_nand2", "case_nor2", "case_split"]
 
 
 # the chain synthesiser on netlists other than the library's

@@ -241,7 +241,7 @@ def _run(strip, run, lines, gates, rules, end, nodes, diffusion) -> None:
         nodes.append(Node(strip, position, net, rules.snap(x0), rules.snap(x1), round((x1 - x0) * w, 6)))
 
 
-def order(units: list[Unit], exhaustive_limit: int = 6) -> list[list[Line]]:
+def order(units: list[Unit], exhaustive_limit: int = 5) -> list[list[Line]]:
     """Candidate line sequences, fewest breaks first.
 
     Up to exhaustive_limit units every order is tried, with the orientations of each order

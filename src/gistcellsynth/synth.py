@@ -197,15 +197,17 @@ def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str
         for x0, y0, x1, y1 in _li_column_joins(layers["li1"], r):
             add(net, "li1", x0, y0, x1, y1)
 
-    # pins: every li1 shape of a port's net
+    # pins: every li1 shape of a port's net, and its met1, which a block router must not
+    # take for an obstruction beside the pin's own mcon landing
     diffusion_nets = {node.net for node in placement.nodes}
     for port in cell.signal_ports:
         shapes = by_net.get(port, {}).get("li1", [])
         if not shapes:
             raise SynthError(f"{cell.name}: port {port} was not routed to a pin")
         direction = "OUTPUT" if port in diffusion_nets else "INPUT"
-        for shape in sorted(shapes, key=lambda s: (s.x0, s.y0, s.x1, s.y1)):
-            drawing.pin(port, "li1", shape, direction=direction)
+        for layer in ("li1", "met1"):
+            for shape in sorted(by_net[port][layer], key=lambda s: (s.x0, s.y0, s.x1, s.y1)):
+                drawing.pin(port, layer, shape, direction=direction)
     return drawing
 
 

@@ -48,8 +48,10 @@ def text(drawing: Drawing, header: str = "") -> str:
         if net in drawing.antenna_diff:
             lines.append(f"    ANTENNADIFFAREA {drawing.antenna_diff[net]:.6f} ;")
         shapes = list(pin.rects)
-        lines += ["    PORT", f"      LAYER {pin.layer} ;"]
-        lines += [_rect(s) for s in shapes]
+        lines.append("    PORT")
+        for layer in dict.fromkeys(s.layer for s in shapes):
+            lines.append(f"      LAYER {layer} ;")
+            lines += [_rect(s) for s in shapes if s.layer == layer]
         lines += ["    END", f"  END {net}"]
         pin_shapes += [s for s in shapes if s.layer in SIGNAL_LAYERS]
 
