@@ -25,14 +25,16 @@ def inverter(text=None):
 CHAINS = sorted(path.stem for path in (ROOT / "tests" / "cases" / "chains").glob("*.cdl"))
 
 
+def source(cell):
+    return ROOT / "tests" / "cases" / "chains" if cell.startswith("case_") else ROOT / "cells"
+
+
 def drawn(cell):
-    folder = ROOT / "tests" / "cases" / "chains" if cell.startswith("case_") else ROOT / "cells"
-    return cli.drawing_for(cell, TABLE, folder)
+    return cli.drawing_for(cell, TABLE, source(cell))
 
 
 def ports(cell):
-    folder = ROOT / "tests" / "cases" / "chains" if cell.startswith("case_") else ROOT / "cells"
-    return netlist.read(folder / f"{cell}.cdl", TABLE).signal_ports
+    return netlist.read(source(cell) / f"{cell}.cdl", TABLE).signal_ports
 
 
 # repeatability

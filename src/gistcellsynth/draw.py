@@ -157,8 +157,8 @@ class Drawing:
         y0, y1 = r.pcon_y
         cx = x + offset
         self.rect("licon1", cx - r.licon_size / 2, y0, cx + r.licon_size / 2, y1)
-        self.rect("poly", cx - r.licon_size / 2 - r.poly_enclose_licon, y0 - r.poly_enclose_licon_end,
-                  cx + r.licon_size / 2 + r.poly_enclose_licon, y1 + r.poly_enclose_licon_end)
+        self.rect("poly", cx - r.licon_size / 2 - r.poly_enclose_licon, r.pad_poly_y[0],
+                  cx + r.licon_size / 2 + r.poly_enclose_licon, r.pad_poly_y[1])
         return self.rect("li1", cx - r.li_width / 2, y0 - r.li_enclose_licon_end,
                          cx + r.li_width / 2, y1 + r.li_enclose_licon_end)
 

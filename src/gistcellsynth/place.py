@@ -17,6 +17,10 @@ from .rules import Rules
 STRIPS = ("n", "p")
 
 
+# the first contact sits on position 2; one on position 1 would bring diffusion too near the edge
+FIRST_GATE = 3
+
+
 class PlaceError(ValueError):
     """A set of devices that cannot be placed, with the reason."""
 
@@ -164,7 +168,7 @@ def place(lines: list[Line], rules: Rules) -> Placement:
     last: dict[str, int | None] = {"n": None, "p": None}
     breaks = 0
     for k, line in enumerate(lines):
-        need = 3 if k == 0 else gates[-1] + 2
+        need = FIRST_GATE if k == 0 else gates[-1] + 2
         for strip in STRIPS:
             here = line.half(strip)
             if here is None or last[strip] is None:

@@ -75,7 +75,7 @@ def template(root: Path, commit: str) -> str:
         lines.append(
             f"| {name} | {round(drawing.width / table.site_width)} | {drawing.width:.2f} | {area:.4f} | "
             f"{entry['hd']} | {width:.2f} | {width * height:.4f} | {area / (width * height):.2f} |")
-    first = 2 * table.site_width / 2
+    first = (place.FIRST_GATE - 1) * table.site_width / 2
     end = place.diffusion_end(table)
     lines += [
         "",

@@ -28,6 +28,10 @@ class RouteError(ValueError):
     """A net the router cannot connect, named in the message."""
 
 
+class GridError(RouteError):
+    """A cell or template the grid cannot hold at any order or width."""
+
+
 @dataclass
 class Route:
     net: str
@@ -239,7 +243,7 @@ def geometry(rules: Rules) -> Geometry:
     mcon_half = r.mcon_size / 2
     pad_track = next((k for k, t in enumerate(tracks) if pad[0] - 1e-9 <= t - mcon_half and t + mcon_half <= pad[1] + 1e-9), None)
     if pad_track is None:
-        raise RouteError("no met1 track lands an mcon inside the gate-contact li1")
+        raise GridError("no met1 track lands an mcon inside the gate-contact li1")
 
     levels = [(pad[0], pad[1], pad_track, True)]
     for k, t in enumerate(tracks):
@@ -254,11 +258,11 @@ def geometry(rules: Rules) -> Geometry:
     levels.sort()
     for (a0, a1, *_), (b0, b1, *_) in zip(levels, levels[1:]):
         if b0 - a1 < r.li_space - 1e-9:
-            raise RouteError(f"li1 levels at {a0:g} and {b0:g} break li.3")
+            raise GridError(f"li1 levels at {a0:g} and {b0:g} break li.3")
     built = [Level(i, y0, y1, t, p) for i, (y0, y1, t, p) in enumerate(levels)]
     pad_level = next(lv.index for lv in built if lv.pad)
     if pad_level == 0 or pad_level == len(built) - 1:
-        raise RouteError("the template leaves no li1 level beside a strip")
+        raise GridError("the template leaves no li1 level beside a strip")
 
     # N contact: its li1 keeps li.3 from the VGND rail li1 and from the pad level
     n_li0 = r.snap(rail_top + r.li_space)
@@ -267,9 +271,9 @@ def geometry(rules: Rules) -> Geometry:
     below = built[pad_level - 1]
     n_li = (n_li0, max(below.y1, r.snap(n_licon[1] + r.li_enclose_licon_end)))
     if n_licon[0] < r.n_strip[0] + r.diff_enclose_licon_end - 1e-9 or n_licon[1] > r.n_strip[1] - r.diff_enclose_licon_end + 1e-9:
-        raise RouteError("no room for an N diffusion contact between the VGND rail and the gate contacts")
+        raise GridError("no room for an N diffusion contact between the VGND rail and the gate contacts")
     if n_li[1] > built[pad_level].y0 - r.li_space + 1e-9:
-        raise RouteError("the N contact li1 comes too close to the gate contacts")
+        raise GridError("the N contact li1 comes too close to the gate contacts")
     p_licon_first = r.snap(built[pad_level].y1 + r.li_space + r.li_enclose_licon_end)
     return Geometry(built, tracks, pad_level, n_licon, n_li, p_licon_first)
 
@@ -403,7 +407,7 @@ def cell_grid(placement: Placement, ports: tuple[str, ...], rules: Rules, sites:
             raise RouteError(f"two gates at one position {g}")
         fixed[node] = line.gate
         if line.gate in SUPPLIES:
-            raise RouteError(f"a gate on {line.gate} needs a route to a rail, which the router has not got")
+            raise GridError(f"a gate on {line.gate} needs a route to a rail, which the router has not got")
         terminals[line.gate].append({node})
 
     # which diffusion nodes need a contact: every node of a net with another terminal
@@ -423,13 +427,13 @@ def cell_grid(placement: Placement, ports: tuple[str, ...], rules: Rules, sites:
             raise RouteError(f"diffusion node {node.net} lies outside the cell")
         if node.strip == "n":
             if node.net == "VPWR":
-                raise RouteError("N diffusion on VPWR needs a route to the far rail, which the router has not got")
+                raise GridError("N diffusion on VPWR needs a route to the far rail, which the router has not got")
             levels_held = [geo.pad_level - 1] if node.net != "VGND" else [lv.index for lv in levels[:geo.pad_level]]
             licons = [geo.n_licon[0]]
             span = geo.n_li if node.net != "VGND" else (0.0, geo.n_li[1])
         else:
             if node.net == "VGND":
-                raise RouteError("P diffusion on VGND needs a route to the far rail, which the router has not got")
+                raise GridError("P diffusion on VGND needs a route to the far rail, which the router has not got")
             width = _node_width(placement, node)
             licons, span = p_contact(rules, geo, width)
             held = [lv.index for lv in levels[geo.pad_level + 1:] if lv.y0 < span[1] - 1e-9 and lv.y1 > span[0] + 1e-9]

@@ -90,6 +90,12 @@ class Rules:
         return (bottom, bottom + self.licon_size)
 
     @property
+    def pad_poly_y(self) -> tuple[float, float]:
+        """Poly of a gate-contact pad (and of straps in the channel): the contact row with licon.8a."""
+        y0, y1 = self.pcon_y
+        return (self.snap(y0 - self.poly_enclose_licon_end), self.snap(y1 + self.poly_enclose_licon_end))
+
+    @property
     def break_width(self) -> float:
         """Gate-centre distance across a diffusion break with both ends contacted."""
         end = self.licon_gate_space + self.licon_size + self.diff_enclose_licon

@@ -9,7 +9,7 @@ from .draw import Drawing, Rect, graded_offsets
 from .fold import FoldError, fold_all
 from .netlist import SUPPLIES, Cell
 from .place import PlaceError, Placement, order, pair, place
-from .route import CellGrid, Route, RouteError, cell_grid, route_cell
+from .route import CellGrid, GridError, Route, RouteError, cell_grid, route_cell
 from .rules import Rules
 
 
@@ -103,6 +103,8 @@ def build(cell: Cell, rules: Rules) -> Drawing:
             try:
                 grid = cell_grid(placement, cell.signal_ports, rules, sites)
                 routes = route_cell(grid)
+            except GridError as error:
+                raise SynthError(f"{cell.name}: {error}") from None
             except RouteError as error:
                 failures.append(error)
                 continue
@@ -132,8 +134,7 @@ def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str
     # diffusion and gates
     for _, x0, x1, y0, y1 in placement.diffusion:
         drawing.diffusion(x0, x1, y0, y1)
-    pcon0, pcon1 = r.pcon_y
-    strap = (r.snap(pcon0 - r.poly_enclose_licon_end), r.snap(pcon1 + r.poly_enclose_licon_end))
+    strap = r.pad_poly_y
     for line, g in zip(placement.lines, placement.gates):
         bottom = (r.n_strip[1] - line.n.w - r.poly_endcap) if line.n else strap[0]
         top = (r.p_strip[0] + line.p.w + r.poly_endcap) if line.p else strap[1]
@@ -291,9 +292,7 @@ def _joins(route: Route, grid: CellGrid, pads, r: Rules, x_of):
     padded = {p for p, net in pads if net == route.net}
     found = []
     for node in sorted(nodes, key=repr):
-        if node[0] == "li":
-            continue
-        elif node[0] == "m1":
+        if node[0] == "m1":
             _, i, t = node
             for other in (("m1", i + 1, t), ("m1", i, t + 1), ("m1", i + 1, t + 1), ("m1", i - 1, t + 1)):
                 if other not in nodes or frozenset((node, other)) in edges:
@@ -308,18 +307,13 @@ def _joins(route: Route, grid: CellGrid, pads, r: Rules, x_of):
         elif node[0] == "po":
             _, i = node
             joined = lambda j: frozenset((("po", j), ("po", j + 1))) in edges
+            far = None
             if ("po", i + 1) in nodes and not joined(i):
-                found.append(("poly", i, i + 1))
+                far = i + 1
             elif (("po", i + 2) in nodes and i in padded and i + 2 in padded
                   and not (joined(i) and joined(i + 1))):
-                found.append(("poly", i, i + 2))
-    shapes = []
-    pcon0, pcon1 = r.pcon_y
-    for item in found:
-        if item[0] == "poly":
-            _, i, j = item
-            shapes.append(("poly", x_of(i) - r.poly_width / 2, pcon0 - r.poly_enclose_licon_end,
-                           x_of(j) + r.poly_width / 2, pcon1 + r.poly_enclose_licon_end))
-        else:
-            shapes.append(item)
-    return shapes
+                far = i + 2
+            if far is not None:
+                found.append(("poly", x_of(i) - r.poly_width / 2, r.pad_poly_y[0],
+                              x_of(far) + r.poly_width / 2, r.pad_poly_y[1]))
+    return found
