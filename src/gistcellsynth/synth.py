@@ -56,26 +56,6 @@ def _tap(drawing: Drawing) -> None:
         drawing.stretch(strap, rail)
 
 
-def fit_gates(rules: Rules, count: int, length: float) -> tuple[float, list[float], list[float]]:
-    """The narrowest cell holding count gates on neighbouring li1 tracks, contacted at both
-    ends and between them; returns the width, the gate centres and the contact centres."""
-    if count < 1:
-        raise SynthError("a column needs at least one gate")
-    r = rules
-    end = r.snap(r.diff_edge_margin + r.diff_enclose_licon + r.licon_size / 2)
-    reach = length / 2 + r.licon_gate_space + r.licon_size / 2
-    sites = 1
-    while True:
-        width = sites * r.site_width
-        tracks = r.li1_tracks(width)
-        for first in range(len(tracks) - count + 1):
-            gates = tracks[first:first + count]
-            if gates[0] - reach >= end - 1e-9 and gates[-1] + reach <= width - end + 1e-9:
-                middles = [r.snap((a + b) / 2) for a, b in zip(gates, gates[1:])]
-                return width, gates, [end, *middles, r.snap(width - end)]
-        sites += 1
-
-
 # orders tried, best first, and sites added when a cell will not route at its placed width
 ORDERS_TRIED = 8
 EXTRA_SITES = 2
