@@ -41,6 +41,7 @@ views: cells
 
 reports: setup
 	$(GCS) report template
+	$(GCS) report ordering
 
 extract: cells
 	signoff extract signoff/gcs.toml

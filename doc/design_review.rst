@@ -76,10 +76,16 @@ The first review
      - Exact ordering of the flops blows up with folded devices.
      - Fingers stay one group; greedy Euler with its bound, bounded branch-and-bound.
      - ``gistcellsynth.fold`` keeps a device's fingers as one group and ``gistcellsynth.place``
-       moves a group only whole (``tests/test_fold.py``, ``tests/test_place.py``). The Euler
-       construction, its bound and the branch-and-bound are not built yet (step 3); until
-       then ``place.order`` tries every order of up to five groups and keeps the netlist order
-       above that.
+       moves a group only whole (``tests/test_fold.py``, ``tests/test_place.py``).
+       ``gistcellsynth.euler`` orders the columns by a greedy Euler walk, proves it against
+       the Euler bound and an end bound, and otherwise searches by branch-and-bound up to
+       3000 nodes. ``tests/test_euler.py`` checks every case of up to six columns against
+       ``euler.brute_force`` and 150 random sets of columns as well, and
+       ``reports/ordering.md`` gives count, bounds, proof status and time of every case and of
+       the three draft flop schematics. The 13-column case_sp13 has a common path that the
+       greedy walk misses by two breaks. gcs_dff_1 is proved at 5 breaks; the drafts of
+       gcs_dedff_1 and gcs_dff2_1 stop at the node limit with a gap, listed in
+       ``signoff/pending``.
    * - R7
      - high
      - CI on two cores takes about four times as long as on eight.
@@ -184,3 +190,15 @@ Found while building
      - ``max_graded_run`` is 5, and ``gistcellsynth.rules`` refuses a table whose outermost
        pad comes within poly.2 of the next gate line.
      - ``tests/test_rules.py`` refuses a run of six, and a comment there works out the limit.
+   * - B2
+     - medium
+     - The break count looked only at neighbours that both have a finger in a strip. A line
+       with no finger in a strip between two lines that have one (a lone P group between
+       N columns, or the second line of a column whose P device folds in two) cuts that
+       strip's diffusion, and the placer leaves the break width there, but the count stayed
+       0. case_einvp ordered TE TEB A counted no break and came out 6 sites wide, where
+       TE A TEB is 5.
+     - A break is any place where a strip that was used further left starts a new run
+       (``place.line_breaks``). The ordering, its bounds and brute force all count it so.
+     - ``tests/test_euler.py`` places case_einvp both ways, and compares the placer's count
+       with the ordering's on every small case and on 150 random sets of columns.

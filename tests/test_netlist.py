@@ -158,6 +158,36 @@ def test_missing_supply_port(table):
     assert "no VPWR port" in message
 
 
+def test_empty_p_network(table):
+    text = inverter(NMOS, "MN1 Y A VPWR VNB nfet_01v8_lvt W=0.42 L=0.15")
+    assert refusal(text, table) == f"{PATH}:1: the P network of inv is empty: no pfet devices"
+
+
+def test_empty_n_network(table):
+    text = inverter(PMOS, "MP1 Y A VGND VPB pfet_01v8 W=0.84 L=0.15")
+    assert refusal(text, table) == f"{PATH}:1: the N network of inv is empty: no nfet devices"
+
+
+def test_internal_net_on_one_drain(table):
+    text = inverter(NMOS, PMOS, "MN1 n0 A VGND VNB nfet_01v8_lvt W=0.42 L=0.15")
+    assert refusal(text, table) == f"{PATH}:4: internal net n0 touches only the drain of MN1"
+
+
+def test_internal_net_on_one_gate(table):
+    text = inverter(NMOS, PMOS, "MN1 Y n0 VGND VNB nfet_01v8_lvt W=0.42 L=0.15")
+    assert refusal(text, table) == f"{PATH}:4: internal net n0 touches only the gate of MN1"
+
+
+def test_internal_net_on_two_terminals_is_read(table):
+    stack = ["MN0 Y A n0 VNB nfet_01v8_lvt W=0.42 L=0.15", "MN1 n0 A VGND VNB nfet_01v8_lvt W=0.42 L=0.15", PMOS]
+    assert len(netlist.parse(inverter(*stack), table, PATH).devices) == 3
+
+
+def test_port_on_one_terminal_is_read(table):
+    text = inverter(NMOS, "MP0 Y B VPWR VPB pfet_01v8 W=0.84 L=0.15", ports="A B VGND VNB VPB VPWR Y")
+    assert netlist.parse(text, table, PATH).ports[1] == "B"
+
+
 def test_missing_ends(table):
     text = "\n".join(["* no end", ".SUBCKT inv A VGND VNB VPB VPWR Y", NMOS, PMOS])
     message = refusal(text, table)

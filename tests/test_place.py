@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gistcellsynth import fold, netlist, place, rules
+from gistcellsynth import euler, fold, netlist, place, rules
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = rules.load()
@@ -56,22 +56,6 @@ def test_fingers_alternate_drain_and_source():
     assert nets(mirrored, "n") == [("X", "VGND"), ("VGND", "X")]
 
 
-# ordering (a stand-in until the Euler construction)
-
-def test_buffer_orders_share_all_diffusion():
-    candidates = place.order(cell_units("gcs_buf_2"))
-    best = place.place(candidates[0], TABLE)
-    assert best.breaks == 0
-    assert [line.gate for line in candidates[0]] in (["A", "n1", "n1"], ["n1", "n1", "A"])
-
-
-def test_order_flips_a_group_rather_than_break():
-    # Y and Z touch unless one inverter turns round: VGND must meet VGND
-    best = place.place(place.order(units_of(TWO_INVERTERS))[0], TABLE)
-    assert best.breaks == 0
-    assert best.gates == [3, 5]
-
-
 # placement
 
 def test_inverter_placement():
@@ -106,8 +90,7 @@ def test_a_break_keeps_difftap_space_and_the_break_width():
 
 
 def test_shared_diffusion_is_one_rectangle_per_strip():
-    candidates = place.order(cell_units("gcs_buf_2"))
-    placed = place.place(candidates[0], TABLE)
+    placed = place.place(euler.order(cell_units("gcs_buf_2")).lines, TABLE)
     assert placed.gates == [3, 5, 7]
     assert sorted(d[0] for d in placed.diffusion) == ["n", "p"]
     assert placed.sites == 5

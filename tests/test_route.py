@@ -5,7 +5,7 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
-from gistcellsynth import fold, netlist, place, route, rules
+from gistcellsynth import euler, fold, netlist, place, route, rules
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = rules.load()
@@ -132,7 +132,7 @@ def test_a_p_strip_too_narrow_for_a_contact_is_refused():
 
 def buffer_grid(sites=None):
     cell = netlist.read(ROOT / "cells" / "gcs_buf_2.cdl", TABLE)
-    lines = place.order(place.pair(fold.fold_all(cell.devices, TABLE)))[0]
+    lines = euler.order(place.pair(fold.fold_all(cell.devices, TABLE))).lines
     placed = place.place(lines, TABLE)
     return route.cell_grid(placed, cell.signal_ports, TABLE, sites), cell
 

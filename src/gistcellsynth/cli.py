@@ -78,12 +78,13 @@ def write_mag(args) -> int:
 def write_report(args) -> int:
     from . import report
     try:
-        text = report.template(ROOT, _commit())
-    except (report.ReportError, OSError, KeyError) as error:
+        text = getattr(report, args.name)(ROOT, _commit())
+    except (report.ReportError, netlist.NetlistError, rule_table.RuleError, ValueError, OSError, KeyError) as error:
         print(f"gcs report: FAILED: {error}", file=sys.stderr)
         return 1
-    Path(args.output).write_text(text)
-    print(f"gcs report: wrote {args.output}", flush=True)
+    output = Path(args.output or f"reports/{args.name}.md")
+    output.write_text(text)
+    print(f"gcs report: wrote {output}", flush=True)
     return 0
 
 
@@ -104,8 +105,8 @@ def main(argv: list[str] | None = None) -> int:
     mag_parser.set_defaults(run=write_mag)
 
     report_parser = commands.add_parser("report", help="write a report into reports/")
-    report_parser.add_argument("name", choices=["template"])
-    report_parser.add_argument("--output", default="reports/template.md")
+    report_parser.add_argument("name", choices=["template", "ordering"])
+    report_parser.add_argument("--output", default=None, help="default reports/NAME.md")
     report_parser.set_defaults(run=write_report)
 
     args = parser.parse_args(argv)

@@ -178,6 +178,10 @@ def parse(text: str, rules: Rules, path: str = "<cdl>", cell: str | None = None)
 
 
 def _finish(name: str, ports, devices, path: str, line: int) -> Cell:
+    kinds = {device.kind for device in devices}
+    for kind, model in (("n", "nfet"), ("p", "pfet")):
+        if devices and kind not in kinds:
+            raise NetlistError(path, line, f"the {kind.upper()} network of {name} is empty: no {model} devices")
     used = set()
     for device in devices:
         used.update((device.drain, device.gate, device.source, device.body))
@@ -187,6 +191,14 @@ def _finish(name: str, ports, devices, path: str, line: int) -> Cell:
     for supply in ("VPWR", "VGND", "VPB", "VNB"):
         if devices and supply not in ports:
             raise NetlistError(path, line, f"{name} has no {supply} port")
+    touches: dict[str, list[tuple[Device, str]]] = {}
+    for device in devices:
+        for terminal in ("drain", "gate", "source"):
+            touches.setdefault(getattr(device, terminal), []).append((device, terminal))
+    for net, where in touches.items():
+        if net not in ports and len(where) == 1:
+            device, terminal = where[0]
+            raise NetlistError(path, device.line, f"internal net {net} touches only the {terminal} of {device.name}")
     return Cell(name, ports, tuple(devices), path)
 
 

@@ -136,10 +136,19 @@ class Placement:
     breaks: int
 
 
-def boundary_breaks(left: Line, right: Line) -> int:
-    for strip in STRIPS:
-        a, b = left.half(strip), right.half(strip)
-        if a is not None and b is not None and a.right != b.left:
+def line_breaks(before: Line | None, here: Line, seen: tuple[bool, bool]) -> int:
+    """1 where a strip of here starts a new run although that strip was used further left.
+
+    seen tells, for the N and the P strip, whether any line left of here has a finger in it.
+    The run is new when the line before has no finger in the strip or a different net at
+    the boundary; either way the placer leaves the break width.
+    """
+    for used, strip in zip(seen, STRIPS):
+        right = here.half(strip)
+        if right is None or not used:
+            continue
+        left = None if before is None else before.half(strip)
+        if left is None or left.right != right.left:
             return 1
     return 0
 
@@ -177,8 +186,8 @@ def place(lines: list[Line], rules: Rules) -> Placement:
             if before is not None and before.right == here.left:
                 continue
             need = max(need, last[strip] + break_positions)
-        if k and boundary_breaks(lines[k - 1], line):
-            breaks += 1
+        seen = tuple(last[strip] is not None for strip in STRIPS)
+        breaks += line_breaks(lines[k - 1] if k else None, line, seen)
         gates.append(need)
         for strip in STRIPS:
             if line.half(strip) is not None:
@@ -243,51 +252,3 @@ def _run(strip, run, lines, gates, rules, end, nodes, diffusion) -> None:
     entries.append((gates[run[-1]] + 1, last.right, xs[-1] + length(run[-1]) / 2, right_x, widths[-1]))
     for position, net, x0, x1, w in entries:
         nodes.append(Node(strip, position, net, rules.snap(x0), rules.snap(x1), round((x1 - x0) * w, 6)))
-
-
-def order(units: list[Unit], exhaustive_limit: int = 5) -> list[list[Line]]:
-    """Candidate line sequences, fewest breaks first.
-
-    Up to exhaustive_limit units every order is tried, with the orientations of each order
-    chosen by a dynamic programme along it; above that only the netlist order is used.
-    """
-    orders = itertools.permutations(range(len(units))) if len(units) <= exhaustive_limit else [tuple(range(len(units)))]
-    scored = []
-    seen = set()
-    for sequence in orders:
-        for breaks, lines in _orient(units, sequence):
-            key = tuple((l.gate, l.n and (l.n.finger, l.n.left), l.p and (l.p.finger, l.p.left)) for l in lines)
-            if key in seen:
-                continue
-            seen.add(key)
-            scored.append((breaks, len(scored), lines))
-    scored.sort(key=lambda item: (item[0], item[1]))
-    return [lines for _, _, lines in scored]
-
-
-def _orient(units, sequence):
-    """Every orientation choice with the fewest breaks for this order, as (breaks, lines)."""
-    options = [[(o, units[u].lines(o)) for o in units[u].orientations()] for u in sequence]
-    # best[k][j]: fewest breaks up to unit k ending in orientation j, with back pointers
-    best = [[(_inner(lines), [j]) for j, (_, lines) in enumerate(options[0])]]
-    for k in range(1, len(options)):
-        row = []
-        for j, (_, lines) in enumerate(options[k]):
-            choices = []
-            for i, (_, before) in enumerate(options[k - 1]):
-                cost = best[k - 1][i][0] + boundary_breaks(before[-1], lines[0]) + _inner(lines)
-                choices.append((cost, best[k - 1][i][1] + [j]))
-            low = min(c for c, _ in choices)
-            row.append((low, [path for c, path in choices if c == low][0]))
-        best.append(row)
-    low = min(c for c, _ in best[-1])
-    results = []
-    for cost, path in best[-1]:
-        if cost == low:
-            lines = [line for k, j in enumerate(path) for line in options[k][j][1]]
-            results.append((cost, lines))
-    return results
-
-
-def _inner(lines: list[Line]) -> int:
-    return sum(boundary_breaks(a, b) for a, b in zip(lines, lines[1:]))

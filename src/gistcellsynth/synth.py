@@ -4,11 +4,14 @@ from __future__ import annotations
 
 import math
 from collections import defaultdict
+from dataclasses import dataclass
 
+from . import euler
 from .draw import Drawing, Rect, graded_offsets
+from .euler import Ordering
 from .fold import FoldError, fold_all
 from .netlist import SUPPLIES, Cell
-from .place import PlaceError, Placement, order, pair, place
+from .place import PlaceError, Placement, pair, place
 from .route import CellGrid, GridError, Route, RouteError, cell_grid, route_cell
 from .rules import Rules
 
@@ -61,18 +64,27 @@ ORDERS_TRIED = 8
 EXTRA_SITES = 2
 
 
-def build(cell: Cell, rules: Rules) -> Drawing:
-    """Fold, pair, order, place, route and draw one cell."""
+@dataclass
+class Synthesis:
+    ordering: Ordering
+    placement: Placement
+    grid: CellGrid
+    routes: dict[str, Route]
+    sites: int
+
+
+def synthesise(cell: Cell, rules: Rules) -> Synthesis:
+    """Fold, pair, order, place and route one cell."""
     if not cell.devices:
         raise SynthError(f"{cell.name}: no devices; physical cells are drawn from the table")
     try:
         units = pair(fold_all(cell.devices, rules))
-        candidates = order(units)
-    except (FoldError, PlaceError) as error:
+        ordering = euler.order(units, alternatives=ORDERS_TRIED)
+    except (FoldError, PlaceError, euler.OrderError) as error:
         raise SynthError(f"{cell.name}: {error}") from None
 
     failures = []
-    for lines in candidates[:ORDERS_TRIED]:
+    for lines in ordering.candidates:
         try:
             placement = place(lines, rules)
         except PlaceError as error:
@@ -88,8 +100,14 @@ def build(cell: Cell, rules: Rules) -> Drawing:
             except RouteError as error:
                 failures.append(error)
                 continue
-            return draw_cell(cell, placement, grid, routes, rules, sites)
+            return Synthesis(ordering, placement, grid, routes, sites)
     raise SynthError(f"{cell.name}: no placement routed; {failures[0]}")
+
+
+def build(cell: Cell, rules: Rules) -> Drawing:
+    """Fold, pair, order, place, route and draw one cell."""
+    done = synthesise(cell, rules)
+    return draw_cell(cell, done.placement, done.grid, done.routes, rules, done.sites)
 
 
 def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str, Route],

@@ -1,4 +1,5 @@
-* case_aoi222: Y = !((A & B) | (C & D) | (E & F)); six groups, above the exhaustive order, with a break
+* case_aoi222: Y = !((A & B) | (C & D) | (E & F)); six columns and one diffusion break
+* common Euler path: no; the fewest breaks are 1
 .SUBCKT case_aoi222 A B C D E F VGND VNB VPB VPWR Y
 MN0 Y A n0 VNB nfet_01v8_lvt W=0.42 L=0.15
 MN1 n0 B VGND VNB nfet_01v8_lvt W=0.42 L=0.15

@@ -19,8 +19,9 @@ make test    # the unit tests, then signoff extract and signoff run on both conf
 `.venv/bin/gcs build gcs_buf_2`, which prints one line per cell.
 
 A logic cell goes through five steps. Each device wider than its strip is folded into
-fingers, the N and P fingers on one gate net are paired into poly lines, the lines are ordered
-so that neighbours share diffusion, and they are placed on the half-site grid. The in-cell
+fingers, the N and P fingers on one gate net are paired into columns, the columns are ordered
+with the fewest diffusion breaks (`euler`), and their poly lines are placed on the half-site
+grid, with the table's break width at each break. The in-cell
 router then connects the nets on li1, on poly in the gate-contact channel and, where li1
 cannot pass, on the five free met1 tracks, and keeps a free met1 landing for every pin.
 
@@ -37,10 +38,10 @@ which are listed with their reasons in `signoff/pending`.
 | path | contents |
 |---|---|
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
-| `cells/` | the cell schematics, written from each cell's function |
-| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `place`, `route`, `synth`, `structures`, `views/`, `kit`, `report`, `cli` |
+| `cells/` | the cell schematics, written from each cell's function (the three flops are drafts, not built yet) |
+| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `views/`, `kit`, `report`, `cli` |
 | `lef/` | committed LEF views, made by `make views` |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
-| `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library), `faults/` planted patches |
+| `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force), `faults/` planted patches |
 | `reports/` | short reports, each naming the command and commit that made it |
 | `doc/design_review.rst` | the design-review findings and what covers each |
