@@ -68,6 +68,12 @@ def test_synthesiser_matches_brute_force(path):
         assert place.place(candidate, TABLE).breaks == best
 
 
+@pytest.mark.parametrize("path", sorted((ROOT / "tests" / "cases" / "chains").glob("*.cdl")), ids=lambda p: p.stem)
+def test_routed_chain_cases_keep_the_brute_force_count(path):
+    done = synth.synthesise(netlist.read(path, TABLE), TABLE)
+    assert done.placement.breaks == done.ordering.breaks == euler.brute_force(units_of(path))[0]
+
+
 @pytest.mark.parametrize("path", CASES, ids=lambda p: p.stem)
 def test_each_case_states_whether_a_common_path_exists(path):
     stated = re.search(r"^\* common Euler path: (yes|no)\b", path.read_text(), re.M)

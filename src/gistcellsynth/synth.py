@@ -8,7 +8,6 @@ from dataclasses import dataclass
 
 from . import euler
 from .draw import Drawing, Rect, graded_offsets
-from .euler import Ordering
 from .fold import FoldError, fold_all
 from .netlist import SUPPLIES, Cell
 from .place import PlaceError, Placement, pair, place
@@ -66,7 +65,7 @@ EXTRA_SITES = 2
 
 @dataclass
 class Synthesis:
-    ordering: Ordering
+    ordering: euler.Ordering
     placement: Placement
     grid: CellGrid
     routes: dict[str, Route]
