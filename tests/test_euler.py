@@ -1,4 +1,4 @@
-"""Column order: the synthesiser against brute force, the bounds by hand, and refusals."""
+"""Column order: the synthesiser against brute force, the bounds on worked examples, and refusals."""
 
 import random
 import re
@@ -136,9 +136,9 @@ def test_random_columns_against_brute_force():
     assert checked >= 100
 
 
-# the bounds by hand
+# the bounds on worked examples
 
-def test_trails_by_hand():
+def test_trails_of_small_graphs():
     path = [("a", "b"), ("b", "c")]
     assert euler.trails(path) == 1
     assert euler.trails(path, "a") == 1
@@ -152,7 +152,7 @@ def test_trails_by_hand():
     assert euler.trails([("a", "b"), ("b", "b")]) == 1
 
 
-def test_three_inverters_by_hand():
+def test_three_inverters_need_one_break():
     # N: VGND meets Y0, Y1 and Y2, so four odd vertices, two runs and one break
     units = units_from(inverters(3))
     assert euler.lower_bounds(units)[0] == 1
@@ -205,12 +205,13 @@ MP3 Z G3 Y VPB pfet_01v8 W=0.895 L=0.15
     assert (ends_first.euler_bound, ends_first.end_bound, ends_first.bound) == (0, 2, 2)
 
 
-def test_end_bound_by_hand_for_mux2i():
-    # The inverter S -> sn shows sn on both sides of both networks, and sn meets only the
-    # select gates' rails, so it sits alone or at the end of a stretch in every order; the
-    # two select columns likewise end stretches on their rail sides. Counted by
-    # lower_bounds: 2 breaks.
+def test_end_bound_of_mux2i():
+    # The select inverter (S to sn) meets no other column in both strips at once, so it is a
+    # stretch of its own. A0 and A1 meet only at Y and VPWR, and the other S column and the
+    # sn column only at VGND and Y, so each of those four ends a stretch on its other side.
+    # 2 + 4 = 6 stretch ends make three stretches and 2 breaks.
     units = units_of(ROOT / "tests" / "cases" / "ordering" / "case_mux2i.cdl")
+    assert [unit.gate for unit in units] == ["S", "S", "A0", "sn", "A1"]
     assert euler.lower_bounds(units)[1] == 2
     assert euler.brute_force(units)[0] == 2
 
