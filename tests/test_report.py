@@ -1,10 +1,10 @@
-"""reports/template.md against hand figures."""
+"""reports/template.md and reports/ordering.md against hand figures and second computations."""
 
 from pathlib import Path
 
 import pytest
 
-from gistcellsynth import report
+from gistcellsynth import netlist, report
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,3 +47,45 @@ def test_buffer_rows_match_a_hand_calculation():
     assert float(cells[7]) == pytest.approx(5.474 / 5.0048, abs=0.006)
     assert "| gcs_buf_2 | MP1 | 1.790 | 0.895 + 0.895 |" in text
     assert "| gcs_buf_2 | MN1 | 0.840 | 0.420 + 0.420 |" in text
+
+
+# reports/ordering.md
+
+def ordering_root(tmp_path: Path) -> Path:
+    """A small tree: the rule table, two cases and the three flop schematics."""
+    import shutil
+    for name in ("rules/gcs7t.toml", "tests/cases/chains/case_nand2.cdl", "tests/cases/ordering/case_mux2i.cdl",
+                 "cells/gcs_dff_1.cdl", "cells/gcs_dedff_1.cdl", "cells/gcs_dff2_1.cdl"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    return tmp_path
+
+
+def ordering_row(text: str, name: str) -> list[str]:
+    row = next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+    return [cell.strip() for cell in row.strip("|").split("|")]
+
+
+def test_ordering_rows_match_brute_force_and_the_bounds(tmp_path):
+    text = report.ordering(ordering_root(tmp_path), "abc1234")
+    assert "at commit abc1234" in text
+    # mux2i: five columns, two breaks, the end bound 2 proves it, brute force agrees
+    assert ordering_row(text, "case_mux2i")[2:8] == ["5", "2", "2", "0", "2", "proved by the bound"]
+    assert ordering_row(text, "case_mux2i")[10] == "2"
+    assert ordering_row(text, "case_nand2")[2:4] == ["2", "0"]
+    assert ordering_row(text, "gcs_dff2_1")[10] == "not run"
+    assert "differ on 0 of 2 netlists" in text
+
+
+def test_ordering_report_fails_on_a_garbled_case(tmp_path):
+    root = ordering_root(tmp_path)
+    (root / "tests/cases/ordering/case_bad.cdl").write_text(".SUBCKT case_bad A Y\nMN0 Y A\n.ENDS\n")
+    with pytest.raises(netlist.NetlistError, match="case_bad.cdl:2"):
+        report.ordering(root, "abc1234")
+
+
+def test_ordering_report_fails_without_a_flop_schematic(tmp_path):
+    root = ordering_root(tmp_path)
+    (root / "cells/gcs_dedff_1.cdl").unlink()
+    with pytest.raises(netlist.NetlistError, match="gcs_dedff_1.cdl: cannot read"):
+        report.ordering(root, "abc1234")

@@ -96,7 +96,7 @@ def options(units: list[Unit]) -> list[list[Option]]:
         distinct = {}
         for orientation in unit.orientations():
             lines = tuple(unit.lines(orientation))
-            key = tuple((l.n and (l.n.finger, l.n.left), l.p and (l.p.finger, l.p.left)) for l in lines)
+            key = _key(lines)
             if key not in distinct:
                 inner = tuple(_inner(lines, seen) for seen in SEEN)
                 distinct[key] = Option(index, lines, _ends(lines[0], "left"), _ends(lines[-1], "right"), has, inner)
