@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from gistcellsynth import cli, draw, netlist, rules, structures, synth
+from gistcellsynth import cli, draw, library, netlist, rules, structures, synth
 from gistcellsynth.views import gds, lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,7 +30,7 @@ def source(cell):
 
 
 def drawn(cell):
-    return cli.drawing_for(cell, TABLE, source(cell))
+    return library.drawing_for(cell, TABLE, source(cell))
 
 
 def ports(cell):

@@ -234,11 +234,11 @@ def test_no_subcircuit(table):
 
 def test_two_subcircuits_unnamed(table):
     text = inverter(NMOS, PMOS) + inverter(NMOS, PMOS).replace("inv", "inv2")
-    assert refusal(text, table) == f"{PATH}: 2 subcircuits; name the one to build"
+    assert refusal(text, table) == f"{PATH}: holds 2 subcircuits (inv, inv2); pick one with --subckt"
 
 
 def test_named_cell_absent(table):
-    assert refusal(inverter(NMOS, PMOS), table, "nand2") == f"{PATH}: no subcircuit nand2"
+    assert refusal(inverter(NMOS, PMOS), table, "nand2") == f"{PATH}: no subcircuit nand2 (it holds inv)"
 
 
 def test_missing_file(table, tmp_path):

@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -57,9 +58,12 @@ def edited(tmp_path: Path, key: str, value) -> Path:
 
 
 def refusal(path: Path) -> str:
+    """The reason a table is refused, after the file and line that every refusal starts with."""
     with pytest.raises(RuleError) as caught:
         rules.load(path)
-    return str(caught.value)
+    match = re.match(rf"^{re.escape(str(path))}(?::\d+)?: (.*)$", str(caught.value), re.S)
+    assert match, str(caught.value)
+    return match.group(1)
 
 
 @pytest.fixture(scope="module")
@@ -248,9 +252,28 @@ def test_magic_deck_loads(tmp_path):
 # Unreadable tables
 
 def test_missing_file(tmp_path):
-    message = refusal(tmp_path / "absent.toml")
-    assert "absent.toml" in message
-    assert "cannot read" in message
+    path = tmp_path / "absent.toml"
+    with pytest.raises(RuleError) as caught:
+        rules.load(path)
+    assert str(caught.value) == f"{path}: cannot read the rule table: No such file or directory"
+
+
+def test_a_refusal_names_the_line_of_its_key(tmp_path):
+    path = edited(tmp_path, "template.height", 2.72)
+    number = next(n for n, line in enumerate(path.read_text().splitlines(), 1) if line.startswith('"height" ='))
+    with pytest.raises(RuleError) as caught:
+        rules.load(path)
+    assert str(caught.value).startswith(f"{path}:{number}: template.height: ")
+
+
+def test_a_garbled_table_names_its_line(tmp_path):
+    path = tmp_path / "garbled.toml"
+    text = TABLE.read_text()
+    number = next(n for n, line in enumerate(text.splitlines(), 1) if line.startswith("height = 2.38"))
+    path.write_text(text.replace("height = 2.38", "height = = 2.38"))
+    with pytest.raises(RuleError) as caught:
+        rules.load(path)
+    assert str(caught.value).startswith(f"{path}:{number}: not valid TOML: ")
 
 
 def test_invalid_toml(tmp_path):

@@ -10,7 +10,11 @@ from .rules import Rules
 
 
 class FoldError(ValueError):
-    """A device that cannot be cut into legal fingers."""
+    """A device that cannot be cut into legal fingers, with its netlist line."""
+
+    def __init__(self, message: str, line: int | None = None):
+        super().__init__(message)
+        self.line = line
 
 
 @dataclass(frozen=True)
@@ -69,10 +73,10 @@ def fold(device: Device, rules: Rules) -> Group:
         widths = [equal] * count
     if abs(sum(widths) - total) > 0.005 * total + 1e-9:
         raise FoldError(f"{device.name}: {count} fingers on the {rules.grid:g} um grid add up to "
-                        f"{sum(widths):g}, more than 0.5% from W={total:g}")
+                        f"{sum(widths):g}, more than 0.5% from W={total:g}", device.line)
     if max(widths) > limit + 1e-9 or min(widths) < floor - 1e-9:
         raise FoldError(f"{device.name}: W={total:g} cannot be cut into fingers between {floor:g} "
-                        f"and {limit:g} um (the {device.kind.upper()} strip)")
+                        f"and {limit:g} um (the {device.kind.upper()} strip)", device.line)
 
     fingers = tuple(
         Finger(device.name, device.kind, device.drain, device.gate, device.source, width, device.l, index)

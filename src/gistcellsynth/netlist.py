@@ -169,12 +169,14 @@ def parse(text: str, rules: Rules, path: str = "<cdl>", cell: str | None = None)
         raise NetlistError(path, None, "no .SUBCKT found")
     if cell is None:
         if len(found) != 1:
-            raise NetlistError(path, None, f"{len(found)} subcircuits; name the one to build")
+            names = ", ".join(item.name for item in found)
+            raise NetlistError(path, None, f"holds {len(found)} subcircuits ({names}); pick one with --subckt")
         return found[0]
     for item in found:
         if item.name == cell:
             return item
-    raise NetlistError(path, None, f"no subcircuit {cell}")
+    names = ", ".join(item.name for item in found)
+    raise NetlistError(path, None, f"no subcircuit {cell} (it holds {names})")
 
 
 def _finish(name: str, ports, devices, path: str, line: int) -> Cell:

@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import cli, euler, fold, netlist, place, rules as rule_table, synth
+from . import euler, fold, library, netlist, place, rules as rule_table, synth
 
 
 class ReportError(RuntimeError):
@@ -36,8 +36,11 @@ def hd_sizes(names: list[str]) -> dict[str, tuple[float, float]]:
 
 def template(root: Path, commit: str) -> str:
     table = rule_table.load(root / "rules" / "gcs7t.toml")
-    library = tomllib.loads((root / "cells" / "library.toml").read_text())
-    hd = hd_sizes([entry["hd"] for entry in library.values()])
+    try:
+        entries = tomllib.loads((root / "cells" / "library.toml").read_text())
+    except OSError as error:
+        raise ReportError(f"{root / 'cells' / 'library.toml'}: cannot read: {error.strerror}") from None
+    hd = hd_sizes([entry["hd"] for entry in entries.values()])
 
     lines = [
         "# The gcs7t template",
@@ -69,8 +72,8 @@ def template(root: Path, commit: str) -> str:
         "| cell | sites | width | area (um2) | hd cell | hd width | hd area (um2) | area ratio |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for name, entry in library.items():
-        drawing = cli.drawing_for(name, table, root / "cells")
+    for name, entry in entries.items():
+        drawing = library.drawing_for(name, table, root / "cells")
         width, height = hd[entry["hd"]]
         area = drawing.width * drawing.height
         lines.append(
@@ -94,7 +97,7 @@ def template(root: Path, commit: str) -> str:
         "| cell | device | W (um) | fingers (um) |",
         "|---|---|---|---|",
     ]
-    for name in library:
+    for name in entries:
         path = root / "cells" / f"{name}.cdl"
         if name in synth.PHYSICAL or not path.is_file():
             continue

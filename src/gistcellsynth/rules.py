@@ -7,11 +7,13 @@ import os
 import re
 import tomllib
 from dataclasses import dataclass
+from importlib import resources
 from pathlib import Path
 from types import MappingProxyType
 from typing import Mapping
 
-DEFAULT_TABLE = Path(__file__).resolve().parents[2] / "rules" / "gcs7t.toml"
+# the package's copy of rules/gcs7t.toml (a link in the source tree, a file in the wheel)
+TABLE_RESOURCE = "gcs7t.toml"
 
 # tolerance for comparing table values on the 5 nm grid
 EPS = 1e-9
@@ -124,20 +126,58 @@ _TEMPLATE_NUMBERS = (
 )
 
 
+def default_table() -> Path:
+    return Path(str(resources.files(__package__).joinpath(TABLE_RESOURCE)))
+
+
 def load(path: str | Path | None = None) -> Rules:
-    path = Path(path) if path is not None else DEFAULT_TABLE
+    """The table at path, or the one that ships with the package."""
+    path = Path(path) if path is not None else default_table()
     try:
         text = path.read_text()
     except OSError as error:
-        raise RuleError(f"cannot read rule table {path}: {error.strerror}") from None
+        raise RuleError(f"{path}: cannot read the rule table: {error.strerror}") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"rule table {path} is not valid TOML: {error}") from None
+        line = getattr(error, "lineno", None) or _decode_line(str(error))
+        where = f"{path}:{line}" if line else str(path)
+        raise RuleError(f"{where}: not valid TOML: {str(error).split(' (at line')[0]}") from None
+    try:
+        return _build(path, data)
+    except RuleError as error:
+        line = _line_of(text, str(error).split(":", 1)[0])
+        raise RuleError(f"{path}:{line}: {error}" if line else f"{path}: {error}") from None
 
+
+def _decode_line(message: str) -> int | None:
+    match = re.search(r"at line (\d+)", message)
+    return int(match.group(1)) if match else None
+
+
+def _line_of(text: str, dotted: str) -> int | None:
+    """The line that sets a dotted key such as kit.grid, or the line of its section."""
+    section, _, key = dotted.partition(".")
+    key = key.split(".")[0]
+    current = None
+    header = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        match = re.match(r"^\[([^\]]+)\]$", stripped)
+        if match:
+            current = match.group(1).strip()
+            if current == section and header is None:
+                header = number
+            continue
+        if current == section and key and re.match(rf"^(\"?){re.escape(key)}\1\s*=", stripped):
+            return number
+    return header
+
+
+def _build(path: Path, data: dict) -> Rules:
     for section in ("layers", "devices", "kit", "template"):
         if not isinstance(data.get(section), dict):
-            raise RuleError(f"rule table {path} has no [{section}] table")
+            raise RuleError(f"{section}: the table has no [{section}] section")
 
     layers = {}
     for name in _LAYER_NAMES:

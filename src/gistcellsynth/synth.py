@@ -75,12 +75,12 @@ class Synthesis:
 def synthesise(cell: Cell, rules: Rules) -> Synthesis:
     """Fold, pair, order, place and route one cell."""
     if not cell.devices:
-        raise SynthError(f"{cell.name}: no devices; physical cells are drawn from the table")
+        raise SynthError(f"{_where(cell)}: no devices; physical cells are drawn from the table")
     try:
         units = pair(fold_all(cell.devices, rules))
         ordering = euler.order(units, alternatives=ORDERS_TRIED)
     except (FoldError, PlaceError, euler.OrderError) as error:
-        raise SynthError(f"{cell.name}: {error}") from None
+        raise SynthError(f"{_where(cell, error)}: {error}") from None
 
     failures = []
     for lines in ordering.candidates:
@@ -95,18 +95,27 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
                 grid = cell_grid(placement, cell.signal_ports, rules, sites)
                 routes = route_cell(grid)
             except GridError as error:
-                raise SynthError(f"{cell.name}: {error}") from None
+                raise SynthError(f"{_where(cell)}: {error}") from None
             except RouteError as error:
                 failures.append(error)
                 continue
             return Synthesis(ordering, placement, grid, routes, sites)
-    raise SynthError(f"{cell.name}: no placement routed; {failures[0]}")
+    raise SynthError(f"{_where(cell)}: no placement routed; {failures[0]}")
+
+
+def _where(cell: Cell, error: Exception | None = None) -> str:
+    """The file, the line where the error names one, and the cell, as a refusal starts."""
+    line = getattr(error, "line", None)
+    return f"{cell.path}:{line}: {cell.name}" if line else f"{cell.path}: {cell.name}"
 
 
 def build(cell: Cell, rules: Rules) -> Drawing:
     """Fold, pair, order, place, route and draw one cell."""
     done = synthesise(cell, rules)
-    return draw_cell(cell, done.placement, done.grid, done.routes, rules, done.sites)
+    try:
+        return draw_cell(cell, done.placement, done.grid, done.routes, rules, done.sites)
+    except SynthError as error:
+        raise SynthError(f"{_where(cell)}: {error}") from None
 
 
 def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str, Route],
@@ -201,7 +210,7 @@ def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str
     for port in cell.signal_ports:
         shapes = by_net.get(port, {}).get("li1", [])
         if not shapes:
-            raise SynthError(f"{cell.name}: port {port} was not routed to a pin")
+            raise SynthError(f"port {port} was not routed to a pin")
         direction = "OUTPUT" if port in diffusion_nets else "INPUT"
         for layer in ("li1", "met1"):
             for shape in sorted(by_net[port][layer], key=lambda s: (s.x0, s.y0, s.x1, s.y1)):

@@ -1,0 +1,30 @@
+"""Finding what a cell argument stands for: a physical cell, a test structure, a name or a file."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import netlist, structures, synth
+from .draw import Drawing
+from .rules import Rules
+
+
+def netlist_path(cell: str, cells_dir: Path) -> Path | None:
+    """The CDL file a cell argument names; None for cells drawn from the table alone."""
+    if cell in synth.PHYSICAL or cell in structures.STRUCTURES:
+        return None
+    path = Path(cell)
+    if path.suffix.lower() == ".cdl" or len(path.parts) > 1:
+        return path
+    return Path(cells_dir) / f"{cell}.cdl"
+
+
+def drawing_for(cell: str, table: Rules, cells_dir: Path, subckt: str | None = None) -> Drawing:
+    """Draw a cell given by name (looked up in cells_dir) or by the path of its CDL file."""
+    if cell in synth.PHYSICAL:
+        return synth.physical(cell, table)
+    if cell in structures.STRUCTURES:
+        return structures.build(cell, table)
+    path = netlist_path(cell, cells_dir)
+    by_name = path == Path(cells_dir) / f"{cell}.cdl"
+    return synth.build(netlist.read(path, table, subckt or (cell if by_name else None)), table)

@@ -21,9 +21,28 @@ make test    # the unit tests, then signoff extract and signoff run on both conf
 A logic cell goes through five steps. Each device wider than its strip is folded into
 fingers, the N and P fingers on one gate net are paired into columns, the columns are ordered
 with the fewest diffusion breaks (`euler`), and their poly lines are placed on the half-site
-grid, with the table's break width at each break. The in-cell
-router then connects the nets on li1, on poly in the gate-contact channel and, where li1
-cannot pass, on the five free met1 tracks, and keeps a free met1 landing for every pin.
+grid, with the table's break width at each break. The in-cell router then connects the nets
+on li1, on poly in the gate-contact channel and, where li1 cannot pass, on the five free met1
+tracks, and keeps a free met1 landing for every pin. `gcs report template` and
+`gcs report ordering` (`make reports`) write the reports of the checkout they run in.
+
+## Using the package elsewhere
+
+The package installs with `pip install .` and carries its own copy of the rule table, so `gcs`
+works from any folder. A cell is given by name (looked up in `--cells-dir`, `cells/` by
+default) or by the path of its CDL file, and `--subckt NAME` picks one subcircuit from a file
+that holds several:
+
+```
+gcs build --out out path/to/my_cells.cdl --subckt my_nand2
+gcs build --rules my_table.toml gcs_inv_1
+```
+
+The GDS and LEF go to `out/gds/NAME.gds` and `out/lef/NAME.lef`, named after the subcircuit.
+A netlist, rule table or cell that cannot be built is refused in one line that names the file,
+the line where there is one, and the reason, and `gcs` exits non-zero. `--debug` shows the
+Python traceback as well. In this repository `rules/gcs7t.toml` is the only copy of the table,
+and `src/gistcellsynth/gcs7t.toml` is a link to it that the wheel turns into a file.
 
 ## Required tools
 
@@ -39,7 +58,7 @@ which are listed with their reasons in `signoff/pending`.
 |---|---|
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
 | `cells/` | the cell schematics, written from each cell's function (the three flops are drafts, not built yet) |
-| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `views/`, `kit`, `report`, `cli` |
+| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `views/`, `kit`, `report`, `cli` |
 | `lef/` | committed LEF views, made by `make views` |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
 | `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force), `faults/` planted patches |
