@@ -29,6 +29,7 @@ cells: setup
 	$(GCS) build --out build/structures $(STRUCTURES)
 	$(GCS) build --out build/structures --cells-dir tests/cases/chains $(CHAINS)
 	$(GCS) mag $(CELLS)
+	$(GCS) verilog $(CELLS)
 
 # one cell into build/, as a fault's build needs: make cell CELL=gcs_buf_2
 cell: setup
@@ -38,6 +39,8 @@ cell: setup
 # committed views from build/
 views: cells
 	cp build/lef/gcs7t_site.lef $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	mkdir -p verilog
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
 reports: setup
 	$(GCS) report template

@@ -1,0 +1,77 @@
+"""Behavioural Verilog of a cell from its entry in cells/library.toml."""
+
+from __future__ import annotations
+
+import re
+import tomllib
+from pathlib import Path
+
+
+class VerilogError(ValueError):
+    """A cell entry the writer cannot turn into a model, with the reason."""
+
+
+_TERM = re.compile(r"[A-Za-z_]\w*")
+
+
+def expression(text: str, names: set[str], where: str) -> str:
+    """A Liberty function (!, &, |, ^ and parentheses) as a Verilog expression."""
+    for name in _TERM.findall(text):
+        if name not in names:
+            raise VerilogError(f"{where}: {name!r} is neither an input nor a state")
+    if re.search(r"[^\w\s!&|^()]", text):
+        raise VerilogError(f"{where}: cannot read the function {text!r}")
+    return " ".join(text.replace("!", "~").split())
+
+
+def load(path: Path) -> dict[str, dict]:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise VerilogError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise VerilogError(f"{path}: not valid TOML: {error}") from None
+
+
+def module(name: str, entry: dict, header: str = "") -> str:
+    """The model of one cell; cells with no output get an empty module."""
+    where = f"cells/library.toml [{name}]"
+    inputs = list(entry.get("inputs", []))
+    outputs = list(entry.get("outputs", []))
+    lines = [f"// {line}" for line in header.splitlines()]
+    lines += ["`timescale 1ns / 1ps", ""]
+    ports = inputs + outputs
+    lines.append(f"module {name} ({', '.join(ports)});" if ports else f"module {name} ();")
+    lines += [f"  input {port};" for port in inputs]
+    lines += [f"  output {port};" for port in outputs]
+
+    names = set(inputs)
+    if "clocked_on" in entry:
+        clock, data = entry["clocked_on"], entry.get("next_state")
+        if clock not in inputs:
+            raise VerilogError(f"{where}: clocked_on {clock!r} is not an input")
+        if not data:
+            raise VerilogError(f"{where}: a clocked cell needs next_state")
+        lines += ["  reg IQ;", f"  always @(posedge {clock}) IQ <= {expression(data, names, where)};"]
+        names.add("IQ")
+
+    functions = {}
+    if outputs:
+        for part in str(entry.get("function", "")).split(";"):
+            left, equals, right = part.partition("=")
+            if not equals:
+                raise VerilogError(f"{where}: function {part.strip()!r} is not OUTPUT = EXPRESSION")
+            functions[left.strip()] = right.strip()
+        if set(functions) != set(outputs):
+            raise VerilogError(f"{where}: the function gives {', '.join(sorted(functions)) or 'nothing'}, "
+                               f"the outputs are {', '.join(outputs)}")
+    for port in outputs:
+        lines.append(f"  assign {port} = {expression(functions[port], names, where)};")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def write(name: str, entry: dict, path: Path, header: str = "") -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(module(name, entry, header))
+    return path

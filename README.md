@@ -58,8 +58,8 @@ which are listed with their reasons in `signoff/pending`.
 |---|---|
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
 | `cells/` | the cell schematics, written from each cell's function (the three flops are drafts, not built yet) |
-| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `views/`, `kit`, `report`, `cli` |
-| `lef/` | committed LEF views, made by `make views` |
+| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `views/`, `char/` (delays in ngspice, `gcs delay`), `kit`, `report`, `cli` |
+| `lef/`, `verilog/` | committed LEF views and behavioural Verilog models, made by `make views` (`gcs verilog` writes the models from `cells/library.toml`) |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
 | `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force), `faults/` planted patches |
 | `reports/` | short reports, each naming the command and commit that made it |
