@@ -83,8 +83,8 @@ The first review
        ``euler.brute_force`` and 150 random sets of columns as well, and
        ``reports/ordering.md`` gives count, bounds, proof status and time of every case and of
        the three draft flop schematics. The 13-column case_sp13 has a common path that the
-       greedy walk misses by two breaks. gcs_dff_1 is proved at 5 breaks; the drafts of
-       gcs_dedff_1 and gcs_dff2_1 stop at the node limit with a gap, listed in
+       greedy walk misses by two breaks. gcs_dff_1 is proved at 3 breaks by search; the
+       drafts of gcs_dedff_1 and gcs_dff2_1 stop at the node limit with a gap, listed in
        ``signoff/pending``.
    * - R7
      - high
@@ -99,7 +99,9 @@ The first review
      - The issue list; each fault is a pending ``plan:fault`` row until its part lands. The
        folder fault landed with gcs_buf_2: ``folder_floating_gate`` in ``signoff/gcs.toml``
        puts the last finger of each folded device on a gate net of its own, and
-       ``signoff run --only faults`` shows ``lvs:gcs_buf_2`` failing on it.
+       ``signoff run --only faults`` shows ``lvs:gcs_buf_2`` failing on it. The placer fault
+       landed with gcs_dff_1: ``placer_merges_diffusion`` lets neighbouring lines share
+       diffusion whatever their nets, rebuilds gcs_dff_1 only, and ``lvs`` fails on it.
    * - R9
      - low
      - Equation (2) fixes only n and K exp(V_T / n V_th) / I_0.
@@ -202,3 +204,28 @@ Found while building
        (``place.line_breaks``). The ordering, its bounds and brute force all count it so.
      - ``tests/test_euler.py`` places case_einvp both ways, and compares the placer's count
        with the ordering's on every small case and on 150 random sets of columns.
+   * - B3
+     - high
+     - With every gate contact in the one channel row, neighbouring mcons on the N contact
+       track and the gate-contact track clash, and nets that run along a cell have only the
+       free met1 tracks. case_oai22 did not route at any width the synthesiser tried, and
+       gcs_dff_1 did not route in 18 sites, nor with two sites added between every pair of
+       columns, where the order ignored how far its nets run.
+     - The ordering keeps its fewest breaks and hands the router the orders whose nets span
+       the fewest lines first. Where the router leaves overlaps, one site of room goes in at
+       the boundary nearest most of them, up to six times per order, after every order has
+       been tried at its own width. A negotiation that has not lowered its overlaps in eight
+       rounds stops early.
+     - ``tests/test_build.py`` (gcs_dff_1 within its count of tries, the chain cases without
+       room), ``tests/test_place.py`` (room keeps shared diffusion), ``tests/test_route.py``
+       (the early stop), and ``signoff/gcs.toml``: gcs_dff_1 passes drc, abutment, lvs, pex,
+       lef, original and logic at 24 sites. 24 against the aim of 18 is a pending row.
+   * - B4
+     - high
+     - Shared diffusion that changes width between two gates at the contacted pitch broke
+       poly.7 on the wide side (0.155 um past the gate) and, moved out, would break poly.4 to
+       the narrow gate's end cap. No cell had a width step until gcs_dff_1.
+     - Such gates sit three half sites apart, and the step lies diff_past_gate past the wide
+       gate. The contact between them takes the narrower width.
+     - ``tests/test_place.py`` places a width step both ways round; ``drc`` passes on
+       gcs_dff_1, which has three.

@@ -112,3 +112,52 @@ def test_a_half_column_ends_its_strip_run():
 def test_nothing_to_place_is_refused():
     with pytest.raises(place.PlaceError, match="nothing to place"):
         place.place([], TABLE)
+
+
+# room for the router and width steps
+
+def test_room_moves_the_later_gates_and_keeps_the_diffusion_shared():
+    units = cell_units("gcs_buf_2")
+    lines = euler.order(units).lines
+    plain = place.place(lines, TABLE)
+    roomy = place.place(lines, TABLE, {1: 1})
+    assert roomy.gates == [plain.gates[0]] + [g + 2 for g in plain.gates[1:]]
+    assert roomy.sites == plain.sites + 1 and roomy.spread == {1: 1}
+    assert sorted(d[0] for d in roomy.diffusion) == ["n", "p"]
+    assert roomy.breaks == plain.breaks == 0
+
+
+WIDE_THEN_NARROW = """.SUBCKT steps A B VGND VNB VPB VPWR Y
+MN0 Y A n0 VNB nfet_01v8_lvt W=0.42 L=0.15
+MN1 n0 B VGND VNB nfet_01v8_lvt W=0.42 L=0.15
+MP0 Y A VPWR VPB pfet_01v8 W=0.895 L=0.15
+MP1 VPWR B Y VPB pfet_01v8 W=0.42 L=0.15
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_a_width_step_takes_three_half_sites(mirror):
+    # 0.075 + 0.25 (poly.7 on the wide side) + 0.075 (poly.4) + 0.075 = 0.475 um, over 0.23: 3
+    a, b = units_of(WIDE_THEN_NARROW)
+    lines = a.lines((False, False, False)) + b.lines((False, False, False))
+    if mirror:
+        lines = [line.mirrored() for line in reversed(lines)]
+    assert [line.p.w for line in lines] == ([0.42, 0.895] if mirror else [0.895, 0.42])
+    placed = place.place(lines, TABLE)
+    assert placed.gates[1] - placed.gates[0] == 3
+    steps = sorted(d for d in placed.diffusion if d[0] == "p")
+    wide = next(d for d in steps if d[4] - d[3] > 0.8)
+    gate_x = [g * TABLE.site_width / 2 for g in placed.gates]
+    if mirror:
+        assert wide[1] == pytest.approx(gate_x[1] - 0.075 - 0.25)
+    else:
+        assert wide[2] == pytest.approx(gate_x[0] + 0.075 + 0.25)
+    node = next(n for n in placed.nodes if n.strip == "p" and n.position == placed.gates[0] + 1)
+    assert node.width == 0.42
+
+
+def test_equal_widths_keep_the_contacted_pitch():
+    a, b = units_of(WIDE_THEN_NARROW.replace("MP1 VPWR B Y VPB pfet_01v8 W=0.42", "MP1 VPWR B Y VPB pfet_01v8 W=0.895"))
+    placed = place.place(a.lines((False, False, False)) + b.lines((False, False, False)), TABLE)
+    assert placed.gates[1] - placed.gates[0] == 2

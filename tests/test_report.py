@@ -1,5 +1,6 @@
 """reports/template.md and reports/ordering.md against hand figures and second computations."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -9,8 +10,13 @@ from gistcellsynth import netlist, report
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_inverter_row_matches_a_hand_calculation():
-    text = report.template(ROOT, "abc1234")
+@pytest.fixture(scope="module")
+def template_text():
+    return report.template(ROOT, "abc1234")
+
+
+def test_inverter_row_matches_a_hand_calculation(template_text):
+    text = template_text
     # 1.38 x 2.38 beside hd's 1.38 x 2.72: 3.2844 and 3.7536 um2, ratio 0.875
     row = next(line for line in text.splitlines() if line.startswith("| gcs_inv_1 |"))
     cells = [cell.strip() for cell in row.strip("|").split("|")]
@@ -36,8 +42,8 @@ def test_a_missing_kit_fails(monkeypatch):
         report.hd_sizes(["sky130_fd_sc_hd__inv_1"])
 
 
-def test_buffer_rows_match_a_hand_calculation():
-    text = report.template(ROOT, "abc1234")
+def test_buffer_rows_match_a_hand_calculation(template_text):
+    text = template_text
     # 2.30 x 2.38 beside hd's 1.84 x 2.72: 5.474 and 5.0048 um2, ratio 1.094
     row = next(line for line in text.splitlines() if line.startswith("| gcs_buf_2 |"))
     cells = [cell.strip() for cell in row.strip("|").split("|")]
@@ -47,6 +53,20 @@ def test_buffer_rows_match_a_hand_calculation():
     assert float(cells[7]) == pytest.approx(5.474 / 5.0048, abs=0.006)
     assert "| gcs_buf_2 | MP1 | 1.790 | 0.895 + 0.895 |" in text
     assert "| gcs_buf_2 | MN1 | 0.840 | 0.420 + 0.420 |" in text
+
+
+def test_flop_row_matches_a_hand_calculation(template_text):
+    # 24 sites of 0.46 by 2.38 beside dfxtp_1's 7.36 by 2.72: 26.2752 and 20.0192 um2, ratio 1.31
+    row = next(line for line in template_text.splitlines() if line.startswith("| gcs_dff_1 |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[1:4] == ["24", "11.04", "26.2752"]
+    assert cells[4] == "sky130_fd_sc_hd__dfxtp_1"
+    assert float(cells[6]) == pytest.approx(7.36 * 2.72, abs=1e-4)
+    assert float(cells[7]) == pytest.approx(26.2752 / 20.0192, abs=0.006)
+    synthesis = [line for line in template_text.splitlines() if line.startswith("| gcs_dff_1 |")][1]
+    cells = [cell.strip() for cell in synthesis.strip("|").split("|")]
+    assert cells[1:5] == ["11", "3", "2", "proved by search"]
+    assert re.fullmatch(r"CK \d+, D \d+, Q \d+", cells[-1])
 
 
 # reports/ordering.md

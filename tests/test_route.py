@@ -163,3 +163,26 @@ def test_buffer_with_too_few_rounds_names_the_nets():
 def test_a_cell_narrower_than_its_diffusion_is_refused():
     with pytest.raises(route.RouteError, match="outside the cell"):
         buffer_grid(sites=4)
+
+
+def test_a_stalled_negotiation_stops_by_count():
+    # a and b must share m, so the overlap count never falls after the first round
+    g = graph([("a1", "m"), ("m", "a2"), ("b1", "m"), ("m", "b2")])
+    fixed = {"a1": "a", "a2": "a", "b1": "b", "b2": "b"}
+    nets = {"a": [{"a1"}, {"a2"}], "b": [{"b1"}, {"b2"}]}
+    for stall in (2, 3):
+        router = route.Router(g, alone(g), fixed, rounds=40, stall=stall)
+        with pytest.raises(route.RouteError, match=rf"after {stall + 1} rounds") as caught:
+            router.route(nets)
+        assert router.rounds_used == stall + 1
+        assert caught.value.positions == []
+
+
+def test_overlaps_report_their_positions():
+    g = graph([(("li", 1, 0), ("li", 2, 0)), (("li", 2, 0), ("li", 3, 0)), (("li", 5, 0), ("li", 2, 0)),
+               (("li", 2, 0), ("li", 6, 0))])
+    fixed = {("li", 1, 0): "a", ("li", 3, 0): "a", ("li", 5, 0): "b", ("li", 6, 0): "b"}
+    with pytest.raises(route.RouteError) as caught:
+        route.Router(g, alone(g), fixed, rounds=2).route(
+            {"a": [{("li", 1, 0)}, {("li", 3, 0)}], "b": [{("li", 5, 0)}, {("li", 6, 0)}]})
+    assert set(caught.value.positions) == {2}

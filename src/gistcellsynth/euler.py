@@ -14,10 +14,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .netlist import SUPPLIES
 from .place import STRIPS, Line, Unit, line_breaks
 
 NODE_LIMIT = 3000
 BRUTE_FORCE_COLUMNS = 7
+# orders with the fewest breaks gathered for the router, before the shortest are kept
+POOL = 200
 
 SEEN = tuple(itertools.product((False, True), repeat=2))
 _SEEN = {seen: index for index, seen in enumerate(SEEN)}
@@ -485,13 +488,27 @@ def order(units: list[Unit], node_limit: int = NODE_LIMIT, alternatives: int = 1
     candidates = [_lines(sequence)]
     if alternatives > 1:
         keys = {_key(candidates[0])}
-        for other in search.collect(best, alternatives):
+        for other in search.collect(best, POOL):
             lines = _lines(other)
-            if _key(lines) not in keys and len(candidates) < alternatives:
+            if _key(lines) not in keys:
                 keys.add(_key(lines))
                 candidates.append(lines)
+        # the router does best where nets span few columns
+        candidates = sorted(candidates, key=span)[:alternatives]
     return Ordering(candidates[0], len(units), best, low, euler_bound, end_bound, seed, nodes, complete,
                     candidates)
+
+
+def span(lines: list[Line]) -> int:
+    """Lines crossed by the signal nets: for each, from its first line to its last."""
+    where: dict[str, list[int]] = {}
+    for k, line in enumerate(lines):
+        where.setdefault(line.gate, []).append(k)
+        for half in (line.n, line.p):
+            if half is not None:
+                where.setdefault(half.left, []).append(k)
+                where.setdefault(half.right, []).append(k)
+    return sum(max(found) - min(found) for net, found in where.items() if net not in SUPPLIES)
 
 
 # reference

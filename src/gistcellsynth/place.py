@@ -124,6 +124,7 @@ class Node:
     x0: float
     x1: float
     area: float
+    width: float
 
 
 @dataclass
@@ -134,6 +135,7 @@ class Placement:
     diffusion: list[tuple[str, float, float, float, float]]
     sites: int
     breaks: int
+    spread: dict[int, int]
 
 
 def line_breaks(before: Line | None, here: Line, seen: tuple[bool, bool]) -> int:
@@ -161,8 +163,12 @@ def _strip_span(strip: str, w: float, rules: Rules) -> tuple[float, float]:
     return (bottom, round(bottom + w, 6))
 
 
-def place(lines: list[Line], rules: Rules) -> Placement:
-    """Gates left to right on the half-site grid, sharing diffusion where the touching nets are equal."""
+def place(lines: list[Line], rules: Rules, spread: dict[int, int] | None = None) -> Placement:
+    """Gates left to right on the half-site grid, sharing diffusion where the touching nets are equal.
+
+    spread[k] sites of room go in before line k, for the router; shared diffusion runs on
+    through the room.
+    """
     if not lines:
         raise PlaceError("nothing to place")
     half = rules.site_width / 2
@@ -184,8 +190,12 @@ def place(lines: list[Line], rules: Rules) -> Placement:
                 continue
             before = lines[k - 1].half(strip)
             if before is not None and before.right == here.left:
+                if abs(before.w - here.w) > 1e-9:
+                    need = max(need, gates[-1] + _jog_positions(lines[k - 1], line, rules))
                 continue
             need = max(need, last[strip] + break_positions)
+        if k and spread:
+            need += 2 * spread.get(k, 0)
         seen = tuple(last[strip] is not None for strip in STRIPS)
         breaks += line_breaks(lines[k - 1] if k else None, line, seen)
         gates.append(need)
@@ -210,7 +220,25 @@ def place(lines: list[Line], rules: Rules) -> Placement:
 
     right = max(d[2] for d in diffusion)
     sites = max(1, math.ceil((right + rules.diff_edge_margin) / rules.site_width - 1e-9))
-    return Placement(lines, gates, nodes, diffusion, sites, breaks)
+    return Placement(lines, gates, nodes, diffusion, sites, breaks, dict(spread or {}))
+
+
+def _jog_positions(left: Line, right: Line, rules: Rules) -> int:
+    """Half sites between two gates whose shared diffusion changes width between them.
+
+    The wider side runs diff_past_gate past its own gate, and the step must keep poly.4 from
+    the narrower gate's end cap.
+    """
+    room = left.l / 2 + rules.diff_past_gate + rules.poly_diff_space + right.l / 2
+    return max(2, math.ceil(room / (rules.site_width / 2) - 1e-9))
+
+
+def _jog(x_left: float, x_right: float, w_left: float, w_right: float, l_left: float, l_right: float,
+         rules: Rules) -> float:
+    """Where shared diffusion steps from one width to the other between two gates."""
+    if w_left > w_right:
+        return x_left + l_left / 2 + rules.diff_past_gate
+    return x_right - l_right / 2 - rules.diff_past_gate
 
 
 def diffusion_end(rules: Rules) -> float:
@@ -226,11 +254,14 @@ def _run(strip, run, lines, gates, rules, end, nodes, diffusion) -> None:
     right_x = xs[-1] + half + end
 
     # rectangles: one per line, split at the contact between lines of unequal width
-    bounds = [left_x]
-    for a, b in zip(xs, xs[1:]):
-        bounds.append(a + half)
-    bounds.append(right_x)
     widths = [lines[k].half(strip).w for k in run]
+    bounds = [left_x]
+    for j, (a, b) in enumerate(zip(xs, xs[1:])):
+        if abs(widths[j] - widths[j + 1]) > 1e-9:
+            bounds.append(_jog(a, b, widths[j], widths[j + 1], lines[run[j]].l, lines[run[j + 1]].l, rules))
+        else:
+            bounds.append(a + half)
+    bounds.append(right_x)
     start = 0
     for k in range(1, len(run) + 1):
         if k == len(run) or abs(widths[k] - widths[start]) > 1e-9:
@@ -251,4 +282,4 @@ def _run(strip, run, lines, gates, rules, end, nodes, diffusion) -> None:
         entries.append((gates[a] + 1, lines[a].half(strip).right, x0, x1, w))
     entries.append((gates[run[-1]] + 1, last.right, xs[-1] + length(run[-1]) / 2, right_x, widths[-1]))
     for position, net, x0, x1, w in entries:
-        nodes.append(Node(strip, position, net, rules.snap(x0), rules.snap(x1), round((x1 - x0) * w, 6)))
+        nodes.append(Node(strip, position, net, rules.snap(x0), rules.snap(x1), round((x1 - x0) * w, 6), w))

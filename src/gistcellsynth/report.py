@@ -8,7 +8,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import euler, fold, library, netlist, place, rules as rule_table, synth
+from . import euler, fold, netlist, place, rules as rule_table, synth
+from .views import lef
 
 
 class ReportError(RuntimeError):
@@ -72,13 +73,51 @@ def template(root: Path, commit: str) -> str:
         "| cell | sites | width | area (um2) | hd cell | hd width | hd area (um2) | area ratio |",
         "|---|---|---|---|---|---|---|---|",
     ]
+    made = {}
     for name, entry in entries.items():
-        drawing = library.drawing_for(name, table, root / "cells")
+        if name in synth.PHYSICAL:
+            drawing = synth.physical(name, table)
+        else:
+            drawing, made[name] = synth.build_with(netlist.read(root / "cells" / f"{name}.cdl", table, name), table)
         width, height = hd[entry["hd"]]
         area = drawing.width * drawing.height
         lines.append(
             f"| {name} | {round(drawing.width / table.site_width)} | {drawing.width:.2f} | {area:.4f} | "
             f"{entry['hd']} | {width:.2f} | {width * height:.4f} | {area / (width * height):.2f} |")
+        if name in made:
+            abstract = lef.read(lef.text(drawing), name)
+            points = {pin: len(lef.access_points(abstract, pin, table)) for pin in netlist_signal_pins(abstract)}
+            made[name] = (made[name], points)
+    lines += [
+        "",
+        "## Synthesis of the logic cells",
+        "",
+        "Columns and breaks come from the ordering (reports/ordering.md). Room is the sites the",
+        "router asked for between columns, tries counts the orders and widths routed, and rounds",
+        "are those of the last, successful routing. An access point is a met1 track over a li1",
+        "track where an mcon fits inside the pin and clear of other met1.",
+        "",
+        "| cell | columns | breaks | bound | status | room (sites) | tries | rounds | access points |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, (done, points) in made.items():
+        order = done.ordering
+        room = sum(done.placement.spread.values())
+        access = ", ".join(f"{pin} {count}" for pin, count in points.items())
+        lines.append(f"| {name} | {order.columns} | {order.breaks} | {order.bound} | {order.status} | {room} | "
+                     f"{done.tries} | {done.rounds} | {access} |")
+    if "gcs_dff_1" in made:
+        done = made["gcs_dff_1"][0]
+        room = sum(done.placement.spread.values())
+        lines += [
+            "",
+            f"gcs_dff_1 places its {done.ordering.columns} columns with {done.ordering.breaks} breaks in "
+            f"{done.sites - room} sites, and the router needs {room} more",
+            "between columns. Every gate contact sits in the one channel row, so nets that run along",
+            "the cell cross on the met1 tracks, and at the narrower widths the overlaps the router",
+            "leaves are mostly those of the clock nets ckb and cki with the nets they cross. The aim",
+            "was at most 18 sites, and the gap is a row of signoff/pending.",
+        ]
     first = (place.FIRST_GATE - 1) * table.site_width / 2
     end = place.diffusion_end(table)
     lines += [
@@ -203,3 +242,7 @@ def ordering(root: Path, commit: str) -> str:
         "",
     ]
     return "\n".join(lines)
+
+
+def netlist_signal_pins(abstract) -> list[str]:
+    return [pin for pin in abstract.pins if pin not in netlist.SUPPLIES | netlist.BODIES]

@@ -25,7 +25,11 @@ Node = Hashable
 
 
 class RouteError(ValueError):
-    """A net the router cannot connect, named in the message."""
+    """A net the router cannot connect, named in the message, with the positions of any overlaps."""
+
+    def __init__(self, message: str, positions: list[int] | None = None):
+        super().__init__(message)
+        self.positions = positions or []
 
 
 class GridError(RouteError):
@@ -52,7 +56,8 @@ class Router:
     """
 
     def __init__(self, graph: nx.Graph, conflicts: dict[Node, set[Node]], fixed: dict[Node, str],
-                 rounds: int = 40, present: float = 0.5, growth: float = 1.4, history: float = 4.0):
+                 rounds: int = 40, present: float = 0.5, growth: float = 1.4, history: float = 4.0,
+                 stall: int = 8):
         self.graph = graph
         self.conflicts = conflicts
         self.fixed = fixed
@@ -60,6 +65,7 @@ class Router:
         self.present_start = present
         self.growth = growth
         self.history_step = history
+        self.stall = stall
         self.blocked: dict[Node, set[str]] = defaultdict(set)
         for node, net in fixed.items():
             for other in conflicts.get(node, {node}):
@@ -171,6 +177,7 @@ class Router:
         occupancy: dict[Node, set[str]] = defaultdict(set)
         routes: dict[str, Route] = {}
         present = self.present_start
+        fewest, since = math.inf, 0
         for round_number in range(1, self.rounds + 1):
             self.rounds_used = round_number
             for net in order:
@@ -183,12 +190,21 @@ class Router:
             overlaps = self.overlaps(routes)
             if not overlaps:
                 return routes
+            # a negotiation that has not lowered its overlaps for a while is given up early
+            if len(overlaps) < fewest:
+                fewest, since = len(overlaps), 0
+            else:
+                since += 1
+                if since >= self.stall:
+                    break
             for node in {node for node, _, _ in overlaps}:
                 history[node] += self.history_step
             present *= self.growth
-        pairs = sorted({tuple(sorted((a, b))) for _, a, b in self.overlaps(routes)})
-        raise RouteError(f"nets still overlap after {self.rounds} rounds: "
-                         + ", ".join(f"{a} and {b}" for a, b in pairs))
+        overlaps = self.overlaps(routes)
+        pairs = sorted({tuple(sorted((a, b))) for _, a, b in overlaps})
+        positions = sorted(node[1] for node, _, _ in overlaps if len(node) > 1 and isinstance(node[1], int))
+        raise RouteError(f"nets still overlap after {self.rounds_used} rounds: "
+                         + ", ".join(f"{a} and {b}" for a, b in pairs), positions)
 
     def overlaps(self, routes: dict[str, Route]) -> list[tuple[Node, str, str]]:
         holder: dict[Node, set[str]] = defaultdict(set)
@@ -434,8 +450,7 @@ def cell_grid(placement: Placement, ports: tuple[str, ...], rules: Rules, sites:
         else:
             if node.net == "VGND":
                 raise GridError("P diffusion on VGND needs a route to the far rail, which the router has not got")
-            width = _node_width(placement, node)
-            licons, span = p_contact(rules, geo, width)
+            licons, span = p_contact(rules, geo, node.width)
             held = [lv.index for lv in levels[geo.pad_level + 1:] if lv.y0 < span[1] - 1e-9 and lv.y1 > span[0] + 1e-9]
             if node.net == "VPWR":
                 held = [lv.index for lv in levels[geo.pad_level + 1:]]
@@ -470,15 +485,15 @@ def cell_grid(placement: Placement, ports: tuple[str, ...], rules: Rules, sites:
     return CellGrid(graph, conflicts, fixed, nets, geo, positions, contacts, ports)
 
 
-def _node_width(placement: Placement, node) -> float:
-    widths = []
-    for line, g in zip(placement.lines, placement.gates):
-        half = line.half(node.strip)
-        if half is not None and abs(g - node.position) == 1:
-            widths.append(half.w)
-    return min(widths)
+ROUNDS = 40
 
 
-def route_cell(grid: CellGrid, rounds: int = 40) -> dict[str, Route]:
+def route_cell(grid: CellGrid, rounds: int = ROUNDS) -> dict[str, Route]:
+    return route_counted(grid, rounds)[0]
+
+
+def route_counted(grid: CellGrid, rounds: int = ROUNDS) -> tuple[dict[str, Route], int]:
+    """The routes and the number of rounds the negotiation took."""
     router = Router(grid.graph, grid.conflicts, grid.fixed, rounds=rounds)
-    return router.route(grid.nets)
+    routes = router.route(grid.nets)
+    return routes, router.rounds_used

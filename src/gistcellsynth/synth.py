@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass
 
 from . import euler
@@ -11,7 +11,7 @@ from .draw import Drawing, Rect, graded_offsets
 from .fold import FoldError, fold_all
 from .netlist import SUPPLIES, Cell
 from .place import PlaceError, Placement, pair, place
-from .route import CellGrid, GridError, Route, RouteError, cell_grid, route_cell
+from .route import CellGrid, GridError, Route, RouteError, cell_grid, route_counted
 from .rules import Rules
 
 
@@ -58,9 +58,9 @@ def _tap(drawing: Drawing) -> None:
         drawing.stretch(strap, rail)
 
 
-# orders tried, best first, and sites added when a cell will not route at its placed width
+# orders tried, best first, and sites of room added one at a time where the router is crowded
 ORDERS_TRIED = 8
-EXTRA_SITES = 2
+SPREADS = 6
 
 
 @dataclass
@@ -70,6 +70,8 @@ class Synthesis:
     grid: CellGrid
     routes: dict[str, Route]
     sites: int
+    rounds: int
+    tries: int
 
 
 def synthesise(cell: Cell, rules: Rules) -> Synthesis:
@@ -82,25 +84,43 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
     except (FoldError, PlaceError, euler.OrderError) as error:
         raise SynthError(f"{_where(cell, error)}: {error}") from None
 
+    # every order at its own width first, then room for the orders in turn, shortest wiring first
     failures = []
-    for lines in ordering.candidates:
+    spreads: list[dict[int, int]] = [{} for _ in ordering.candidates]
+    plan = [(k, 0) for k in range(len(ordering.candidates))]
+    plan += [(k, n) for k in range(len(ordering.candidates)) for n in range(1, SPREADS + 1)]
+    for k, _ in plan:
+        lines, spread = ordering.candidates[k], spreads[k]
+        if spread is None:
+            continue
         try:
-            placement = place(lines, rules)
+            placement = place(lines, rules, spread)
         except PlaceError as error:
             failures.append(error)
+            spreads[k] = None
             continue
-        for extra in range(EXTRA_SITES + 1):
-            sites = placement.sites + extra
-            try:
-                grid = cell_grid(placement, cell.signal_ports, rules, sites)
-                routes = route_cell(grid)
-            except GridError as error:
-                raise SynthError(f"{_where(cell)}: {error}") from None
-            except RouteError as error:
-                failures.append(error)
-                continue
-            return Synthesis(ordering, placement, grid, routes, sites)
+        try:
+            grid = cell_grid(placement, cell.signal_ports, rules)
+            routes, rounds = route_counted(grid)
+        except GridError as error:
+            raise SynthError(f"{_where(cell)}: {error}") from None
+        except RouteError as error:
+            failures.append(error)
+            boundary = _crowded(placement, error.positions)
+            spread[boundary] = spread.get(boundary, 0) + 1
+            continue
+        return Synthesis(ordering, placement, grid, routes, placement.sites, rounds, len(failures) + 1)
     raise SynthError(f"{_where(cell)}: no placement routed; {failures[0]}")
+
+
+def _crowded(placement: Placement, positions: list[int]) -> int:
+    """The boundary between lines nearest the position where most overlaps lie."""
+    gates = placement.gates
+    if len(gates) < 2:
+        return 1
+    counts = Counter(positions)
+    where = max(counts, key=lambda p: (counts[p], -p)) if counts else gates[len(gates) // 2]
+    return min(range(1, len(gates)), key=lambda k: (abs(gates[k - 1] + gates[k] - 2 * where), k))
 
 
 def _where(cell: Cell, error: Exception | None = None) -> str:
@@ -111,9 +131,14 @@ def _where(cell: Cell, error: Exception | None = None) -> str:
 
 def build(cell: Cell, rules: Rules) -> Drawing:
     """Fold, pair, order, place, route and draw one cell."""
+    return build_with(cell, rules)[0]
+
+
+def build_with(cell: Cell, rules: Rules) -> tuple[Drawing, Synthesis]:
+    """The drawn cell and the synthesis it came from."""
     done = synthesise(cell, rules)
     try:
-        return draw_cell(cell, done.placement, done.grid, done.routes, rules, done.sites)
+        return draw_cell(cell, done.placement, done.grid, done.routes, rules, done.sites), done
     except SynthError as error:
         raise SynthError(f"{_where(cell)}: {error}") from None
 
@@ -300,6 +325,16 @@ def _joins(route: Route, grid: CellGrid, pads, r: Rules, x_of):
     for node in sorted(nodes, key=repr):
         if node[0] == "m1":
             _, i, t = node
+            # a wire of the net half a site from one of its mcon pads leaves a 0.015 um slot,
+            # which is closed over the height the two share
+            pad_y = r.mcon_size / 2 + r.met1_enclose_mcon
+            wire_y = r.met1_width / 2
+            below = pad_y if frozenset((node, ("m1", i, t - 1))) in edges else wire_y
+            above = pad_y if frozenset((node, ("m1", i, t + 1))) in edges else wire_y
+            for j in (i - 1, i + 1):
+                if ("m1", j, t) in mcons and node not in mcons and (below, above) != (wire_y, wire_y):
+                    near, far = sorted((x_of(i), x_of(j)))
+                    found.append(("met1", near, geo.tracks[t] - below, far, geo.tracks[t] + above))
             for other in (("m1", i + 1, t), ("m1", i, t + 1), ("m1", i + 1, t + 1), ("m1", i - 1, t + 1)):
                 if other not in nodes or frozenset((node, other)) in edges:
                     continue

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..draw import Drawing, Rect
@@ -95,3 +96,92 @@ def write(drawing: Drawing, path: str | Path, header: str = "") -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text(drawing, header))
     return path
+
+
+# reading our own LEF back
+
+@dataclass
+class Macro:
+    name: str
+    width: float
+    height: float
+    pins: dict[str, dict[str, list[tuple[float, float, float, float]]]] = field(default_factory=dict)
+    directions: dict[str, str] = field(default_factory=dict)
+    obstructions: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
+
+
+class LefError(ValueError):
+    """A LEF file this reader cannot take, with the line."""
+
+
+def read(text: str, where: str = "<lef>") -> Macro:
+    """The one macro of a LEF that the writer above made."""
+    macro = None
+    pin = None
+    layer = None
+    in_obs = False
+    for number, raw in enumerate(text.splitlines(), start=1):
+        words = raw.split("#", 1)[0].replace(";", " ").split()
+        if not words:
+            continue
+        head = words[0]
+        try:
+            if head == "MACRO":
+                macro = Macro(words[1], 0.0, 0.0)
+            elif head == "SIZE":
+                macro.width, macro.height = float(words[1]), float(words[3])
+            elif head == "PIN":
+                pin, in_obs, layer = words[1], False, None
+                macro.pins[pin] = {}
+            elif head == "DIRECTION" and pin:
+                macro.directions[pin] = words[1]
+            elif head == "OBS":
+                pin, in_obs, layer = None, True, None
+            elif head == "LAYER":
+                layer = words[1]
+            elif head == "RECT":
+                box = tuple(float(value) for value in words[1:5])
+                if len(box) != 4 or layer is None:
+                    raise ValueError
+                target = macro.obstructions if in_obs else macro.pins[pin]
+                target.setdefault(layer, []).append(box)
+            elif head == "END" and len(words) == 2 and words[1] == pin:
+                pin = None
+        except (AttributeError, IndexError, KeyError, ValueError):
+            raise LefError(f"{where}:{number}: cannot read {raw.strip()!r}") from None
+    if macro is None or not macro.width:
+        raise LefError(f"{where}: no MACRO with a SIZE")
+    return macro
+
+
+def access_points(macro: Macro, pin: str, rules: Rules) -> list[tuple[float, float]]:
+    """Where a block router can land an mcon on a pin from a met1 track.
+
+    A point lies on a met1 track and on the li1 track grid. The mcon must lie inside one li1
+    rectangle of the pin, and its met1 landing must keep met1 spacing from all met1 that is
+    not the pin's own.
+    """
+    if pin not in macro.pins:
+        raise LefError(f"{macro.name} has no pin {pin}")
+    half = rules.mcon_size / 2
+    land_x = half + rules.met1_enclose_mcon_end
+    land_y = half + rules.met1_enclose_mcon
+    others = list(macro.obstructions.get("met1", []))
+    for name, layers in macro.pins.items():
+        if name != pin:
+            others += layers.get("met1", [])
+    points = []
+    y = rules.met1_track_offset
+    while y < macro.height:
+        x = rules.li1_track_offset
+        while x < macro.width:
+            inside = any(x0 <= x - half + 1e-9 and x + half <= x1 + 1e-9 and y0 <= y - half + 1e-9
+                         and y + half <= y1 + 1e-9 for x0, y0, x1, y1 in macro.pins[pin].get("li1", []))
+            clear = all(x - land_x >= x1 + rules.met1_space - 1e-9 or x + land_x <= x0 - rules.met1_space + 1e-9
+                        or y - land_y >= y1 + rules.met1_space - 1e-9 or y + land_y <= y0 - rules.met1_space + 1e-9
+                        for x0, y0, x1, y1 in others)
+            if inside and clear:
+                points.append((round(x, 6), round(y, 6)))
+            x += rules.site_width
+        y += rules.track_pitch
+    return points
