@@ -189,6 +189,17 @@ def run_section(
     return simulate(Path(run), section, probes, lib, vdd, binary, timeout)
 
 
+def ngspice(binary: str, run: Path, name: str, text: str, timeout: float) -> tuple[int, str]:
+    """Run one deck in batch on one thread in the folder run; its exit code and output, also in NAME.log."""
+    (run / ".spiceinit").write_text("set num_threads=1\n")
+    (run / f"{name}.sp").write_text(text)
+    done = subprocess.run([binary, "-b", f"{name}.sp"], cwd=run, stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True, errors="replace", timeout=timeout)
+    output = done.stdout + "\n" + done.stderr
+    (run / f"{name}.log").write_text(output)
+    return done.returncode, output
+
+
 def simulate(
     run: Path,
     section: str,
@@ -198,29 +209,16 @@ def simulate(
     binary: str,
     timeout: float,
 ) -> list[float]:
-    (run / ".spiceinit").write_text("set num_threads=1\n")
-    (run / "ion.sp").write_text(deck(section, probes, lib, vdd))
-
     try:
-        done = subprocess.run(
-            [binary, "-b", "ion.sp"],
-            cwd=run,
-            stdin=subprocess.DEVNULL,
-            capture_output=True,
-            text=True,
-            errors="replace",
-            timeout=timeout,
-        )
+        returncode, text = ngspice(binary, run, "ion", deck(section, probes, lib, vdd), timeout)
     except subprocess.TimeoutExpired:
         raise KitError(f"section {section}: ngspice ran past {timeout:g} s in {run}") from None
-    text = done.stdout + "\n" + done.stderr
-    (run / "ion.log").write_text(text)
 
     # Parse first even on a failed exit so a missing model bin is reported as such.
-    if done.returncode != 0:
+    if returncode != 0:
         parse_output(text, probes, section)
         tail = " | ".join(text.strip().splitlines()[-4:])
-        raise KitError(f"section {section}: ngspice exited {done.returncode}: {tail}")
+        raise KitError(f"section {section}: ngspice exited {returncode}: {tail}")
     return parse_output(text, probes, section)
 
 

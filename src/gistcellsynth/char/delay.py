@@ -115,16 +115,12 @@ def measure(cell: str, netlist: Path, load: Path, waves, arcs: list[Arc], sectio
     text = deck(cell, Path(netlist).resolve(), Path(load).resolve(), waves, arcs, section, vdd, stop_ns,
                 kit.library())
     with tempfile.TemporaryDirectory(prefix=f"delay-{cell}-") as run:
-        (Path(run) / ".spiceinit").write_text("set num_threads=1\n")
-        (Path(run) / "delay.sp").write_text(text)
         try:
-            done = subprocess.run([binary, "-b", "delay.sp"], cwd=run, capture_output=True, text=True,
-                                  errors="replace", timeout=TIMEOUT)
+            returncode, output = kit.ngspice(binary, Path(run), "delay", text, TIMEOUT)
         except subprocess.TimeoutExpired:
             raise DelayError(f"{cell}: ngspice ran past {TIMEOUT:g} s") from None
-    output = done.stdout + "\n" + done.stderr
-    if done.returncode != 0:
-        raise DelayError(f"{cell}: ngspice exited {done.returncode}: {' | '.join(output.strip().splitlines()[-3:])}")
+    if returncode != 0:
+        raise DelayError(f"{cell}: ngspice exited {returncode}: {' | '.join(output.strip().splitlines()[-3:])}")
     return parse(output, arcs)
 
 
