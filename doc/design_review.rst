@@ -112,7 +112,8 @@ The second review
 -----------------
 
 Each case was run as the shortest simulation that shows it. The decks and testbenches are in
-``tests/cases/review2`` (``run.sh shift``, ``run.sh hold``, ``run.sh pulse ss tt``).
+``tests/cases/review2`` (``run.sh hold``, ``run.sh pulse ss tt``), and the shift chain of S1
+runs in the tests on the cells' generated Verilog models.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +133,11 @@ Each case was run as the shortest simulation that shows it. The decks and testbe
      - gcs_dedff_1 is used only as an extra serial-input stage ahead of the 32 coefficient
        bits. With that change every one of the 256 words is held at both stops. The block
        must be simulated loading and holding coefficients whose neighbouring bits differ.
-     - ``run.sh shift``. The block is not built yet; ``plan:block:coefficient_hold`` is
-       pending.
+     - ``tests/test_coefficient_chain.py`` runs ``tests/cases/coefficient_chain`` on the
+       Verilog models that ``gcs verilog`` writes from ``cells/library.toml``: gcs_dedff_1
+       ahead of four gcs_dff2_1 holds all 256 words at both stops, and gcs_dedff_1 as bit 3
+       holds 128 at each. The serial input changes just after the rising edge. The block
+       is not built yet; ``plan:block:coefficient_hold`` is pending.
    * - S2
      - high
      - The planned hold test flips D after a rising-edge capture and then holds CK low, so a

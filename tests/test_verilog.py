@@ -19,8 +19,22 @@ def test_inverter_model():
 
 def test_flop_model_captures_at_the_rising_edge():
     text = verilog.module("gcs_dff_1", FLOP)
-    assert "  always @(posedge CK) IQ <= D;" in text
+    assert "  always @(posedge CK) begin\n    IQ <= D;\n  end" in text
     assert "  assign Q = IQ;" in text
+
+
+def test_dual_edge_model_captures_at_both_edges():
+    text = verilog.module("gcs_dedff_1", dict(FLOP, clocked_on_also="!CK"))
+    assert "  always @(posedge CK or negedge CK) begin" in text
+
+
+def test_two_bit_model_has_a_state_for_each_bit():
+    entry = {"inputs": ["CK", "D0", "D1"], "outputs": ["Q0", "Q1"], "clocked_on": "CK",
+             "next_state": {"IQ0": "D0", "IQ1": "D1"}, "function": "Q0 = IQ0; Q1 = IQ1"}
+    text = verilog.module("gcs_dff2_1", entry)
+    assert "  reg IQ0, IQ1;" in text
+    assert "    IQ0 <= D0;\n    IQ1 <= D1;" in text
+    assert "  assign Q1 = IQ1;" in text
 
 
 def test_two_outputs_and_operators():
@@ -40,6 +54,8 @@ def test_physical_cell_is_an_empty_module():
     ({"inputs": ["A"], "outputs": ["Y"], "function": "Y"}, "is not OUTPUT = EXPRESSION"),
     (dict(FLOP, clocked_on="CLK"), "clocked_on 'CLK' is not an input"),
     ({k: v for k, v in FLOP.items() if k != "next_state"}, "needs next_state"),
+    (dict(FLOP, clocked_on_also="!CLK"), "clocked_on_also '!CLK' is not an input or its inverse"),
+    (dict(FLOP, clocked_on_also="!!CK"), "is not an input or its inverse"),
 ])
 def test_refusals(entry, reason):
     with pytest.raises(verilog.VerilogError, match=reason):

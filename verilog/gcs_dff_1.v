@@ -6,6 +6,8 @@ module gcs_dff_1 (CK, D, Q);
   input D;
   output Q;
   reg IQ;
-  always @(posedge CK) IQ <= D;
+  always @(posedge CK) begin
+    IQ <= D;
+  end
   assign Q = IQ;
 endmodule

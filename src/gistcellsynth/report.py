@@ -41,6 +41,7 @@ def template(root: Path, commit: str) -> str:
         entries = tomllib.loads((root / "cells" / "library.toml").read_text())
     except OSError as error:
         raise ReportError(f"{root / 'cells' / 'library.toml'}: cannot read: {error.strerror}") from None
+    entries = {name: entry for name, entry in entries.items() if entry.get("drawn", True)}
     hd = hd_sizes([entry["hd"] for entry in entries.values()])
 
     lines = [

@@ -24,6 +24,14 @@ def expression(text: str, names: set[str], where: str) -> str:
     return " ".join(text.replace("!", "~").split())
 
 
+def _edge(clock: str, inputs: list[str], where: str, key: str) -> str:
+    """A Liberty clock expression, CK or !CK, as a Verilog edge."""
+    pin = clock.lstrip("!").strip()
+    if pin not in inputs or clock.count("!") > 1:
+        raise VerilogError(f"{where}: {key} {clock!r} is not an input or its inverse")
+    return f"{'negedge' if clock.startswith('!') else 'posedge'} {pin}"
+
+
 def load(path: Path) -> dict[str, dict]:
     try:
         return tomllib.loads(Path(path).read_text())
@@ -47,13 +55,18 @@ def module(name: str, entry: dict, header: str = "") -> str:
 
     names = set(inputs)
     if "clocked_on" in entry:
-        clock, data = entry["clocked_on"], entry.get("next_state")
-        if clock not in inputs:
-            raise VerilogError(f"{where}: clocked_on {clock!r} is not an input")
-        if not data:
+        edges = [_edge(entry["clocked_on"], inputs, where, "clocked_on")]
+        if "clocked_on_also" in entry:
+            edges.append(_edge(entry["clocked_on_also"], inputs, where, "clocked_on_also"))
+        states = entry.get("next_state")
+        if isinstance(states, str):
+            states = {"IQ": states}
+        if not states or not isinstance(states, dict):
             raise VerilogError(f"{where}: a clocked cell needs next_state")
-        lines += ["  reg IQ;", f"  always @(posedge {clock}) IQ <= {expression(data, names, where)};"]
-        names.add("IQ")
+        lines += [f"  reg {', '.join(states)};", f"  always @({' or '.join(edges)}) begin"]
+        lines += [f"    {state} <= {expression(data, names, where)};" for state, data in states.items()]
+        lines.append("  end")
+        names.update(states)
 
     functions = {}
     if outputs:

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs the review checks: shift, hold or pulse [corner ...]
+# Runs the review checks: hold or pulse [corner ...]
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
@@ -25,7 +25,6 @@ pulse() {
 }
 
 case ${1:-} in
-  shift) verilog shift_chain "$here/shift_chain.v" "$here/shift_chain_tb.v" ;;
   hold) verilog hold "$here/hold_tb.v" ;;
   pulse)
     shift
@@ -33,5 +32,5 @@ case ${1:-} in
     [ ${#corners[@]} -gt 0 ] || corners=(ss tt)
     for corner in "${corners[@]}"; do pulse "$corner"; done
     ;;
-  *) echo "usage: $0 shift | hold | pulse [corner ...]" >&2; exit 2 ;;
+  *) echo "usage: $0 hold | pulse [corner ...]" >&2; exit 2 ;;
 esac

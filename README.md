@@ -46,7 +46,7 @@ and `src/gistcellsynth/gcs7t.toml` is a link to it that the wheel turns into a f
 
 ## Required tools
 
-The project needs Python 3.11, ngspice, Magic, Netgen, KLayout, the SKY130 kit under
+The project needs Python 3.11, ngspice, Magic, Netgen, KLayout, Icarus Verilog, the SKY130 kit under
 `$PDK_ROOT` and the sign-off command `signoff`. `signoff` is the project's sign-off: `make test`
 runs `signoff run signoff/gcs.toml` and `signoff run signoff/gcs_vmin.toml`, and only a last
 line of `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` still has open items,
