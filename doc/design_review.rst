@@ -79,13 +79,13 @@ The first review
        moves a group only whole (``tests/test_fold.py``, ``tests/test_place.py``).
        ``gistcellsynth.euler`` orders the columns by a greedy Euler walk, proves it against
        the Euler bound and an end bound, and otherwise searches by branch-and-bound up to
-       3000 nodes. ``tests/test_euler.py`` checks every case of up to six columns against
+       1500 nodes. ``tests/test_euler.py`` checks every case of up to six columns against
        ``euler.brute_force`` and 150 random sets of columns as well, and
        ``reports/ordering.md`` gives count, bounds, proof status and time of every case and of
        the three draft flop schematics. The 13-column case_sp13 has a common path that the
-       greedy walk misses by two breaks. gcs_dff_1 is proved at 3 breaks by search; the
-       drafts of gcs_dedff_1 and gcs_dff2_1 stop at the node limit with a gap, listed in
-       ``signoff/pending``.
+       greedy walk misses by two breaks. gcs_dff_1 is proved at 3 breaks and the draft of
+       gcs_dedff_1 at 4, both by search; the draft of gcs_dff2_1 stops at the node limit
+       with 6 against a bound of 4, listed in ``signoff/pending``.
    * - R7
      - high
      - CI on two cores takes about four times as long as on eight.

@@ -17,7 +17,7 @@ import numpy as np
 from .netlist import SUPPLIES
 from .place import STRIPS, Line, Unit, line_breaks
 
-NODE_LIMIT = 3000
+NODE_LIMIT = 1500
 BRUTE_FORCE_COLUMNS = 7
 # orders with the fewest breaks gathered for the router, before the shortest are kept
 POOL = 200

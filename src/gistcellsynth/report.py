@@ -239,7 +239,7 @@ def ordering(root: Path, commit: str) -> str:
         "each is a row of signoff/pending." if gaps else
         "Every count is proved.",
         "",
-        "The flop schematics are drafts that are not yet built or sized; their rows will change with them.",
+        "gcs_dedff_1 and gcs_dff2_1 are drafts that are not built yet, and their rows will change with them.",
         "",
     ]
     return "\n".join(lines)
