@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from gistcellsynth import library
 from gistcellsynth.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,7 +13,7 @@ MODELS = ("gcs_dff_1", "gcs_dedff_1", "gcs_dff2_1")
 
 
 def run_chain(tmp_path: Path) -> dict[str, tuple[int, ...]]:
-    entries = verilog.load(ROOT / "cells" / "library.toml")
+    entries = library.entries(ROOT / "cells" / "library.toml")
     files = [verilog.write(name, entries[name], tmp_path / f"{name}.v") for name in MODELS]
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"

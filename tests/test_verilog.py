@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from gistcellsynth import library
 from gistcellsynth.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,14 +64,14 @@ def test_refusals(entry, reason):
 
 
 def test_a_missing_or_garbled_library(tmp_path):
-    with pytest.raises(verilog.VerilogError, match="cannot read"):
-        verilog.load(tmp_path / "absent.toml")
+    with pytest.raises(library.LibraryError, match="absent.toml: cannot read"):
+        library.entries(tmp_path / "absent.toml")
     (tmp_path / "bad.toml").write_text("[gcs_inv_1\n")
-    with pytest.raises(verilog.VerilogError, match="not valid TOML"):
-        verilog.load(tmp_path / "bad.toml")
+    with pytest.raises(library.LibraryError, match="bad.toml: not valid TOML"):
+        library.entries(tmp_path / "bad.toml")
 
 
 def test_every_library_entry_has_a_model():
-    entries = verilog.load(ROOT / "cells" / "library.toml")
+    entries = library.entries(ROOT / "cells" / "library.toml")
     for name, entry in entries.items():
         assert f"module {name} (" in verilog.module(name, entry)

@@ -14,7 +14,8 @@ from .views import gds, lef, mag, verilog
 
 # refusals a user can act on: one line each, without a traceback unless --debug
 REFUSALS = (rule_table.RuleError, netlist.NetlistError, synth.SynthError, euler.OrderError,
-            mag.MagicError, report.ReportError, verilog.VerilogError, delay.DelayError, kit.KitError)
+            mag.MagicError, report.ReportError, verilog.VerilogError, delay.DelayError, kit.KitError,
+            library.LibraryError)
 
 
 def _commit(root: Path) -> str:
@@ -63,7 +64,7 @@ def build(args) -> int:
 
 
 def write_verilog(args) -> int:
-    entries = verilog.load(Path(args.library))
+    entries = library.entries(args.library)
     names = args.cells or list(entries)
     for name in names:
         if name not in entries:
@@ -75,7 +76,7 @@ def write_verilog(args) -> int:
 
 
 def measure_delay(args) -> int:
-    entries = verilog.load(Path(args.library))
+    entries = library.entries(args.library)
     if args.cell not in entries:
         raise verilog.VerilogError(f"{args.library}: no entry [{args.cell}]")
     waves, arcs, stop = delay.stimulus(args.cell, entries[args.cell])

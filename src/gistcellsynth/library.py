@@ -2,11 +2,26 @@
 
 from __future__ import annotations
 
+import tomllib
 from pathlib import Path
 
 from . import netlist, structures, synth
 from .draw import Drawing
 from .rules import Rules
+
+
+class LibraryError(ValueError):
+    """A cell list that cannot be read, with the file."""
+
+
+def entries(path: str | Path) -> dict[str, dict]:
+    """Each cell's entry in a cell list such as cells/library.toml: function, pins, hd cell."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise LibraryError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LibraryError(f"{path}: not valid TOML: {error}") from None
 
 
 def netlist_path(cell: str, cells_dir: Path) -> Path | None:

@@ -5,10 +5,9 @@ from __future__ import annotations
 import os
 import re
 import time
-import tomllib
 from pathlib import Path
 
-from . import euler, fold, netlist, place, rules as rule_table, synth
+from . import euler, fold, library, netlist, place, rules as rule_table, synth
 from .views import lef
 
 
@@ -37,10 +36,7 @@ def hd_sizes(names: list[str]) -> dict[str, tuple[float, float]]:
 
 def template(root: Path, commit: str) -> str:
     table = rule_table.load(root / "rules" / "gcs7t.toml")
-    try:
-        entries = tomllib.loads((root / "cells" / "library.toml").read_text())
-    except OSError as error:
-        raise ReportError(f"{root / 'cells' / 'library.toml'}: cannot read: {error.strerror}") from None
+    entries = library.entries(root / "cells" / "library.toml")
     entries = {name: entry for name, entry in entries.items() if entry.get("drawn", True)}
     hd = hd_sizes([entry["hd"] for entry in entries.values()])
 

@@ -86,10 +86,9 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
 
     # every order at its own width first, then room for the orders in turn, shortest wiring first
     failures = []
-    spreads: list[dict[int, int]] = [{} for _ in ordering.candidates]
-    plan = [(k, 0) for k in range(len(ordering.candidates))]
-    plan += [(k, n) for k in range(len(ordering.candidates)) for n in range(1, SPREADS + 1)]
-    for k, _ in plan:
+    count = len(ordering.candidates)
+    spreads: list[dict[int, int] | None] = [{} for _ in range(count)]
+    for k in list(range(count)) + [k for k in range(count) for _ in range(SPREADS)]:
         lines, spread = ordering.candidates[k], spreads[k]
         if spread is None:
             continue

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import re
-import tomllib
 from pathlib import Path
 
 
@@ -30,15 +29,6 @@ def _edge(clock: str, inputs: list[str], where: str, key: str) -> str:
     if pin not in inputs or clock.count("!") > 1:
         raise VerilogError(f"{where}: {key} {clock!r} is not an input or its inverse")
     return f"{'negedge' if clock.startswith('!') else 'posedge'} {pin}"
-
-
-def load(path: Path) -> dict[str, dict]:
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise VerilogError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise VerilogError(f"{path}: not valid TOML: {error}") from None
 
 
 def module(name: str, entry: dict, header: str = "") -> str:
