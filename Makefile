@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 # the tree's own sources come first, so a planted fault in a copy of the project takes effect
 GCS := PYTHONPATH=src $(BIN)/python -m gistcellsynth.cli
 
-CELLS := gcs_inv_1 gcs_buf_2 gcs_dff_1 gcs_tap_1 gcs_fill_1 gcs_fill_2
+CELLS := gcs_inv_1 gcs_buf_2 gcs_dff_1 gcs_dedff_1 gcs_dff2_1 gcs_tap_1 gcs_fill_1 gcs_fill_2
 STRUCTURES := gcs_gates2_test
 CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml

@@ -82,10 +82,10 @@ The first review
        1500 nodes. ``tests/test_euler.py`` checks every case of up to six columns against
        ``euler.brute_force`` and 150 random sets of columns as well, and
        ``reports/ordering.md`` gives count, bounds, proof status and time of every case and of
-       the three draft flop schematics. The 13-column case_sp13 has a common path that the
-       greedy walk misses by two breaks. gcs_dff_1 is proved at 3 breaks and the draft of
-       gcs_dedff_1 at 4, both by search; the draft of gcs_dff2_1 stops at the node limit
-       with 6 against a bound of 4, listed in ``signoff/pending``.
+       the three flops. The 13-column case_sp13 has a common path that the greedy walk misses
+       by two breaks. gcs_dff_1 is proved at 3 breaks and gcs_dedff_1 at 4, both by search;
+       gcs_dff2_1 stops at the node limit with 6 against a bound of 4, listed in
+       ``signoff/pending``.
    * - R7
      - high
      - CI on two cores takes about four times as long as on eight.
@@ -101,7 +101,10 @@ The first review
        puts the last finger of each folded device on a gate net of its own, and
        ``signoff run --only faults`` shows ``lvs:gcs_buf_2`` failing on it. The placer fault
        landed with gcs_dff_1: ``placer_merges_diffusion`` lets neighbouring lines share
-       diffusion whatever their nets, rebuilds gcs_dff_1 only, and ``lvs`` fails on it.
+       diffusion whatever their nets, and ``lvs`` fails on it. Since the flops are routed
+       from annealed orders, gcs_dff_1 and gcs_dff2_1 lose a port's only contact to the
+       merge and their builds refuse, so the fault rebuilds gcs_dedff_1, which builds and
+       fails ``lvs``.
    * - R9
      - low
      - Equation (2) fixes only n and K exp(V_T / n V_th) / I_0.
@@ -220,10 +223,20 @@ Found while building
        the boundary nearest most of them, up to six times per order, after every order has
        been tried at its own width. A negotiation that has not lowered its overlaps in eight
        rounds stops early.
-     - ``tests/test_build.py`` (gcs_dff_1 within its count of tries, the chain cases without
-       room), ``tests/test_place.py`` (room keeps shared diffusion), ``tests/test_route.py``
-       (the early stop), and ``signoff/gcs.toml``: gcs_dff_1 passes drc, abutment, lvs, pex,
-       lef, original and logic at 24 sites. 24 against the aim of 18 is a pending row.
+       Later, for gcs_dedff_1 and gcs_dff2_1, which no order with the fewest breaks routed
+       even with 14 sites of room: the column a net passes on a wire (its crossing) matters
+       more than how far the nets run. ``euler.annealed`` finds orders of low
+       ``euler.router_cost`` (breaks, the widest crossing and all crossings, weighed) from
+       four fixed seeds, and where no order with the fewest breaks routes at its own width,
+       the six orders of lowest cost are tried narrowest placement first, a site of room at a
+       time, up to 90 tries in all.
+     - ``tests/test_build.py`` (gcs_dff_1 within its count of tries and refused one try past
+       it, the chain cases without room), ``tests/test_euler.py`` (crossings by hand, the
+       widest crossing first or last, seeds in either order), ``tests/test_place.py`` (room
+       keeps shared diffusion), ``tests/test_route.py`` (the early stop), and
+       ``signoff/gcs.toml``: gcs_dff_1 (22 sites), gcs_dedff_1 (34) and gcs_dff2_1 (46) pass
+       drc, abutment, lvs, pex, lef, original and logic. The areas against their aims are
+       pending rows.
    * - B4
      - high
      - Shared diffusion that changes width between two gates at the contacted pitch broke
@@ -233,3 +246,16 @@ Found while building
        gate. The contact between them takes the narrower width.
      - ``tests/test_place.py`` places a width step both ways round; ``drc`` passes on
        gcs_dff_1, which has three.
+   * - B5
+     - high
+     - The router kept mcons of different nets apart but let one net hold two mcons 0.17 um
+       apart (two tracks at one position), and a pin reached by an mcon alone left a li1
+       node of 0.17 x 0.17 um. The first gcs_dff2_1 broke ct.2 and li.6; no smaller cell
+       had either.
+     - ct.2 holds between any two mcons, so the router keeps one net's mcons apart as it
+       keeps those of two nets (``Router(spaced=...)``, also along one path). A lone li1 node
+       on a level 0.17 um tall is lengthened by a position to a free side, and where neither
+       side is free the placement asks for room there.
+     - ``tests/test_route.py`` (spaced nodes on one path and across branches, the mcon
+       neighbours of the cell grid, a lone node widened right, left, or refused, the pad
+       level left alone); ``drc`` passes on gcs_dff2_1.

@@ -119,10 +119,35 @@ def test_every_pin_has_a_free_access_point(cell):
         assert points(cell, net), net
 
 
+# The two larger flops take a minute or more to build, so their pins are read from the
+# committed LEF, which signoff's rebuilt check keeps equal to the build.
+COMMITTED = ["gcs_dedff_1", "gcs_dff2_1"]
+
+
+def committed_points(cell, net):
+    return lef.access_points(lef.read((ROOT / "lef" / f"{cell}.lef").read_text(), cell), net, TABLE)
+
+
+@pytest.mark.parametrize("cell", COMMITTED)
+def test_every_pin_of_the_larger_flops_has_a_free_access_point(cell):
+    abstract = lef.read((ROOT / "lef" / f"{cell}.lef").read_text(), cell)
+    assert sorted(abstract.pins) == sorted([*ports(cell), "VGND", "VNB", "VPB", "VPWR"])
+    for net in ports(cell):
+        assert committed_points(cell, net), net
+
+
+@pytest.mark.parametrize("cell, net", [(cell, net) for cell in COMMITTED for net in ports(cell)])
+def test_every_pin_of_the_larger_flops_offers_two_access_points(cell, net):
+    if net in ONE_POINT.get(cell, []):
+        pytest.xfail("listed: one access point (signoff/pending plan:pins:two_access_points)")
+    assert len(committed_points(cell, net)) >= 2
+
+
 # pins that offer one access point where two are asked; the router reserves one mcon landing
 # for each pin, and a second costs sites in these cells
 ONE_POINT = {
-    "gcs_inv_1": ["A", "Y"], "gcs_buf_2": ["A", "X"], "gcs_dff_1": ["CK", "Q"],
+    "gcs_inv_1": ["A", "Y"], "gcs_buf_2": ["A", "X"], "gcs_dff_1": ["CK", "D"],
+    "gcs_dedff_1": ["CK", "D"], "gcs_dff2_1": ["CK", "D1"],
     "case_aoi21": ["A1", "A2", "B1"], "case_aoi222": ["A", "B", "C", "D", "E", "F"], "case_inv4": ["A"],
     "case_invp": ["A", "Y"], "case_nand2": ["A", "B"], "case_nor2": ["A", "B"], "case_split": ["A", "B"],
 }
@@ -221,10 +246,19 @@ def test_small_cells_route_without_room(cell):
 
 def test_the_flop_asks_for_room_within_its_count():
     done = built("gcs_dff_1")[1]
-    assert 1 < done.tries <= synth.ORDERS_TRIED * (synth.SPREADS + 1)
-    assert sum(done.placement.spread.values()) <= synth.SPREADS
+    # the orders with the fewest breaks all fail at their own width, so the routed one came later
+    assert synth.ORDERS_TRIED < done.tries <= synth.TRIES + 1
     assert done.sites == done.placement.sites
-    assert done.placement.breaks == done.ordering.breaks == 3
+    assert done.placement.breaks >= done.ordering.breaks == 3
+
+
+def test_the_synthesiser_stops_at_its_count_of_tries(monkeypatch):
+    # gcs_dff_1 routes after more than ORDERS_TRIED + 1 tries, so one try past the first
+    # phase is too few, and the refusal counts them
+    monkeypatch.setattr(synth, "TRIES", synth.ORDERS_TRIED + 1)
+    cell = netlist.read(ROOT / "cells" / "gcs_dff_1.cdl", TABLE)
+    with pytest.raises(synth.SynthError, match=rf"no placement routed in {synth.ORDERS_TRIED + 1} tries"):
+        synth.synthesise(cell, TABLE)
 
 
 def test_the_flop_builds_the_same_bytes_twice(tmp_path):

@@ -99,3 +99,39 @@ def test_stimulus_for_an_inverter_and_a_flop():
     assert [a.at_ns for a in arcs] == [3000, 5000] and stop == 6000
     with pytest.raises(delay.DelayError, match="one-input cells only"):
         delay.stimulus("nand2", {"inputs": ["A", "B"], "outputs": ["Y"]})
+
+
+def level_at(wave, t):
+    """The level a (time, level) wave holds just before t."""
+    return [level for time, level in wave if time < t][-1]
+
+
+def test_stimulus_for_a_dual_edge_flop_moves_q_at_both_edges_both_ways():
+    flop = {"inputs": ["CK", "D"], "outputs": ["Q"], "clocked_on": "CK", "clocked_on_also": "!CK",
+            "next_state": "D"}
+    waves, arcs, stop = delay.stimulus("gcs_dedff_1", flop, 1000)
+    names = {a.name: a.at_ns for a in arcs}
+    assert names == {"ck_rise_q_rise": 3000, "ck_fall_q_fall": 4000, "ck_fall_q_rise": 6000, "ck_rise_q_fall": 7000}
+    assert stop == 8000
+    for arc in arcs:
+        t = arc.at_ns
+        rising = level_at(waves["CK"], t) == 0 and level_at(waves["CK"], t + 1) == 1
+        assert rising == ("ck_rise" in arc.name)
+        before, captured = level_at(waves["D"], t - 1000), level_at(waves["D"], t)
+        # Q held what the edge before took, and this edge takes the other level
+        assert captured == (1 if arc.name.endswith("q_rise") else 0) and before != captured
+
+
+def test_stimulus_for_a_two_bit_flop_measures_each_output():
+    flop = {"inputs": ["CK", "D0", "D1"], "outputs": ["Q0", "Q1"], "clocked_on": "CK",
+            "next_state": {"IQ0": "D0", "IQ1": "D1"}}
+    waves, arcs, _ = delay.stimulus("gcs_dff2_1", flop, 1000)
+    assert waves["D0"] == waves["D1"]
+    assert [(a.name, a.end) for a in arcs] == [("ck_q_rise_q0", "Q0"), ("ck_q_fall_q0", "Q0"),
+                                               ("ck_q_rise_q1", "Q1"), ("ck_q_fall_q1", "Q1")]
+    with pytest.raises(delay.DelayError, match="no outputs"):
+        delay.stimulus("gcs_dff2_1", {**flop, "outputs": []})
+    with pytest.raises(delay.DelayError, match="needs a data input"):
+        delay.stimulus("gcs_dff2_1", {**flop, "inputs": ["CK"]})
+    with pytest.raises(delay.DelayError, match="cells with one output"):
+        delay.stimulus("ha", {"inputs": ["A"], "outputs": ["S", "C"]})

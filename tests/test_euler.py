@@ -330,3 +330,70 @@ def test_a_break_costs_the_break_width_and_cells_stay_whole_sites():
     assert wide[0] - half < TABLE.break_width
     right = max(d[2] for d in placed.diffusion)
     assert (placed.sites - 1) * TABLE.site_width < right + TABLE.diff_edge_margin <= placed.sites * TABLE.site_width + 1e-9
+
+
+# orders for the router
+
+def line(gate, left, right, kind="n"):
+    finger = fold.Finger(f"M{gate}{left}", kind, left, gate, right, 0.42, 0.15, 0)
+    half = place.Half(finger, left, right)
+    return place.Line(gate, 0.15, half if kind == "n" else None, half if kind == "p" else None)
+
+
+def test_crossings_of_a_worked_example():
+    # a gates lines 0 and 2 and x touches the far ends, so both pass line 1 on a wire; y and z
+    # sit on line 1's own contacts and pass nothing
+    lines = [line("a", "x", "y"), line("b", "y", "z"), line("a", "z", "x")]
+    assert euler.crossings(lines) == [0, 2, 0]
+    # one line further apart, the nets pass two lines; supplies never count
+    lines = [line("a", "x", "y"), line("b", "y", "z"), line("c", "z", "w"), line("a", "w", "VGND")]
+    assert euler.crossings(lines) == [0, 1, 1, 0]
+
+
+def test_router_cost_takes_the_widest_crossing_first_or_last():
+    # the widest crossing (2) sits on the second line, then on the second last when mirrored
+    lines = [line("a", "x", "y"), line("b", "y", "z"), line("a", "z", "x"), line("c", "x", "r"), line("d", "r", "s")]
+    mirrored = [l.mirrored() for l in reversed(lines)]
+    assert euler.crossings(lines) == [0, 2, 0, 0, 0]
+    assert euler.crossings(mirrored) == [0, 0, 0, 2, 0]
+    breaks, widest, total = euler.ANNEAL_WEIGHTS
+    assert euler.router_cost(lines) == euler.router_cost(mirrored) == widest * 2 + total * 2
+
+
+def test_breaks_of_agrees_with_the_placer():
+    rng = random.Random(11)
+    units = units_of(ROOT / "cells" / "gcs_dff_1.cdl")
+    choices = euler.options(units)
+    for _ in range(40):
+        sequence = list(range(len(units)))
+        rng.shuffle(sequence)
+        lines = [l for u in sequence for l in rng.choice(choices[u]).lines]
+        assert euler.breaks_of(lines) == place.place(lines, TABLE).breaks
+
+
+def test_annealed_orders_come_lowest_cost_first_whatever_the_seed_order():
+    units = units_of(ROOT / "cells" / "gcs_dff_1.cdl")
+    forward = euler.annealed(units, seeds=(0, 1, 2), moves=400)
+    backward = euler.annealed(units, seeds=(2, 1, 0), moves=400)
+    costs = [euler.router_cost(lines) for lines in forward]
+    assert costs == sorted(costs) and len(set(costs)) > 1
+    assert [euler.router_cost(lines) for lines in backward] == costs
+    # each uses every column once
+    assert all(sorted(l.gate for l in lines) == sorted(l.gate for u in units for l in u.lines((False,) * 3))
+               for lines in forward)
+
+
+def test_annealing_lowers_the_cost_of_its_start():
+    units = units_of(ROOT / "cells" / "gcs_dedff_1.cdl")
+    start = euler.annealed(units, seeds=(0,), moves=0)[0]
+    found = euler.annealed(units, seeds=(0,), moves=2000)[0]
+    assert euler.router_cost(found) < euler.router_cost(start)
+
+
+def test_annealing_refuses_no_columns_and_a_negative_count():
+    with pytest.raises(euler.OrderError, match="no columns"):
+        euler.annealed([])
+    units = units_of(ROOT / "cells" / "gcs_inv_1.cdl")
+    with pytest.raises(euler.OrderError, match="cannot be negative"):
+        euler.annealed(units, moves=-1)
+    assert len(euler.annealed(units, seeds=(0,), moves=0)) == 1

@@ -11,8 +11,32 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def template_text():
-    return report.template(ROOT, "abc1234")
+def template_text(tmp_path_factory):
+    """The report on a tree whose cell list leaves out the two slow flops and adds a cell
+    compared with two hd cells."""
+    import shutil
+    root = tmp_path_factory.mktemp("template")
+    shutil.copytree(ROOT / "rules", root / "rules")
+    shutil.copytree(ROOT / "cells", root / "cells")
+    text = (ROOT / "cells" / "library.toml").read_text()
+    kept = [part for part in re.split(r"(?m)^(?=\[)", text)
+            if not part.startswith(("[gcs_dedff_1]", "[gcs_dff2_1]"))]
+    shutil.copy(ROOT / "tests" / "cases" / "chains" / "case_nand2.cdl", root / "cells" / "case_nand2.cdl")
+    kept.append('[case_nand2]\nhd = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]\n')
+    (root / "cells" / "library.toml").write_text("".join(kept))
+    return report.template(root, "abc1234")
+
+
+def test_a_cell_beside_two_hd_cells_takes_their_summed_area(template_text):
+    # 4 sites of 0.46 by 2.38 beside inv_1 (1.38 x 2.72) and nand2_1 (1.38 x 2.72): 4.3792
+    # against 7.5072 um2, ratio 0.58
+    row = next(line for line in template_text.splitlines() if line.startswith("| case_nand2 |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[1:4] == ["4", "1.84", "4.3792"]
+    assert cells[4] == "sky130_fd_sc_hd__inv_1 + sky130_fd_sc_hd__nand2_1"
+    assert cells[5] == "2.76"
+    assert float(cells[6]) == pytest.approx(2 * 1.38 * 2.72, abs=1e-4)
+    assert float(cells[7]) == pytest.approx(0.58, abs=0.006)
 
 
 def test_inverter_row_matches_a_hand_calculation(template_text):
@@ -56,16 +80,17 @@ def test_buffer_rows_match_a_hand_calculation(template_text):
 
 
 def test_flop_row_matches_a_hand_calculation(template_text):
-    # 24 sites of 0.46 by 2.38 beside dfxtp_1's 7.36 by 2.72: 26.2752 and 20.0192 um2, ratio 1.31
+    # 22 sites of 0.46 by 2.38 beside dfxtp_1's 7.36 by 2.72: 24.0856 and 20.0192 um2, ratio 1.20
     row = next(line for line in template_text.splitlines() if line.startswith("| gcs_dff_1 |"))
     cells = [cell.strip() for cell in row.strip("|").split("|")]
-    assert cells[1:4] == ["24", "11.04", "26.2752"]
+    assert cells[1:4] == ["22", "10.12", "24.0856"]
     assert cells[4] == "sky130_fd_sc_hd__dfxtp_1"
     assert float(cells[6]) == pytest.approx(7.36 * 2.72, abs=1e-4)
-    assert float(cells[7]) == pytest.approx(26.2752 / 20.0192, abs=0.006)
+    assert float(cells[7]) == pytest.approx(1.20, abs=0.006)
     synthesis = [line for line in template_text.splitlines() if line.startswith("| gcs_dff_1 |")][1]
     cells = [cell.strip() for cell in synthesis.strip("|").split("|")]
     assert cells[1:5] == ["11", "3", "2", "proved by search"]
+    assert cells[7] == "22"
     assert re.fullmatch(r"CK \d+, D \d+, Q \d+", cells[-1])
 
 

@@ -186,3 +186,71 @@ def test_overlaps_report_their_positions():
         route.Router(g, alone(g), fixed, rounds=2).route(
             {"a": [{("li", 1, 0)}, {("li", 3, 0)}], "b": [{("li", 5, 0)}, {("li", 6, 0)}]})
     assert set(caught.value.positions) == {2}
+
+
+# cuts that keep their spacing within one net, and li1 stubs
+
+def test_one_net_keeps_spaced_nodes_apart_on_one_path():
+    # the short way passes s1 then s2, which may not both be held; the long way is taken
+    g = graph([("a1", "s1"), ("s1", "s2"), ("s2", "a2"), ("a1", "d1"), ("d1", "d2"), ("d2", "d3"), ("d3", "a2")])
+    spaced = {"s1": {"s2"}, "s2": {"s1"}}
+    routes = route.Router(g, alone(g), {"a1": "a", "a2": "a"}, spaced=spaced).route({"a": [{"a1"}, {"a2"}]})
+    assert routes["a"].nodes == {"a1", "d1", "d2", "d3", "a2"}
+    # without the rule the short way wins
+    routes = route.Router(g, alone(g), {"a1": "a", "a2": "a"}).route({"a": [{"a1"}, {"a2"}]})
+    assert routes["a"].nodes == {"a1", "s1", "s2", "a2"}
+
+
+def test_one_net_keeps_spaced_nodes_apart_across_branches():
+    # the first branch takes s1; the second may not take s2 beside it, and has no other way
+    g = graph([("a1", "s1"), ("s1", "a2"), ("a1", "x"), ("x", "s2"), ("s2", "a3")])
+    spaced = {"s1": {"s2"}, "s2": {"s1"}}
+    with pytest.raises(route.RouteError, match="net a cannot be routed"):
+        route.Router(g, alone(g), {"a1": "a", "a2": "a", "a3": "a"}, spaced=spaced).route(
+            {"a": [{"a1"}, {"a2"}, {"a3"}]})
+
+
+def test_cell_grid_spaces_mcons_a_position_and_a_track_apart():
+    grid, _ = buffer_grid()
+    near = grid.spaced[route.mc_node(5, 0)]
+    assert route.mc_node(5, 1) in near and route.mc_node(6, 0) in near and route.mc_node(4, 1) in near
+    assert route.mc_node(7, 0) not in near and route.mc_node(5, 3) not in near and route.mc_node(5, 0) not in near
+
+
+def stub_routes(grid, net="s", i=12, level=3):
+    routes = route.route_cell(grid)
+    routes[net] = route.Route(net, {route.li_node(i, level)})
+    return routes
+
+
+def test_a_lone_li1_node_is_lengthened_to_a_free_side():
+    grid, _ = buffer_grid(sites=8)
+    routes = stub_routes(grid)
+    route.widen_stubs(grid, routes)
+    assert routes["s"].nodes == {route.li_node(12, 3), route.li_node(13, 3)}
+    assert routes["s"].edges == {frozenset((route.li_node(12, 3), route.li_node(13, 3)))}
+
+
+def test_a_lone_li1_node_takes_the_left_when_the_right_is_held():
+    grid, _ = buffer_grid(sites=8)
+    routes = stub_routes(grid)
+    routes["t"] = route.Route("t", {route.li_node(14, 3)})
+    route.widen_stubs(grid, routes)
+    assert route.li_node(11, 3) in routes["s"].nodes and route.li_node(13, 3) not in routes["s"].nodes
+
+
+def test_a_lone_li1_node_with_both_sides_held_asks_for_room():
+    grid, _ = buffer_grid(sites=8)
+    routes = stub_routes(grid)
+    held = [(route.li_node(14, 3), route.li_node(15, 3)), (route.li_node(9, 3), route.li_node(10, 3))]
+    routes["t"] = route.Route("t", {n for pair in held for n in pair}, {frozenset(pair) for pair in held})
+    with pytest.raises(route.RouteError, match="s at 12") as caught:
+        route.widen_stubs(grid, routes)
+    assert caught.value.positions == [12]
+
+
+def test_a_lone_node_on_the_pad_level_is_tall_enough():
+    grid, _ = buffer_grid(sites=8)
+    routes = stub_routes(grid, level=grid.geometry.pad_level)
+    route.widen_stubs(grid, routes)
+    assert routes["s"].nodes == {route.li_node(12, grid.geometry.pad_level)}

@@ -9,6 +9,8 @@ looks further. Breaks are counted as place.line_breaks counts them.
 from __future__ import annotations
 
 import itertools
+import math
+import random
 from collections import Counter
 from dataclasses import dataclass
 
@@ -19,6 +21,11 @@ from .place import STRIPS, Line, Unit, line_breaks
 
 NODE_LIMIT = 1500
 BRUTE_FORCE_COLUMNS = 7
+# orders for the router, annealed from fixed seeds for a count of moves: each break weighs 3,
+# the widest crossing 4 and the crossings of all lines together 0.5
+ANNEAL_SEEDS = (0, 1, 2, 3)
+ANNEAL_MOVES = 10000
+ANNEAL_WEIGHTS = (3.0, 4.0, 0.5)
 # orders with the fewest breaks gathered for the router, before the shortest are kept
 POOL = 200
 
@@ -509,6 +516,106 @@ def span(lines: list[Line]) -> int:
                 where.setdefault(half.left, []).append(k)
                 where.setdefault(half.right, []).append(k)
     return sum(max(found) - min(found) for net, found in where.items() if net not in SUPPLIES)
+
+
+# orders for the router
+
+def crossings(lines: list[Line]) -> list[int]:
+    """For each line, the signal nets with a terminal left of its left contact and one right of its right.
+
+    Position 2k is line k's gate and 2k - 1 and 2k + 1 its contacts, so such a net passes the
+    column on a wire.
+    """
+    extent: dict[str, list[int]] = {}
+
+    def mark(net, x):
+        if net in SUPPLIES:
+            return
+        low, high = extent.setdefault(net, [x, x])
+        extent[net] = [min(low, x), max(high, x)]
+
+    for k, line in enumerate(lines):
+        mark(line.gate, 2 * k)
+        for half in (line.n, line.p):
+            if half is not None:
+                mark(half.left, 2 * k - 1)
+                mark(half.right, 2 * k + 1)
+    change = [0] * (len(lines) + 1)
+    for low, high in extent.values():
+        # lines k with low < 2k - 1 and 2k + 1 < high
+        first, last = (low + 1) // 2 + 1, (high - 2) // 2
+        if first <= last:
+            change[first] += 1
+            change[last + 1] -= 1
+    found, running = [], 0
+    for k in range(len(lines)):
+        running += change[k]
+        found.append(running)
+    return found
+
+
+def breaks_of(lines: list[Line]) -> int:
+    """Breaks of a sequence of lines, as place.line_breaks counts them."""
+    seen = [False, False]
+    count = 0
+    for k, line in enumerate(lines):
+        count += line_breaks(lines[k - 1] if k else None, line, tuple(seen))
+        for j, strip in enumerate(STRIPS):
+            seen[j] = seen[j] or line.half(strip) is not None
+    return count
+
+
+def router_cost(lines: list[Line], weights: tuple[float, float, float] = ANNEAL_WEIGHTS) -> float:
+    """Breaks, the widest crossing and all crossings, weighed: lower routes in fewer sites."""
+    crossing = crossings(lines)
+    return (weights[0] * breaks_of(lines) + weights[1] * max(crossing, default=0)
+            + weights[2] * sum(crossing))
+
+
+def annealed(units: list[Unit], seeds: tuple[int, ...] = ANNEAL_SEEDS, moves: int = ANNEAL_MOVES) -> list[list[Line]]:
+    """One order per seed by simulated annealing of router_cost, lowest cost first, repeats dropped.
+
+    A move swaps two columns, moves one, or turns one to another orientation; the temperature
+    falls in a straight line over the count of moves.
+    """
+    if not units:
+        raise OrderError("no columns to order")
+    if moves < 0:
+        raise OrderError(f"a count of moves cannot be negative, got {moves}")
+    networks(units)
+    choices = options(units)
+    found: dict = {}
+    for seed in seeds:
+        rng = random.Random(seed)
+        sequence = list(range(len(units)))
+        rng.shuffle(sequence)
+        turn = [0] * len(units)
+        lines_of = lambda seq, tr: [line for u in seq for line in choices[u][tr[u]].lines]
+        cost = router_cost(lines_of(sequence, turn))
+        best = (cost, list(sequence), list(turn))
+        for move in range(moves):
+            temperature = 3.0 * (1 - move / moves) + 0.01
+            seq, tr = list(sequence), list(turn)
+            kind = rng.random()
+            if kind < 0.4 and len(seq) > 1:
+                i, j = rng.sample(range(len(seq)), 2)
+                seq[i], seq[j] = seq[j], seq[i]
+            elif kind < 0.7 and len(seq) > 1:
+                unit = seq.pop(rng.randrange(len(seq)))
+                seq.insert(rng.randrange(len(seq) + 1), unit)
+            else:
+                u = rng.randrange(len(tr))
+                tr[u] = rng.randrange(len(choices[u]))
+            new = router_cost(lines_of(seq, tr))
+            if new <= cost or rng.random() < math.exp((cost - new) / temperature):
+                sequence, turn, cost = seq, tr, new
+                if cost < best[0]:
+                    best = (cost, list(sequence), list(turn))
+        lines = lines_of(best[1], best[2])
+        key = _key(lines)
+        if key not in found or best[0] < found[key][0]:
+            found[key] = (best[0], seed, lines)
+    return [lines for _, _, lines in sorted(found.values(), key=lambda item: item[:2])]
 
 
 # reference

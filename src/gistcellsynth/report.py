@@ -34,11 +34,17 @@ def hd_sizes(names: list[str]) -> dict[str, tuple[float, float]]:
     return sizes
 
 
+def _hd_names(entry: dict) -> list[str]:
+    """The hd cell or cells a library entry is compared with."""
+    names = entry["hd"]
+    return [names] if isinstance(names, str) else list(names)
+
+
 def template(root: Path, commit: str) -> str:
     table = rule_table.load(root / "rules" / "gcs7t.toml")
     entries = library.entries(root / "cells" / "library.toml")
     entries = {name: entry for name, entry in entries.items() if entry.get("drawn", True)}
-    hd = hd_sizes([entry["hd"] for entry in entries.values()])
+    hd = hd_sizes(sorted({name for entry in entries.values() for name in _hd_names(entry)}))
 
     lines = [
         "# The gcs7t template",
@@ -76,11 +82,13 @@ def template(root: Path, commit: str) -> str:
             drawing = synth.physical(name, table)
         else:
             drawing, made[name] = synth.build_with(netlist.read(root / "cells" / f"{name}.cdl", table, name), table)
-        width, height = hd[entry["hd"]]
+        names = _hd_names(entry)
+        width = sum(hd[n][0] for n in names)
+        hd_area = sum(hd[n][0] * hd[n][1] for n in names)
         area = drawing.width * drawing.height
         lines.append(
             f"| {name} | {round(drawing.width / table.site_width)} | {drawing.width:.2f} | {area:.4f} | "
-            f"{entry['hd']} | {width:.2f} | {width * height:.4f} | {area / (width * height):.2f} |")
+            f"{' + '.join(names)} | {width:.2f} | {hd_area:.4f} | {area / hd_area:.2f} |")
         if name in made:
             abstract = lef.read(lef.text(drawing), name)
             points = {pin: len(lef.access_points(abstract, pin, table)) for pin in netlist_signal_pins(abstract)}
@@ -89,32 +97,40 @@ def template(root: Path, commit: str) -> str:
         "",
         "## Synthesis of the logic cells",
         "",
-        "Columns and breaks come from the ordering (reports/ordering.md). Room is the sites the",
-        "router asked for between columns, tries counts the orders and widths routed, and rounds",
-        "are those of the last, successful routing. An access point is a met1 track over a li1",
-        "track where an mcon fits inside the pin and clear of other met1.",
+        "Columns, breaks, bound and status are those of the ordering (reports/ordering.md). Placed",
+        "gives the breaks and the widest crossing (nets passing one column on a wire) of the order",
+        "that routed, which after the orders with the fewest breaks may be an annealed one. Room",
+        "is the sites the router asked for between columns, tries counts the orders and widths",
+        "routed, and rounds are those of the last, successful routing. An access point is a met1",
+        "track over a li1 track where an mcon fits inside the pin and clear of other met1.",
         "",
-        "| cell | columns | breaks | bound | status | room (sites) | tries | rounds | access points |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| cell | columns | breaks | bound | status | placed breaks | widest crossing | sites | room (sites) "
+        "| tries | rounds | access points |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for name, (done, points) in made.items():
         order = done.ordering
         room = sum(done.placement.spread.values())
         access = ", ".join(f"{pin} {count}" for pin, count in points.items())
-        lines.append(f"| {name} | {order.columns} | {order.breaks} | {order.bound} | {order.status} | {room} | "
+        widest = max(euler.crossings(done.placement.lines))
+        lines.append(f"| {name} | {order.columns} | {order.breaks} | {order.bound} | {order.status} | "
+                     f"{done.placement.breaks} | {widest} | {done.sites} | {room} | "
                      f"{done.tries} | {done.rounds} | {access} |")
-    if "gcs_dff_1" in made:
-        done = made["gcs_dff_1"][0]
-        room = sum(done.placement.spread.values())
+    flops = [name for name in made if "clocked_on" in entries[name]]
+    if flops:
         lines += [
             "",
-            f"gcs_dff_1 places its {done.ordering.columns} columns with {done.ordering.breaks} breaks in "
-            f"{done.sites - room} sites, and the router needs {room} more",
-            "between columns. Every gate contact sits in the one channel row, so nets that run along",
-            "the cell cross on the met1 tracks, and at the narrower widths the overlaps the router",
-            "leaves are mostly those of the clock nets ckb and cki with the nets they cross. The aim",
-            "was at most 18 sites, and the gap is a row of signoff/pending.",
+            "Every gate contact sits in the one channel row, so a net that runs along the cell",
+            "crosses each column on a met1 track, and each diffusion contact or gate contact that",
+            "lands an mcon closes its track for the positions beside it. The flops need room between",
+            "their columns for that reason (rows of signoff/pending):",
+            "",
         ]
+        for name in flops:
+            done = made[name][0]
+            room = sum(done.placement.spread.values())
+            lines.append(f"- {name}: {done.ordering.columns} columns with {done.placement.breaks} breaks in "
+                         f"{done.sites - room} sites, and {room} more for the router.")
     first = (place.FIRST_GATE - 1) * table.site_width / 2
     end = place.diffusion_end(table)
     lines += [

@@ -53,12 +53,15 @@ class Router:
     conflicts[v] holds the nodes that two different nets may not hold together with v
     (v itself included). fixed maps the nodes drawn before routing to their nets; no other net
     may touch a node in conflict with them. An edge may reserve nodes for the net that uses it.
+    spaced[v] holds the nodes that not even one net may hold together with v (cuts that keep
+    their spacing whatever their nets).
     """
 
     def __init__(self, graph: nx.Graph, conflicts: dict[Node, set[Node]], fixed: dict[Node, str],
                  rounds: int = 40, present: float = 0.5, growth: float = 1.4, history: float = 4.0,
-                 stall: int = 8):
+                 stall: int = 8, spaced: dict[Node, set[Node]] | None = None):
         self.graph = graph
+        self.spaced = spaced or {}
         self.conflicts = conflicts
         self.fixed = fixed
         self.rounds = rounds
@@ -71,6 +74,40 @@ class Router:
             for other in conflicts.get(node, {node}):
                 self.blocked[other].add(net)
         self.rounds_used = 0
+        # the graph read once: base costs, columns, leaves and edges in the graph's own order
+        self._base = {node: data.get("cost", 1.0) for node, data in graph.nodes(data=True)}
+        self._x = {node: data.get("x") for node, data in graph.nodes(data=True)}
+        self._leaf = {node for node, data in graph.nodes(data=True) if data.get("leaf")}
+        self._adj = {node: [(other, data.get("cost", 1.0), tuple(data.get("reserve", ())))
+                            for other, data in graph.adj[node].items()] for node in graph.nodes}
+        # watchers[u]: the nodes whose conflicts hold u, so a net on u counts against them
+        self._watchers: dict[Node, list[Node]] = defaultdict(list)
+        for node in graph.nodes:
+            for other in conflicts.get(node, (node,)):
+                self._watchers[other].append(node)
+        self._near: dict[Node, dict[str, int]] = defaultdict(dict)
+
+    # occupancy, kept with the count of each net on the conflicts of every node
+
+    def _occupy(self, net: str, nodes, occupancy) -> None:
+        for node in nodes:
+            if net in occupancy[node]:
+                continue
+            occupancy[node].add(net)
+            for watcher in self._watchers.get(node, (node,)):
+                near = self._near[watcher]
+                near[net] = near.get(net, 0) + 1
+
+    def _vacate(self, net: str, nodes, occupancy) -> None:
+        for node in nodes:
+            if net not in occupancy[node]:
+                continue
+            occupancy[node].discard(net)
+            for watcher in self._watchers.get(node, (node,)):
+                near = self._near[watcher]
+                near[net] -= 1
+                if not near[net]:
+                    del near[net]
 
     # costs
 
@@ -78,43 +115,56 @@ class Router:
         owners = self.blocked.get(node)
         return not owners or owners == {net}
 
-    def _node_cost(self, net: str, node: Node, occupancy, history, present) -> float:
-        if self.fixed.get(node) == net:
-            return 0.0
-        others = set()
-        for neighbour in self.conflicts.get(node, (node,)):
-            others.update(occupancy.get(neighbour, ()))
-        others.discard(net)
-        return (self.graph.nodes[node].get("cost", 1.0) + history[node]) * (1.0 + present * len(others))
-
-    def _step(self, net, node, data, occupancy, history, present):
-        if not self._usable(net, node):
-            return None
-        reserve = data.get("reserve", ())
-        if any(not self._usable(net, r) for r in reserve):
-            return None
-        cost = data.get("cost", 1.0) + self._node_cost(net, node, occupancy, history, present)
-        for r in reserve:
-            cost += self._node_cost(net, r, occupancy, history, present)
-        return cost
-
     # one net
 
-    def _search(self, net, sources, targets, occupancy, history, present):
-        xs = [self.graph.nodes[t].get("x") for t in targets]
+    def _search(self, net, sources, targets, history, present, own=()):
+        xs = [self._x.get(t) for t in targets]
         plain = any(x is None for x in xs)
+        estimates: dict = {}
 
         def estimate(node):
-            x = self.graph.nodes[node].get("x")
+            x = self._x.get(node)
             if plain or x is None:
                 return 0.0
-            return min(abs(x - t) for t in xs)
+            if x not in estimates:
+                estimates[x] = min(abs(x - t) for t in xs)
+            return estimates[x]
+
+        # a node's cost: its base and history, raised for each other net on its conflicts
+        blocked, fixed, near_of, base, adjacency = self.blocked, self.fixed, self._near, self._base, self._adj
+        usable = lambda node: not blocked.get(node) or blocked[node] == {net}
+
+        def node_cost(node):
+            if fixed.get(node) == net:
+                return 0.0
+            near = near_of.get(node, ())
+            others = len(near) - (1 if net in near else 0)
+            return (base.get(node, 1.0) + history[node]) * (1.0 + present * others)
+
+        # spaced nodes near the net's own, and near those on the way to the node being left
+        spaced = self.spaced
+        taken = set()
+        for node in own:
+            taken |= spaced.get(node, set())
+
+        def too_near(node, reserve, came_from):
+            for cut in (node, *reserve):
+                if cut not in spaced:
+                    continue
+                if cut in taken:
+                    return True
+                step = came_from
+                while step is not None:
+                    if step in spaced[cut]:
+                        return True
+                    step = parent.get(step)
+            return False
 
         counter = itertools.count()
         heap = []
         best = {}
         parent = {}
-        leaves = {node for node in sources if self.graph.nodes[node].get("leaf")}
+        leaves = {node for node in sources if node in self._leaf}
         for source in sorted(set(sources) - leaves, key=repr):
             best[source] = 0.0
             heapq.heappush(heap, (estimate(source), 0.0, next(counter), source))
@@ -127,12 +177,16 @@ class Router:
                 while path[-1] in parent:
                     path.append(parent[path[-1]])
                 return path[::-1]
-            if self.graph.nodes[node].get("leaf"):
+            if node in self._leaf:
                 continue
-            for neighbour, data in self.graph.adj[node].items():
-                step = self._step(net, neighbour, data, occupancy, history, present)
-                if step is None:
+            for neighbour, edge_cost, reserve in adjacency[node]:
+                if not usable(neighbour) or (reserve and not all(usable(r) for r in reserve)):
                     continue
+                if spaced and too_near(neighbour, reserve, node):
+                    continue
+                step = edge_cost + node_cost(neighbour)
+                for r in reserve:
+                    step += node_cost(r)
                 total = cost + step
                 if total < best.get(neighbour, math.inf) - 1e-12:
                     best[neighbour] = total
@@ -140,11 +194,10 @@ class Router:
                     heapq.heappush(heap, (total + estimate(neighbour), total, next(counter), neighbour))
         return None
 
-    def _route_net(self, net, groups, occupancy, history, present) -> Route:
+    def _route_net(self, net, groups, history, present) -> Route:
         route = Route(net)
         # a leaf (a pin) is reached once, at the end, so no two branches join through it
-        groups = sorted((set(g) for g in groups),
-                        key=lambda g: any(self.graph.nodes[n].get("leaf") for n in g if n in self.graph))
+        groups = sorted((set(g) for g in groups), key=lambda g: any(n in self._leaf for n in g))
         for group in groups:
             for node in group:
                 if node not in self.graph:
@@ -155,7 +208,7 @@ class Router:
         remaining = groups[1:]
         while remaining:
             targets = set().union(*remaining)
-            path = self._search(net, route.nodes, targets, occupancy, history, present)
+            path = self._search(net, route.nodes, targets, history, present, route.occupied())
             if path is None:
                 missing = sorted(repr(sorted(g, key=repr)[0]) for g in remaining)
                 raise RouteError(f"net {net} cannot be routed: no path to {', '.join(missing)}")
@@ -173,6 +226,7 @@ class Router:
 
     def route(self, nets: dict[str, list[Iterable[Node]]]) -> dict[str, Route]:
         order = sorted(nets, key=lambda n: (-len(nets[n]), n))
+        self._near = defaultdict(dict)
         history: dict[Node, float] = defaultdict(float)
         occupancy: dict[Node, set[str]] = defaultdict(set)
         routes: dict[str, Route] = {}
@@ -182,11 +236,9 @@ class Router:
             self.rounds_used = round_number
             for net in order:
                 if net in routes:
-                    for node in routes[net].occupied():
-                        occupancy[node].discard(net)
-                routes[net] = self._route_net(net, nets[net], occupancy, history, present)
-                for node in routes[net].occupied():
-                    occupancy[node].add(net)
+                    self._vacate(net, routes[net].occupied(), occupancy)
+                routes[net] = self._route_net(net, nets[net], history, present)
+                self._occupy(net, routes[net].occupied(), occupancy)
             overlaps = self.overlaps(routes)
             if not overlaps:
                 return routes
@@ -325,6 +377,7 @@ class CellGrid:
     positions: int
     contacts: list  # (node, net, levels, licons, li span)
     ports: tuple
+    spaced: dict = field(default_factory=dict)  # mcons that keep ct.2 even within one net
 
 
 def li_node(i: int, level: int):
@@ -482,7 +535,10 @@ def cell_grid(placement: Placement, ports: tuple[str, ...], rules: Rules, sites:
         terminals[port].append({pin})
 
     nets = {net: groups for net, groups in terminals.items() if len(groups) > 1}
-    return CellGrid(graph, conflicts, fixed, nets, geo, positions, contacts, ports)
+    # ct.2 holds between any two mcons, so one net may not hold two that clash either
+    spaced = {node: {other for other in conflicts[node] if other[0] == "mc" and other != node}
+              for node in pads_at}
+    return CellGrid(graph, conflicts, fixed, nets, geo, positions, contacts, ports, spaced)
 
 
 ROUNDS = 40
@@ -494,6 +550,47 @@ def route_cell(grid: CellGrid, rounds: int = ROUNDS) -> dict[str, Route]:
 
 def route_counted(grid: CellGrid, rounds: int = ROUNDS) -> tuple[dict[str, Route], int]:
     """The routes and the number of rounds the negotiation took."""
-    router = Router(grid.graph, grid.conflicts, grid.fixed, rounds=rounds)
+    router = Router(grid.graph, grid.conflicts, grid.fixed, rounds=rounds, spaced=grid.spaced)
     routes = router.route(grid.nets)
+    widen_stubs(grid, routes)
     return routes, router.rounds_used
+
+
+def widen_stubs(grid: CellGrid, routes: dict[str, Route]) -> None:
+    """Lengthen each lone li1 node (one level tall, no li1 neighbour) by a position, for li.6.
+
+    A node on a level 0.17 um tall is 0.17 x 0.17 um, under li.6's 0.0561 um2; with the next
+    position it is 0.40 x 0.17. The pad level is tall enough alone. Where neither side is free
+    of other nets, the cell needs room there.
+    """
+    geo = grid.geometry
+    holder: dict = defaultdict(set)
+    for net, route in routes.items():
+        for node in route.occupied():
+            holder[node].add(net)
+    for node, net in grid.fixed.items():
+        holder[node].add(net)
+    fixed = set(grid.fixed)
+    stuck = []
+    for net, route in sorted(routes.items()):
+        joined = {node for edge in route.edges for node in edge
+                  if all(end[0] == "li" for end in edge)}
+        for node in sorted(route.nodes, key=repr):
+            if node[0] != "li" or node in fixed or node in joined or geo.levels[node[2]].pad:
+                continue
+            _, i, level = node
+            for side in (i + 1, i - 1):
+                step, beyond = li_node(side, level), li_node(2 * side - i, level)
+                if step not in grid.graph:
+                    continue
+                if holder[step] - {net} or (beyond in grid.graph and holder[beyond] - {net}):
+                    continue
+                route.nodes.add(step)
+                route.edges.add(frozenset((node, step)))
+                holder[step].add(net)
+                break
+            else:
+                stuck.append((net, i))
+    if stuck:
+        raise RouteError("li1 stubs under li.6 with no room beside them: "
+                         + ", ".join(f"{net} at {i}" for net, i in stuck), [i for _, i in stuck])

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import heapq
 import math
 from collections import Counter, defaultdict
 from dataclasses import dataclass
@@ -58,9 +59,13 @@ def _tap(drawing: Drawing) -> None:
         drawing.stretch(strap, rail)
 
 
-# orders tried, best first, and sites of room added one at a time where the router is crowded
+# Orders with the fewest breaks tried first, each at its own width. Where none routes, the
+# ROUTER_ORDERS orders of lowest euler.router_cost among them and the annealed ones are tried
+# narrowest placement first, a site of room going in where the router was crowded after each
+# failure, up to TRIES placements in all.
 ORDERS_TRIED = 8
-SPREADS = 6
+ROUTER_ORDERS = 6
+TRIES = 90
 
 
 @dataclass
@@ -84,20 +89,15 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
     except (FoldError, PlaceError, euler.OrderError) as error:
         raise SynthError(f"{_where(cell, error)}: {error}") from None
 
-    # every order at its own width first, then room for the orders in turn, shortest wiring first
-    failures = []
-    count = len(ordering.candidates)
-    spreads: list[dict[int, int] | None] = [{} for _ in range(count)]
-    for k in list(range(count)) + [k for k in range(count) for _ in range(SPREADS)]:
-        lines, spread = ordering.candidates[k], spreads[k]
-        if spread is None:
-            continue
+    failures: list[Exception] = []
+
+    def attempt(lines, spread):
+        """The synthesis, or the boundary where room should go next (None: no room helps)."""
         try:
             placement = place(lines, rules, spread)
         except PlaceError as error:
             failures.append(error)
-            spreads[k] = None
-            continue
+            return None, None
         try:
             grid = cell_grid(placement, cell.signal_ports, rules)
             routes, rounds = route_counted(grid)
@@ -105,11 +105,47 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
             raise SynthError(f"{_where(cell)}: {error}") from None
         except RouteError as error:
             failures.append(error)
-            boundary = _crowded(placement, error.positions)
-            spread[boundary] = spread.get(boundary, 0) + 1
-            continue
-        return Synthesis(ordering, placement, grid, routes, placement.sites, rounds, len(failures) + 1)
-    raise SynthError(f"{_where(cell)}: no placement routed; {failures[0]}")
+            return None, _crowded(placement, error.positions)
+        return Synthesis(ordering, placement, grid, routes, placement.sites, rounds, len(failures) + 1), None
+
+    # every order with the fewest breaks at its own width
+    failed: list = []
+    for lines in ordering.candidates:
+        done, boundary = attempt(lines, {})
+        if done is not None:
+            return done
+        if boundary is not None:
+            failed.append((lines, {boundary: 1}))
+
+    # then the orders that route best, narrowest first, with room where the router was crowded
+    grown = {euler._key(lines): spread for lines, spread in failed}
+    pool = {euler._key(lines): lines for lines, _ in failed}
+    for lines in euler.annealed(units):
+        pool.setdefault(euler._key(lines), lines)
+    kept = sorted(pool, key=lambda key: euler.router_cost(pool[key]))[:ROUTER_ORDERS]
+    entries: list = []
+    for k, key in enumerate(kept):
+        _push(entries, pool[key], grown.get(key, {}), k, rules)
+    while entries and len(failures) < TRIES:
+        _, k, _, lines, spread = heapq.heappop(entries)
+        done, boundary = attempt(lines, spread)
+        if done is not None:
+            return done
+        if boundary is not None:
+            more = dict(spread)
+            more[boundary] = more.get(boundary, 0) + 1
+            _push(entries, lines, more, k, rules)
+    raise SynthError(f"{_where(cell)}: no placement routed in {len(failures)} tries; {failures[0]}")
+
+
+def _push(entries: list, lines, spread: dict[int, int], rank: int, rules: Rules) -> None:
+    """Queue a placement by its width, then by the rank of its order."""
+    try:
+        sites = place(lines, rules, spread).sites
+    except PlaceError:
+        return
+    # an order's placements form one chain, so width, rank and room never tie
+    heapq.heappush(entries, (sites, rank, tuple(sorted(spread.items())), lines, spread))
 
 
 def _crowded(placement: Placement, positions: list[int]) -> int:

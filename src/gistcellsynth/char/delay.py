@@ -125,25 +125,44 @@ def measure(cell: str, netlist: Path, load: Path, waves, arcs: list[Arc], sectio
 
 
 def stimulus(name: str, entry: dict, period_ns: float = 2000.0):
-    """Waves and arcs for a one-input cell or a flop with one data input, from its library entry."""
+    """Waves and arcs for a one-input cell or a flop, from its library entry.
+
+    A flop's data inputs all take one wave, and each output gets its own arcs. A flop that
+    also captures at the falling edge (clocked_on_also) is measured at both edges.
+    """
     inputs, outputs = list(entry.get("inputs", [])), list(entry.get("outputs", []))
-    if len(outputs) != 1:
-        raise DelayError(f"{name}: delays are measured for cells with one output, not {len(outputs)}")
-    out = outputs[0]
+    if not outputs:
+        raise DelayError(f"{name}: no outputs to measure")
     if "clocked_on" in entry:
         clock = entry["clocked_on"]
         data = [pin for pin in inputs if pin != clock]
-        if len(data) != 1:
-            raise DelayError(f"{name}: a flop with one data input is needed")
-        # D low through a first rising edge, then high through a second, then low through a third
-        waves = {clock: [(0, 0), (period_ns, 1), (2 * period_ns, 0), (3 * period_ns, 1),
-                         (4 * period_ns, 0), (5 * period_ns, 1)],
-                 data[0]: [(0, 0), (2.5 * period_ns, 1), (4.5 * period_ns, 0)]}
-        arcs = [Arc("ck_q_rise", clock, 3 * period_ns, out), Arc("ck_q_fall", clock, 5 * period_ns, out)]
-        return waves, arcs, 6 * period_ns
+        if not data:
+            raise DelayError(f"{name}: a flop needs a data input")
+        p = period_ns
+        if "clocked_on_also" in entry:
+            # captures: 0 at 1p (rise) and 2p (fall), 1 at 3p (rise), 0 at 4p (fall), 0 at
+            # 5p (rise), 1 at 6p (fall), 0 at 7p (rise): Q moves at both edges, both ways
+            clock_wave = [(0, 0)] + [(k * p, k % 2) for k in range(1, 8)]
+            data_wave = [(0, 0), (2.5 * p, 1), (3.5 * p, 0), (5.5 * p, 1), (6.5 * p, 0)]
+            edges = [("ck_rise_q_rise", 3), ("ck_fall_q_fall", 4), ("ck_fall_q_rise", 6), ("ck_rise_q_fall", 7)]
+            stop = 8 * p
+        else:
+            # D low through a first rising edge, then high through a second, then low through a third
+            clock_wave = [(0, 0), (p, 1), (2 * p, 0), (3 * p, 1), (4 * p, 0), (5 * p, 1)]
+            data_wave = [(0, 0), (2.5 * p, 1), (4.5 * p, 0)]
+            edges = [("ck_q_rise", 3), ("ck_q_fall", 5)]
+            stop = 6 * p
+        waves = {clock: clock_wave}
+        waves.update({pin: list(data_wave) for pin in data})
+        arcs = [Arc(arc if len(outputs) == 1 else f"{arc}_{out.lower()}", clock, k * p, out)
+                for out in outputs for arc, k in edges]
+        return waves, arcs, stop
+    if len(outputs) != 1:
+        raise DelayError(f"{name}: combinational delays are measured for cells with one output, not {len(outputs)}")
     if len(inputs) != 1:
         raise DelayError(f"{name}: combinational delays are measured for one-input cells only")
     pin = inputs[0]
+    out = outputs[0]
     waves = {pin: [(0, 0), (period_ns, 1), (2 * period_ns, 0)]}
     return waves, [Arc(f"{pin.lower()}_rise", pin, period_ns, out),
                    Arc(f"{pin.lower()}_fall", pin, 2 * period_ns, out)], 3 * period_ns

@@ -57,7 +57,7 @@ which are listed with their reasons in `signoff/pending`.
 | path | contents |
 |---|---|
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
-| `cells/` | the cell schematics, written from each cell's function, and `library.toml` with each cell's function and pins (gcs_dedff_1 and gcs_dff2_1 are drafts, not built yet) |
+| `cells/` | the cell schematics, written from each cell's function, and `library.toml` with each cell's function and pins |
 | `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `views/`, `char/` (delays in ngspice, `gcs delay`), `kit`, `report`, `cli` |
 | `lef/`, `verilog/` | committed LEF views and behavioural Verilog models, made by `make views` (`gcs verilog` writes the models from `cells/library.toml`) |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
