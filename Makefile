@@ -6,7 +6,10 @@ BIN := $(VENV)/bin
 # the tree's own sources come first, so a planted fault in a copy of the project takes effect
 GCS := PYTHONPATH=src $(BIN)/python -m gistcellsynth.cli
 
-CELLS := gcs_inv_1 gcs_buf_2 gcs_dff_1 gcs_dedff_1 gcs_dff2_1 gcs_tap_1 gcs_fill_1 gcs_fill_2
+LOGIC := gcs_inv_1 gcs_buf_2 gcs_dff_1 gcs_dedff_1 gcs_dff2_1
+PHYSICAL := gcs_tap_1 gcs_fill_1 gcs_fill_2
+CELLS := $(LOGIC) $(PHYSICAL)
+SOURCES := $(shell find src -name '*.py') rules/gcs7t.toml
 STRUCTURES := gcs_gates2_test
 CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
@@ -23,9 +26,16 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
-# layout, LEF and Magic views into build/
-cells: setup
-	$(GCS) build $(CELLS)
+# layout and LEF of each cell into build/, made again when its schematic or the synthesiser
+# changes; `make -j` builds the flops side by side
+$(LOGIC:%=build/gds/%.gds): build/gds/%.gds: cells/%.cdl $(SOURCES) | $(VENV)/.installed
+	$(GCS) build $*
+
+$(PHYSICAL:%=build/gds/%.gds): build/gds/%.gds: $(SOURCES) | $(VENV)/.installed
+	$(GCS) build $*
+
+# and the test structures, chain cases, Magic views and Verilog models
+cells: $(CELLS:%=build/gds/%.gds)
 	$(GCS) build --out build/structures $(STRUCTURES)
 	$(GCS) build --out build/structures --cells-dir tests/cases/chains $(CHAINS)
 	$(GCS) mag $(CELLS)

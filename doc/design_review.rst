@@ -259,3 +259,16 @@ Found while building
      - ``tests/test_route.py`` (spaced nodes on one path and across branches, the mcon
        neighbours of the cell grid, a lone node widened right, left, or refused, the pad
        level left alone); ``drc`` passes on gcs_dff2_1.
+   * - B6
+     - high
+     - gcs_dff2_1's one clock pair drives the clocked gates of both bits, so cki falls later
+       after ckb rises than in gcs_dff_1, and at the falling CK edge the master's N half
+       opens while the slave's N half still conducts. A 42-site routing of gcs_dff2_1 (eight
+       annealing seeds) failed ``logic`` at tt 1.8 V: after D0 rose with CK high, Q0 rose
+       at the falling edge, where the model holds 0. The committed 46-site routing passes at
+       all three corners.
+     - Not fixed. Doubling the cki inverter (MN1 0.84, MP1 1.79 um) routed at 47 sites, and
+       its logic was not run. The eight seeds were not kept. How much margin the committed
+       layout has is not measured; a pending row says so.
+     - ``signoff/gcs.toml`` ``logic`` on the committed gcs_dff2_1; the run that failed is
+       described in the closing note of issue 10.

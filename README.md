@@ -14,14 +14,19 @@ make         # creates .venv, builds every cell into build/ (GDS, LEF, Magic)
 make test    # the unit tests, then signoff extract and signoff run on both configurations
 ```
 
-`make views` copies the built LEF into the committed `lef/`. One cell is built with
+Each cell's layout is made again only when its schematic, the rule table or the synthesiser
+changes, and `make -j` builds cells side by side; the three flops take about 10 s, 75 s
+and 85 s (`gcs build` prints each cell's time). `make views` copies the built LEF into
+the committed `lef/`. One cell is built with
 `make cell CELL=gcs_buf_2` (GDS, LEF and Magic layout into `build/`), or with
 `.venv/bin/gcs build gcs_buf_2`, which prints one line per cell.
 
 A logic cell goes through five steps. Each device wider than its strip is folded into
 fingers, the N and P fingers on one gate net are paired into columns, the columns are ordered
 with the fewest diffusion breaks (`euler`), and their poly lines are placed on the half-site
-grid, with the table's break width at each break. The in-cell router then connects the nets
+grid, with the table's break width at each break. Where no such order routes at its own width,
+orders annealed for few nets passing each column are tried too, with sites of room between
+columns where the router is crowded. The in-cell router then connects the nets
 on li1, on poly in the gate-contact channel and, where li1 cannot pass, on the five free met1
 tracks, and keeps a free met1 landing for every pin. `gcs report template` and
 `gcs report ordering` (`make reports`) write the reports of the checkout they run in.
