@@ -231,7 +231,7 @@ Found while building
        the six orders of lowest cost are tried narrowest placement first, a site of room at a
        time, up to 90 tries in all.
      - ``tests/test_build.py`` (gcs_dff_1 within its count of tries and refused one try past
-       it, the chain cases without room), ``tests/test_euler.py`` (crossings by hand, the
+       it, the chain cases without room), ``tests/test_euler.py`` (crossings of a worked example, the
        widest crossing first or last, seeds in either order), ``tests/test_place.py`` (room
        keeps shared diffusion), ``tests/test_route.py`` (the early stop), and
        ``signoff/gcs.toml``: gcs_dff_1 (22 sites), gcs_dedff_1 (34) and gcs_dff2_1 (46) pass
