@@ -251,7 +251,9 @@ def ordering(root: Path, commit: str) -> str:
         "each is a row of signoff/pending." if gaps else
         "Every count is proved.",
         "",
-        "gcs_dedff_1 and gcs_dff2_1 are drafts that are not built yet, and their rows will change with them.",
+        "These are the orders with the fewest breaks. Where none of them routes at its own width,",
+        "the synthesiser also tries annealed orders with more breaks and fewer nets passing each",
+        "column; reports/template.md gives the breaks of the order each cell was routed from.",
         "",
     ]
     return "\n".join(lines)
