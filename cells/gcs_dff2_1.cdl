@@ -1,12 +1,16 @@
 * gcs_dff2_1: Q0 = D0 and Q1 = D1 at the rising edge of CK, the two bits on one clock pair
 * Each bit is the body of gcs_dff_1, with its sizes; only the CK inverter pair is shared.
+* The pair drives the clocked gates of both bits, twice those of gcs_dff_1, so each of its
+* devices is twice as wide (two fingers). At gcs_dff_1's sizes, ckb rose well before cki fell
+* at the falling CK edge, the master's and the slave's N halves conducted together, and one
+* routing of this cell let Q0 take D0 at the falling edge at tt 1.8 V.
 .SUBCKT gcs_dff2_1 CK D0 D1 VGND VNB VPB VPWR Q0 Q1
 *.PININFO CK:I D0:I D1:I VGND:I VNB:I VPB:I VPWR:I Q0:O Q1:O
 * clock pair, shared by both bits
-MN0 ckb CK VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MP0 ckb CK VPWR VPB pfet_01v8 W=0.895 L=0.15
-MN1 cki ckb VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MP1 cki ckb VPWR VPB pfet_01v8 W=0.895 L=0.15
+MN0 ckb CK VGND VNB nfet_01v8_lvt W=0.84 L=0.15
+MP0 ckb CK VPWR VPB pfet_01v8 W=1.79 L=0.15
+MN1 cki ckb VGND VNB nfet_01v8_lvt W=0.84 L=0.15
+MP1 cki ckb VPWR VPB pfet_01v8 W=1.79 L=0.15
 * bit 0, master, transparent while CK is low
 MN2 D0 ckb m0 VNB nfet_01v8_lvt W=0.42 L=0.15
 MP2 D0 cki m0 VPB pfet_01v8 W=0.895 L=0.15

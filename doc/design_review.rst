@@ -84,7 +84,7 @@ The first review
        ``reports/ordering.md`` gives count, bounds, proof status and time of every case and of
        the three flops. The 13-column case_sp13 has a common path that the greedy walk misses
        by two breaks. gcs_dff_1 is proved at 3 breaks and gcs_dedff_1 at 4, both by search;
-       gcs_dff2_1 stops at the node limit with 6 against a bound of 4, listed in
+       gcs_dff2_1 stops at the node limit with 5 against a bound of 3, listed in
        ``signoff/pending``.
    * - R7
      - high
@@ -227,14 +227,15 @@ Found while building
        even with 14 sites of room: the column a net passes on a wire (its crossing) matters
        more than how far the nets run. ``euler.annealed`` finds orders of low
        ``euler.router_cost`` (breaks, the widest crossing and all crossings, weighed) from
-       four fixed seeds, and where no order with the fewest breaks routes at its own width,
-       the six orders of lowest cost are tried narrowest placement first, a site of room at a
-       time, up to 90 tries in all.
+       eight fixed seeds. Where no order with the fewest breaks routes at its own width, the
+       two of those with the lowest cost and the four annealed orders of lowest cost are
+       tried narrowest placement first, a site of room at a time, up to 120 tries in all.
      - ``tests/test_build.py`` (gcs_dff_1 within its count of tries and refused one try past
-       it, the chain cases without room), ``tests/test_euler.py`` (crossings of a worked example, the
+       it, the cheapest orders of each kind kept in either order, the chain cases without
+       room), ``tests/test_euler.py`` (crossings of a worked example, the
        widest crossing first or last, seeds in either order), ``tests/test_place.py`` (room
        keeps shared diffusion), ``tests/test_route.py`` (the early stop), and
-       ``signoff/gcs.toml``: gcs_dff_1 (22 sites), gcs_dedff_1 (34) and gcs_dff2_1 (46) pass
+       ``signoff/gcs.toml``: gcs_dff_1 (22 sites), gcs_dedff_1 (34) and gcs_dff2_1 (45) pass
        drc, abutment, lvs, pex, lef, original and logic. The areas against their aims are
        pending rows.
    * - B4
@@ -261,14 +262,13 @@ Found while building
        level left alone); ``drc`` passes on gcs_dff2_1.
    * - B6
      - high
-     - gcs_dff2_1's one clock pair drives the clocked gates of both bits, so cki falls later
-       after ckb rises than in gcs_dff_1, and at the falling CK edge the master's N half
-       opens while the slave's N half still conducts. A 42-site routing of gcs_dff2_1 (eight
-       annealing seeds) failed ``logic`` at tt 1.8 V: after D0 rose with CK high, Q0 rose
-       at the falling edge, where the model holds 0. The committed 46-site routing passes at
-       all three corners.
-     - Not fixed. Doubling the cki inverter (MN1 0.84, MP1 1.79 um) routed at 47 sites, and
-       its logic was not run. The eight seeds were not kept. How much margin the committed
-       layout has is not measured; a pending row says so.
-     - ``signoff/gcs.toml`` ``logic`` on the committed gcs_dff2_1; the run that failed is
-       described in the closing note of issue 10.
+     - gcs_dff2_1's one clock pair drives the clocked gates of both bits, so at gcs_dff_1's
+       sizes cki fell later after ckb rose than in gcs_dff_1, and at the falling CK edge the
+       master's N half opened while the slave's N half still conducted. A 42-site routing of
+       that netlist failed ``logic`` at tt 1.8 V: after D0 rose with CK high, Q0 rose at the
+       falling edge, where the model holds 0. A 46-site routing of the same netlist passed.
+     - The clock pair of gcs_dff2_1 is twice as wide as gcs_dff_1's (MN0 and MN1 0.84 um,
+       MP0 and MP1 1.79 um, two fingers each), as its load is twice as large. The cell is
+       then 45 sites.
+     - ``signoff/gcs.toml`` ``logic`` on gcs_dff2_1 at the three corners. How far the
+       master-slave race is from failing is not characterised yet (a pending row).

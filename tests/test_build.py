@@ -147,7 +147,7 @@ def test_every_pin_of_the_larger_flops_offers_two_access_points(cell, net):
 # for each pin, and a second costs sites in these cells
 ONE_POINT = {
     "gcs_inv_1": ["A", "Y"], "gcs_buf_2": ["A", "X"], "gcs_dff_1": ["CK", "D"],
-    "gcs_dedff_1": ["CK", "D"], "gcs_dff2_1": ["CK", "D1"],
+    "gcs_dedff_1": ["CK", "D"], "gcs_dff2_1": ["CK", "Q0", "Q1"],
     "case_aoi21": ["A1", "A2", "B1"], "case_aoi222": ["A", "B", "C", "D", "E", "F"], "case_inv4": ["A"],
     "case_invp": ["A", "Y"], "case_nand2": ["A", "B"], "case_nor2": ["A", "B"], "case_split": ["A", "B"],
 }
@@ -250,6 +250,18 @@ def test_the_flop_asks_for_room_within_its_count():
     assert synth.ORDERS_TRIED < done.tries <= synth.TRIES + 1
     assert done.sites == done.placement.sites
     assert done.placement.breaks >= done.ordering.breaks == 3
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_the_router_orders_keep_the_cheapest_of_each_kind(flip):
+    fewest = {"f5": 5, "f1": 1, "f3": 3}
+    annealed = {"a2": 2, "a9": 9, "f1": 1, "a0": 0, "a4": 4, "a7": 7, "a8": 8}
+    order = (lambda keys: list(reversed(keys))) if flip else list
+    cost = {**fewest, **annealed}.get
+    kept = synth._kept(order(list(fewest)), order(list(annealed)), cost)
+    # two of the fewest breaks, the cheapest first; then annealed ones not already kept
+    assert kept == ["f1", "f3", "a0", "a2", "a4", "a7"]
+    assert len(kept) == synth.ROUTER_ORDERS and synth.FEWEST_KEPT == 2
 
 
 def test_the_synthesiser_stops_at_its_count_of_tries(monkeypatch):

@@ -21,9 +21,9 @@ from .place import STRIPS, Line, Unit, line_breaks
 
 NODE_LIMIT = 1500
 BRUTE_FORCE_COLUMNS = 7
-# orders for the router, annealed from fixed seeds for a count of moves: each break weighs 3,
+# orders for the router, annealed from eight fixed seeds for a count of moves: each break weighs 3,
 # the widest crossing 4 and the crossings of all lines together 0.5
-ANNEAL_SEEDS = (0, 1, 2, 3)
+ANNEAL_SEEDS = (0, 1, 2, 3, 4, 5, 6, 7)
 ANNEAL_MOVES = 10000
 ANNEAL_WEIGHTS = (3.0, 4.0, 0.5)
 # orders with the fewest breaks gathered for the router, before the shortest are kept

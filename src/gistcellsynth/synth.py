@@ -60,12 +60,13 @@ def _tap(drawing: Drawing) -> None:
 
 
 # Orders with the fewest breaks tried first, each at its own width. Where none routes, the
-# ROUTER_ORDERS orders of lowest euler.router_cost among them and the annealed ones are tried
-# narrowest placement first, a site of room going in where the router was crowded after each
-# failure, up to TRIES placements in all.
+# FEWEST_KEPT of them with the lowest euler.router_cost and the annealed orders of lowest cost,
+# ROUTER_ORDERS in all, are tried narrowest placement first, a site of room going in where the
+# router was crowded after each failure, up to TRIES placements in all.
 ORDERS_TRIED = 8
 ROUTER_ORDERS = 6
-TRIES = 90
+FEWEST_KEPT = 2
+TRIES = 120
 
 
 @dataclass
@@ -119,10 +120,10 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
 
     # then the orders that route best, narrowest first, with room where the router was crowded
     grown = {euler._key(lines): spread for lines, spread in failed}
-    pool = {euler._key(lines): lines for lines, _ in failed}
-    for lines in euler.annealed(units):
-        pool.setdefault(euler._key(lines), lines)
-    kept = sorted(pool, key=lambda key: euler.router_cost(pool[key]))[:ROUTER_ORDERS]
+    fewest = {euler._key(lines): lines for lines, _ in failed}
+    annealed = {euler._key(lines): lines for lines in euler.annealed(units)}
+    pool = {**annealed, **fewest}
+    kept = _kept(list(fewest), list(annealed), lambda key: euler.router_cost(pool[key]))
     entries: list = []
     for k, key in enumerate(kept):
         _push(entries, pool[key], grown.get(key, {}), k, rules)
@@ -136,6 +137,14 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
             more[boundary] = more.get(boundary, 0) + 1
             _push(entries, lines, more, k, rules)
     raise SynthError(f"{_where(cell)}: no placement routed in {len(failures)} tries; {failures[0]}")
+
+
+def _kept(fewest: list, annealed: list, cost) -> list:
+    """The FEWEST_KEPT orders of fewest breaks with the lowest cost, then annealed ones of lowest
+    cost that are not among them, ROUTER_ORDERS in all, lowest cost first within each part."""
+    kept = sorted(fewest, key=cost)[:FEWEST_KEPT]
+    kept += [key for key in sorted(annealed, key=cost) if key not in kept][:ROUTER_ORDERS - len(kept)]
+    return kept
 
 
 def _push(entries: list, lines, spread: dict[int, int], rank: int, rules: Rules) -> None:

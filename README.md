@@ -16,7 +16,7 @@ make test    # the unit tests, then signoff extract and signoff run on both conf
 
 Each cell's layout is made again only when its schematic, the rule table or the synthesiser
 changes, and `make -j` builds cells side by side; the three flops take about 10 s, 75 s
-and 85 s (`gcs build` prints each cell's time). `make views` copies the built LEF into
+and 60 s (`gcs build` prints each cell's time). `make views` copies the built LEF into
 the committed `lef/`. One cell is built with
 `make cell CELL=gcs_buf_2` (GDS, LEF and Magic layout into `build/`), or with
 `.venv/bin/gcs build gcs_buf_2`, which prints one line per cell.
