@@ -555,14 +555,8 @@ def crossings(lines: list[Line]) -> list[int]:
 
 
 def breaks_of(lines: list[Line]) -> int:
-    """Breaks of a sequence of lines, as place.line_breaks counts them."""
-    seen = [False, False]
-    count = 0
-    for k, line in enumerate(lines):
-        count += line_breaks(lines[k - 1] if k else None, line, tuple(seen))
-        for j, strip in enumerate(STRIPS):
-            seen[j] = seen[j] or line.half(strip) is not None
-    return count
+    """Breaks of a sequence of lines, as place.line_breaks counts them; the first line has none."""
+    return _inner(lines, (False, False))
 
 
 def router_cost(lines: list[Line], weights: tuple[float, float, float] = ANNEAL_WEIGHTS) -> float:

@@ -92,10 +92,10 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
 
     failures: list[Exception] = []
 
-    def attempt(lines, spread):
+    def attempt(lines, spread, placement=None):
         """The synthesis, or the boundary where room should go next (None: no room helps)."""
         try:
-            placement = place(lines, rules, spread)
+            placement = placement or place(lines, rules, spread)
         except PlaceError as error:
             failures.append(error)
             return None, None
@@ -128,8 +128,8 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
     for k, key in enumerate(kept):
         _push(entries, pool[key], grown.get(key, {}), k, rules)
     while entries and len(failures) < TRIES:
-        _, k, _, lines, spread = heapq.heappop(entries)
-        done, boundary = attempt(lines, spread)
+        _, k, _, lines, spread, placement = heapq.heappop(entries)
+        done, boundary = attempt(lines, spread, placement)
         if done is not None:
             return done
         if boundary is not None:
@@ -150,11 +150,11 @@ def _kept(fewest: list, annealed: list, cost) -> list:
 def _push(entries: list, lines, spread: dict[int, int], rank: int, rules: Rules) -> None:
     """Queue a placement by its width, then by the rank of its order."""
     try:
-        sites = place(lines, rules, spread).sites
+        placement = place(lines, rules, spread)
     except PlaceError:
         return
     # an order's placements form one chain, so width, rank and room never tie
-    heapq.heappush(entries, (sites, rank, tuple(sorted(spread.items())), lines, spread))
+    heapq.heappush(entries, (placement.sites, rank, tuple(sorted(spread.items())), lines, spread, placement))
 
 
 def _crowded(placement: Placement, positions: list[int]) -> int:
