@@ -101,10 +101,10 @@ The first review
        puts the last finger of each folded device on a gate net of its own, and
        ``signoff run --only faults`` shows ``lvs:gcs_buf_2`` failing on it. The placer fault
        landed with gcs_dff_1: ``placer_merges_diffusion`` lets neighbouring lines share
-       diffusion whatever their nets, and ``lvs`` fails on it. Since the flops are routed
-       from annealed orders, gcs_dff_1 and gcs_dff2_1 lose a port's only contact to the
-       merge and their builds refuse, so the fault rebuilds gcs_dedff_1, which builds and
-       fails ``lvs``.
+       diffusion whatever their nets, and ``lvs`` fails on it. Once the flops were routed
+       from annealed orders, the faulty builds of gcs_dff_1 and gcs_dff2_1 lost a port's
+       only contact to the merge and refused, so the fault rebuilds gcs_dedff_1, which
+       builds and fails ``lvs``.
    * - R9
      - low
      - Equation (2) fixes only n and K exp(V_T / n V_th) / I_0.
