@@ -107,8 +107,19 @@ def test_every_shape_lies_on_the_grid():
                 assert TABLE.on_grid(value), (cell, shape)
 
 
+# The two larger flops take a minute or more to build, so their pins are read from the
+# committed LEF, which signoff's rebuilt check keeps equal to the build.
+COMMITTED = ["gcs_dedff_1", "gcs_dff2_1"]
+
+
+def abstract(cell):
+    if cell in COMMITTED:
+        return lef.read((ROOT / "lef" / f"{cell}.lef").read_text(), cell)
+    return lef.read(lef.text(drawn(cell)), cell)
+
+
 def points(cell, net):
-    return lef.access_points(lef.read(lef.text(drawn(cell)), cell), net, TABLE)
+    return lef.access_points(abstract(cell), net, TABLE)
 
 
 @pytest.mark.parametrize("cell", LOGIC + CHAINS)
@@ -119,28 +130,11 @@ def test_every_pin_has_a_free_access_point(cell):
         assert points(cell, net), net
 
 
-# The two larger flops take a minute or more to build, so their pins are read from the
-# committed LEF, which signoff's rebuilt check keeps equal to the build.
-COMMITTED = ["gcs_dedff_1", "gcs_dff2_1"]
-
-
-def committed_points(cell, net):
-    return lef.access_points(lef.read((ROOT / "lef" / f"{cell}.lef").read_text(), cell), net, TABLE)
-
-
 @pytest.mark.parametrize("cell", COMMITTED)
 def test_every_pin_of_the_larger_flops_has_a_free_access_point(cell):
-    abstract = lef.read((ROOT / "lef" / f"{cell}.lef").read_text(), cell)
-    assert sorted(abstract.pins) == sorted([*ports(cell), "VGND", "VNB", "VPB", "VPWR"])
+    assert sorted(abstract(cell).pins) == sorted([*ports(cell), "VGND", "VNB", "VPB", "VPWR"])
     for net in ports(cell):
-        assert committed_points(cell, net), net
-
-
-@pytest.mark.parametrize("cell, net", [(cell, net) for cell in COMMITTED for net in ports(cell)])
-def test_every_pin_of_the_larger_flops_offers_two_access_points(cell, net):
-    if net in ONE_POINT.get(cell, []):
-        pytest.xfail("listed: one access point (signoff/pending plan:pins:two_access_points)")
-    assert len(committed_points(cell, net)) >= 2
+        assert points(cell, net), net
 
 
 # pins that offer one access point where two are asked; the router reserves one mcon landing
@@ -153,7 +147,7 @@ ONE_POINT = {
 }
 
 
-@pytest.mark.parametrize("cell, net", [(cell, net) for cell in LOGIC + CHAINS for net in ports(cell)])
+@pytest.mark.parametrize("cell, net", [(cell, net) for cell in LOGIC + COMMITTED + CHAINS for net in ports(cell)])
 def test_every_pin_offers_two_access_points(cell, net):
     if net in ONE_POINT.get(cell, []):
         pytest.xfail("listed: one access point (signoff/pending plan:pins:two_access_points)")

@@ -106,7 +106,7 @@ def options(units: list[Unit]) -> list[list[Option]]:
         distinct = {}
         for orientation in unit.orientations():
             lines = tuple(unit.lines(orientation))
-            key = _key(lines)
+            key = order_key(lines)
             if key not in distinct:
                 inner = tuple(_inner(lines, seen) for seen in SEEN)
                 distinct[key] = Option(index, lines, _ends(lines[0], "left"), _ends(lines[-1], "right"), has, inner)
@@ -468,7 +468,8 @@ def _lines(sequence: list[Option]) -> list[Line]:
     return [line for option in sequence for line in option.lines]
 
 
-def _key(lines: list[Line]):
+def order_key(lines: list[Line]):
+    """A key that is equal for two orders of the same lines in the same orientations."""
     return tuple((l.gate, l.n and (l.n.finger, l.n.left), l.p and (l.p.finger, l.p.left)) for l in lines)
 
 
@@ -494,11 +495,11 @@ def order(units: list[Unit], node_limit: int = NODE_LIMIT, alternatives: int = 1
 
     candidates = [_lines(sequence)]
     if alternatives > 1:
-        keys = {_key(candidates[0])}
+        keys = {order_key(candidates[0])}
         for other in search.collect(best, POOL):
             lines = _lines(other)
-            if _key(lines) not in keys:
-                keys.add(_key(lines))
+            if order_key(lines) not in keys:
+                keys.add(order_key(lines))
                 candidates.append(lines)
         # the router does best where nets span few columns
         candidates = sorted(candidates, key=span)[:alternatives]
@@ -606,7 +607,7 @@ def annealed(units: list[Unit], seeds: tuple[int, ...] = ANNEAL_SEEDS, moves: in
                 if cost < best[0]:
                     best = (cost, list(sequence), list(turn))
         lines = lines_of(best[1], best[2])
-        key = _key(lines)
+        key = order_key(lines)
         if key not in found or best[0] < found[key][0]:
             found[key] = (best[0], seed, lines)
     return [lines for _, _, lines in sorted(found.values(), key=lambda item: item[:2])]

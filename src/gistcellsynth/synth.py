@@ -110,18 +110,17 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
         return Synthesis(ordering, placement, grid, routes, placement.sites, rounds, len(failures) + 1), None
 
     # every order with the fewest breaks at its own width
-    failed: list = []
+    fewest, grown = {}, {}
     for lines in ordering.candidates:
         done, boundary = attempt(lines, {})
         if done is not None:
             return done
         if boundary is not None:
-            failed.append((lines, {boundary: 1}))
+            key = euler.order_key(lines)
+            fewest[key], grown[key] = lines, {boundary: 1}
 
     # then the orders that route best, narrowest first, with room where the router was crowded
-    grown = {euler._key(lines): spread for lines, spread in failed}
-    fewest = {euler._key(lines): lines for lines, _ in failed}
-    annealed = {euler._key(lines): lines for lines in euler.annealed(units)}
+    annealed = {euler.order_key(lines): lines for lines in euler.annealed(units)}
     pool = {**annealed, **fewest}
     kept = _kept(list(fewest), list(annealed), lambda key: euler.router_cost(pool[key]))
     entries: list = []
