@@ -137,20 +137,8 @@ def test_every_pin_of_the_larger_flops_has_a_free_access_point(cell):
         assert points(cell, net), net
 
 
-# pins that offer one access point where two are asked; the router reserves one mcon landing
-# for each pin, and a second costs sites in these cells
-ONE_POINT = {
-    "gcs_inv_1": ["A", "Y"], "gcs_buf_2": ["A", "X"], "gcs_dff_1": ["CK", "D"],
-    "gcs_dedff_1": ["CK", "D"], "gcs_dff2_1": ["CK", "Q0", "Q1"],
-    "case_aoi21": ["A1", "A2", "B1"], "case_aoi222": ["A", "B", "C", "D", "E", "F"], "case_inv4": ["A"],
-    "case_invp": ["A", "Y"], "case_nand2": ["A", "B"], "case_nor2": ["A", "B"], "case_split": ["A", "B"],
-}
-
-
 @pytest.mark.parametrize("cell, net", [(cell, net) for cell in LOGIC + COMMITTED + CHAINS for net in ports(cell)])
 def test_every_pin_offers_two_access_points(cell, net):
-    if net in ONE_POINT.get(cell, []):
-        pytest.xfail("listed: one access point (signoff/pending plan:pins:two_access_points)")
     assert len(points(cell, net)) >= 2
 
 
@@ -228,14 +216,20 @@ def test_buffer_folds_its_output_stage_into_two_gates():
     drawing = drawn("gcs_buf_2")
     gates = sorted((s for s in drawing.rects if s.layer == "poly" and s.height > 1.0), key=lambda s: s.x0)
     assert len(gates) == 3
-    assert [round((g.x0 + g.x1) / 2, 3) for g in gates] == [0.69, 1.15, 1.61]
-    assert round(drawing.width, 3) == 2.3
+    # a site of room after the input stage gives its pin A a second landing
+    assert [round((g.x0 + g.x1) / 2, 3) for g in gates] == [0.69, 1.61, 2.07]
+    assert round(drawing.width, 3) == 2.76
 
 
-@pytest.mark.parametrize("cell", ["gcs_inv_1", "gcs_buf_2"] + CHAINS)
+@pytest.mark.parametrize("cell", ["gcs_inv_1"] + CHAINS)
 def test_small_cells_route_without_room(cell):
     done = built(cell)[1]
     assert done.tries <= synth.ORDERS_TRIED and done.rounds <= 40 and not done.placement.spread
+
+
+def test_the_buffer_takes_one_site_of_room_for_its_input_pin():
+    done = built("gcs_buf_2")[1]
+    assert done.sites == 6 and sum(done.placement.spread.values()) == 1
 
 
 def test_the_flop_asks_for_room_within_its_count():

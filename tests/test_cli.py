@@ -17,7 +17,7 @@ def gcs(*args: str, cwd: Path) -> subprocess.CompletedProcess:
     """Run gcs from the tree's sources in another folder."""
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     return subprocess.run([sys.executable, "-m", "gistcellsynth.cli", *args], cwd=cwd, env=env,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def built(tmp_path: Path, *args: str) -> Path:

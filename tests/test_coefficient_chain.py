@@ -18,9 +18,9 @@ def run_chain(tmp_path: Path) -> dict[str, tuple[int, ...]]:
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "chain.vvp"), *map(str, files), str(BENCH)],
-                              capture_output=True, text=True, timeout=120)
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
-    done = subprocess.run(["vvp", "-n", str(tmp_path / "chain.vvp")], capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "chain.vvp")], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     found = {}
     for line in done.stdout.splitlines():

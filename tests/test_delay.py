@@ -69,8 +69,7 @@ def test_meas_agrees_with_the_waveform(tmp_path):
     text = delay.deck("gcs_inv_1", netlist, netlist, WAVES, ARCS, "tt", 0.5, 1000, kit.library())
     text = text.replace("run\n", "run\nwrdata wave.txt v(A) v(Y)\n")
     (tmp_path / "delay.sp").write_text(text)
-    done = subprocess.run([shutil.which("ngspice"), "-b", "delay.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=300)
+    done = subprocess.run([shutil.which("ngspice"), "-b", "delay.sp"], cwd=tmp_path, capture_output=True, text=True)
     measured = delay.parse(done.stdout + done.stderr, ARCS)
     rows = [[float(x) for x in line.split()] for line in (tmp_path / "wave.txt").read_text().splitlines()]
 

@@ -397,3 +397,26 @@ def test_annealing_refuses_no_columns_and_a_negative_count():
     with pytest.raises(euler.OrderError, match="cannot be negative"):
         euler.annealed(units, moves=-1)
     assert len(euler.annealed(units, seeds=(0,), moves=0)) == 1
+
+
+EVERY_CASE = sorted(path for path in (ROOT / "tests" / "cases").rglob("*.cdl")
+                    if netlist.read(path, TABLE).devices)
+# cases where euler.breaks_of and the placer count the breaks of one order differently
+BREAK_COUNT_MISSES: dict[str, str] = {}
+
+
+@pytest.mark.parametrize("path", EVERY_CASE, ids=lambda path: path.stem)
+def test_breaks_of_agrees_with_the_placer_on_every_case(path):
+    # the synthesiser's own orders, then 30 drawn orders with drawn orientations
+    if path.stem in BREAK_COUNT_MISSES:
+        pytest.xfail(BREAK_COUNT_MISSES[path.stem])
+    units = units_of(path)
+    orders = [list(lines) for lines in euler.order(units, alternatives=synth.ORDERS_TRIED).candidates]
+    rng = random.Random(path.stem)
+    choices = euler.options(units)
+    for _ in range(30):
+        sequence = list(range(len(units)))
+        rng.shuffle(sequence)
+        orders.append([l for u in sequence for l in rng.choice(choices[u]).lines])
+    for lines in orders:
+        assert euler.breaks_of(lines) == place.place(lines, TABLE).breaks, [line.gate for line in lines]

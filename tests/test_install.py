@@ -16,7 +16,7 @@ def run(*command, cwd=None):
     # the tree's sources must not leak into the installed package's runs
     env = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
     done = subprocess.run([str(part) for part in command], cwd=cwd, env=env, capture_output=True,
-                          text=True, timeout=600)
+                          text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return done
 

@@ -10,13 +10,13 @@ TABLE = rules.load()
 EXACT = (0.145, 0.765, 0.315, 0.935)
 
 
-def macro(pin_li1, obstruction=None, other_met1=None):
+def macro(pin_li1, obstruction=None, other_met1=None, more=()):
     found = lef.Macro("cell", 1.38, 2.38)
     found.pins["A"] = {"li1": [pin_li1]}
     if other_met1:
         found.pins["Y"] = {"met1": [other_met1]}
     if obstruction:
-        found.obstructions["met1"] = [obstruction]
+        found.obstructions["met1"] = [obstruction, *more]
     return found
 
 
@@ -43,6 +43,22 @@ def test_a_long_pin_counts_each_track_crossing():
     stripe = (0.145, 0.425, 0.315, 1.955)
     assert lef.access_points(macro(stripe), "A", TABLE) == [(0.23, 0.51), (0.23, 0.85), (0.23, 1.19),
                                                              (0.23, 1.53), (0.23, 1.87)]
+
+
+def test_a_gate_contact_pad_lands_on_its_track_its_middle_and_its_top():
+    # as OpenROAD counts (0.69, 0.85), (0.69, 0.93) and (0.69, 1.01) on such a pad
+    pad = (0.145, 0.765, 0.315, 1.095)
+    assert lef.access_points(macro(pad), "A", TABLE) == [(0.23, 0.85), (0.23, 0.93), (0.23, 1.01)]
+
+
+def test_a_landing_with_no_way_out_along_its_track_is_no_point():
+    # west: the wire to x = -0.07 meets met1 at -0.06, which the pad at 0.085 keeps 0.145 from;
+    # east: the wire to x = 0.53 meets met1 at 0.515, 0.14 from the pad's edge at 0.375
+    west = (-0.5, 0.7, -0.06, 1.0)
+    assert lef.access_points(macro(EXACT, west, more=[(0.515, 0.7, 0.8, 1.0)]), "A", TABLE) == []
+    # one grid step of room east is still short of m1.2, the full spacing lets the wire out
+    assert lef.access_points(macro(EXACT, west, more=[(0.665, 0.7, 0.8, 1.0)]), "A", TABLE) == []
+    assert lef.access_points(macro(EXACT, west, more=[(0.67, 0.7, 0.8, 1.0)]), "A", TABLE) == [(0.23, 0.85)]
 
 
 def test_an_unknown_pin():

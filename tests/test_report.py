@@ -68,13 +68,13 @@ def test_a_missing_kit_fails(monkeypatch):
 
 def test_buffer_rows_match_a_hand_calculation(template_text):
     text = template_text
-    # 2.30 x 2.38 beside hd's 1.84 x 2.72: 5.474 and 5.0048 um2, ratio 1.094
+    # 2.76 x 2.38 beside hd's 1.84 x 2.72: 6.5688 and 5.0048 um2, ratio 1.31
     row = next(line for line in text.splitlines() if line.startswith("| gcs_buf_2 |"))
     cells = [cell.strip() for cell in row.strip("|").split("|")]
-    assert cells[1:4] == ["5", "2.30", "5.4740"]
+    assert cells[1:4] == ["6", "2.76", "6.5688"]
     assert cells[4] == "sky130_fd_sc_hd__buf_2"
     assert float(cells[6]) == pytest.approx(1.84 * 2.72, abs=1e-4)
-    assert float(cells[7]) == pytest.approx(5.474 / 5.0048, abs=0.006)
+    assert float(cells[7]) == pytest.approx(6.5688 / 5.0048, abs=0.006)
     assert "| gcs_buf_2 | MP1 | 1.790 | 0.895 + 0.895 |" in text
     assert "| gcs_buf_2 | MN1 | 0.840 | 0.420 + 0.420 |" in text
 

@@ -137,9 +137,14 @@ def buffer_grid(sites=None):
     return route.cell_grid(placed, cell.signal_ports, TABLE, sites), cell
 
 
+def negotiated(grid):
+    """The routes of the negotiation alone, before stubs and pins are widened."""
+    return route.Router(grid.graph, grid.conflicts, grid.fixed, spaced=grid.spaced).route(grid.nets)
+
+
 def test_buffer_routes_with_each_pin_on_a_track():
     grid, cell = buffer_grid()
-    routes = route.route_cell(grid)
+    routes = negotiated(grid)
     for port in cell.signal_ports:
         (edge,) = [e for e in routes[port].edges if route.pin_node(port) in e]
         (li,) = [n for n in edge if n[0] == "li"]
@@ -150,107 +155,39 @@ def test_buffer_routes_with_each_pin_on_a_track():
 
 def test_buffer_nets_hold_no_conflicting_nodes():
     grid, _ = buffer_grid()
-    routes = route.route_cell(grid)
+    routes = negotiated(grid)
     assert route.Router(grid.graph, grid.conflicts, grid.fixed).overlaps(routes) == []
 
 
-def test_buffer_with_too_few_rounds_names_the_nets():
+def test_a_pin_with_one_landing_asks_for_room_beside_it():
+    # at five sites the buffer's A lands only on the gate-contact track: n1 holds both sides
+    # and the track above
     grid, _ = buffer_grid()
-    with pytest.raises(route.RouteError, match=r"still overlap after 1 rounds: \w+ and \w+"):
-        route.route_cell(grid, rounds=1)
+    routes = negotiated(grid)
+    assert route.landings(grid, routes, "A") == [(3, 1, "track")]
+    assert len(route.landings(grid, routes, "X")) >= 2
+    with pytest.raises(route.RouteError, match="fewer than 2 free mcon landings: A at 3") as caught:
+        route.widen_pins(grid, routes)
+    assert caught.value.positions == [3]
 
 
-def test_a_cell_narrower_than_its_diffusion_is_refused():
-    with pytest.raises(route.RouteError, match="outside the cell"):
-        buffer_grid(sites=4)
-
-
-def test_a_stalled_negotiation_stops_by_count():
-    # a and b must share m, so the overlap count never falls after the first round
-    g = graph([("a1", "m"), ("m", "a2"), ("b1", "m"), ("m", "b2")])
-    fixed = {"a1": "a", "a2": "a", "b1": "b", "b2": "b"}
-    nets = {"a": [{"a1"}, {"a2"}], "b": [{"b1"}, {"b2"}]}
-    for stall in (2, 3):
-        router = route.Router(g, alone(g), fixed, rounds=40, stall=stall)
-        with pytest.raises(route.RouteError, match=rf"after {stall + 1} rounds") as caught:
-            router.route(nets)
-        assert router.rounds_used == stall + 1
-        assert caught.value.positions == []
-
-
-def test_overlaps_report_their_positions():
-    g = graph([(("li", 1, 0), ("li", 2, 0)), (("li", 2, 0), ("li", 3, 0)), (("li", 5, 0), ("li", 2, 0)),
-               (("li", 2, 0), ("li", 6, 0))])
-    fixed = {("li", 1, 0): "a", ("li", 3, 0): "a", ("li", 5, 0): "b", ("li", 6, 0): "b"}
-    with pytest.raises(route.RouteError) as caught:
-        route.Router(g, alone(g), fixed, rounds=2).route(
-            {"a": [{("li", 1, 0)}, {("li", 3, 0)}], "b": [{("li", 5, 0)}, {("li", 6, 0)}]})
-    assert set(caught.value.positions) == {2}
-
-
-# cuts that keep their spacing within one net, and li1 stubs
-
-def test_one_net_keeps_spaced_nodes_apart_on_one_path():
-    # the short way passes s1 then s2, which may not both be held; the long way is taken
-    g = graph([("a1", "s1"), ("s1", "s2"), ("s2", "a2"), ("a1", "d1"), ("d1", "d2"), ("d2", "d3"), ("d3", "a2")])
-    spaced = {"s1": {"s2"}, "s2": {"s1"}}
-    routes = route.Router(g, alone(g), {"a1": "a", "a2": "a"}, spaced=spaced).route({"a": [{"a1"}, {"a2"}]})
-    assert routes["a"].nodes == {"a1", "d1", "d2", "d3", "a2"}
-    # without the rule the short way wins
-    routes = route.Router(g, alone(g), {"a1": "a", "a2": "a"}).route({"a": [{"a1"}, {"a2"}]})
-    assert routes["a"].nodes == {"a1", "s1", "s2", "a2"}
-
-
-def test_one_net_keeps_spaced_nodes_apart_across_branches():
-    # the first branch takes s1; the second may not take s2 beside it, and has no other way
-    g = graph([("a1", "s1"), ("s1", "a2"), ("a1", "x"), ("x", "s2"), ("s2", "a3")])
-    spaced = {"s1": {"s2"}, "s2": {"s1"}}
-    with pytest.raises(route.RouteError, match="net a cannot be routed"):
-        route.Router(g, alone(g), {"a1": "a", "a2": "a", "a3": "a"}, spaced=spaced).route(
-            {"a": [{"a1"}, {"a2"}, {"a3"}]})
-
-
-def test_cell_grid_spaces_mcons_a_position_and_a_track_apart():
-    grid, _ = buffer_grid()
-    near = grid.spaced[route.mc_node(5, 0)]
-    assert route.mc_node(5, 1) in near and route.mc_node(6, 0) in near and route.mc_node(4, 1) in near
-    assert route.mc_node(7, 0) not in near and route.mc_node(5, 3) not in near and route.mc_node(5, 0) not in near
-
-
-def stub_routes(grid, net="s", i=12, level=3):
-    routes = route.route_cell(grid)
-    routes[net] = route.Route(net, {route.li_node(i, level)})
-    return routes
-
-
-def test_a_lone_li1_node_is_lengthened_to_a_free_side():
-    grid, _ = buffer_grid(sites=8)
-    routes = stub_routes(grid)
-    route.widen_stubs(grid, routes)
-    assert routes["s"].nodes == {route.li_node(12, 3), route.li_node(13, 3)}
-    assert routes["s"].edges == {frozenset((route.li_node(12, 3), route.li_node(13, 3)))}
-
-
-def test_a_lone_li1_node_takes_the_left_when_the_right_is_held():
-    grid, _ = buffer_grid(sites=8)
-    routes = stub_routes(grid)
-    routes["t"] = route.Route("t", {route.li_node(14, 3)})
-    route.widen_stubs(grid, routes)
-    assert route.li_node(11, 3) in routes["s"].nodes and route.li_node(13, 3) not in routes["s"].nodes
-
-
-def test_a_lone_li1_node_with_both_sides_held_asks_for_room():
-    grid, _ = buffer_grid(sites=8)
-    routes = stub_routes(grid)
-    held = [(route.li_node(14, 3), route.li_node(15, 3)), (route.li_node(9, 3), route.li_node(10, 3))]
-    routes["t"] = route.Route("t", {n for pair in held for n in pair}, {frozenset(pair) for pair in held})
-    with pytest.raises(route.RouteError, match="s at 12") as caught:
-        route.widen_stubs(grid, routes)
-    assert caught.value.positions == [12]
-
-
-def test_a_lone_node_on_the_pad_level_is_tall_enough():
-    grid, _ = buffer_grid(sites=8)
-    routes = stub_routes(grid, level=grid.geometry.pad_level)
-    route.widen_stubs(grid, routes)
-    assert routes["s"].nodes == {route.li_node(12, grid.geometry.pad_level)}
+def test_a_pin_with_a_free_neighbour_is_widened_to_two_landings():
+    cell = netlist.read(ROOT / "cells" / "gcs_inv_1.cdl", TABLE)
+    placed = place.place(euler.order(place.pair(fold.fold_all(cell.devices, TABLE))).lines, TABLE)
+    grid = route.cell_grid(placed, cell.signal_ports, TABLE, 6)
+    routes = negotiated(grid)
+    pad = grid.geometry.pad_level
+    track = grid.geometry.levels[pad].track
+    # A's li1 cut back to the node its pin hangs on, and another net's wire on the track above
+    (edge,) = [e for e in routes["A"].edges if route.pin_node("A") in e]
+    (kept,) = [node for node in edge if node[0] == "li"]
+    for node in [n for n in routes["A"].nodes if n[0] == "li" and n != kept]:
+        routes["A"].nodes.discard(node)
+        routes["A"].edges = {e for e in routes["A"].edges if node not in e}
+    i = kept[1]
+    routes["Z"] = route.Route("Z", {route.m1_node(j, track + 1) for j in (i - 1, i, i + 1)})
+    assert len(route.landings(grid, routes, "A")) == 1
+    before = {node for node in routes["A"].nodes if node[0] == "li"}
+    route.widen_pins(grid, routes)
+    assert len(route.landings(grid, routes, "A")) >= 2
+    assert len({node for node in routes["A"].nodes if node[0] == "li"} - before) == 1

@@ -8,20 +8,20 @@ import sys
 import time
 from pathlib import Path
 
-from . import euler, kit, library, netlist, report, rules as rule_table, synth
+from . import access, euler, kit, library, netlist, pins, report, rules as rule_table, synth
 from .char import delay
 from .views import gds, lef, mag, verilog
 
 # refusals a user can act on: one line each, without a traceback unless --debug
 REFUSALS = (rule_table.RuleError, netlist.NetlistError, synth.SynthError, euler.OrderError,
             mag.MagicError, report.ReportError, verilog.VerilogError, delay.DelayError, kit.KitError,
-            library.LibraryError)
+            library.LibraryError, pins.PinError, access.AccessError)
 
 
 def _commit(root: Path) -> str:
     try:
         done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
-                              capture_output=True, text=True, timeout=10)
+                              capture_output=True, text=True)
     except OSError:
         return "unknown"
     return done.stdout.strip() or "unknown"
@@ -90,10 +90,7 @@ def measure_delay(args) -> int:
 
 def write_mag(args) -> int:
     start = time.perf_counter()
-    try:
-        written = mag.write(args.cells, Path(args.out) / "gds", Path(args.out) / "mag")
-    except subprocess.TimeoutExpired as error:
-        raise mag.MagicError(f"Magic did not finish: {error}") from None
+    written = mag.write(args.cells, Path(args.out) / "gds", Path(args.out) / "mag")
     print(f"gcs mag: {len(written)} layouts in {time.perf_counter() - start:.1f} s", flush=True)
     return 0
 

@@ -47,6 +47,8 @@ class Drawing:
         self.rects: list[Rect] = []
         self.labels: list[tuple[str, str, float, float]] = []
         self.pins: dict[str, Pin] = {}
+        # the .subckt port order, which the LEF pins follow; None for cells drawn from the table
+        self.ports: list[str] | None = None
         self.antenna_gate: dict[str, float] = {}
         self.antenna_diff: dict[str, float] = {}
 

@@ -24,7 +24,6 @@ DEVICES = {
 
 PREFIX = "sky130_fd_pr__"
 TEMPERATURE = 25.0
-TIMEOUT = 600.0
 
 
 class KitError(RuntimeError):
@@ -168,7 +167,6 @@ def run_section(
     vdd: float = 0.5,
     workdir: str | os.PathLike | None = None,
     ngspice: str = "ngspice",
-    timeout: float = TIMEOUT,
 ) -> list[float]:
     section = check_section(section)
     probes = [check_probe(p) for p in probes]
@@ -183,18 +181,22 @@ def run_section(
 
     if workdir is None:
         with tempfile.TemporaryDirectory(prefix=f"ion-{section}-") as run:
-            return simulate(Path(run), section, probes, lib, vdd, binary, timeout)
+            return simulate(Path(run), section, probes, lib, vdd, binary)
     Path(workdir).mkdir(parents=True, exist_ok=True)
     run = tempfile.mkdtemp(prefix=f"ion-{section}-", dir=workdir)
-    return simulate(Path(run), section, probes, lib, vdd, binary, timeout)
+    return simulate(Path(run), section, probes, lib, vdd, binary)
 
 
-def ngspice(binary: str, run: Path, name: str, text: str, timeout: float) -> tuple[int, str]:
-    """Run one deck in batch on one thread in the folder run; its exit code and output, also in NAME.log."""
+def ngspice(binary: str, run: Path, name: str, text: str) -> tuple[int, str]:
+    """Run one deck in batch on one thread in the folder run; its exit code and output, also in NAME.log.
+
+    A run is as long as its deck's analysis, and ngspice in batch reads no input, so no clock
+    limits it: a run that fails to converge stops with its own error and exit code.
+    """
     (run / ".spiceinit").write_text("set num_threads=1\n")
     (run / f"{name}.sp").write_text(text)
     done = subprocess.run([binary, "-b", f"{name}.sp"], cwd=run, stdin=subprocess.DEVNULL, capture_output=True,
-                          text=True, errors="replace", timeout=timeout)
+                          text=True, errors="replace")
     output = done.stdout + "\n" + done.stderr
     (run / f"{name}.log").write_text(output)
     return done.returncode, output
@@ -207,12 +209,8 @@ def simulate(
     lib: Path,
     vdd: float,
     binary: str,
-    timeout: float,
 ) -> list[float]:
-    try:
-        returncode, text = ngspice(binary, run, "ion", deck(section, probes, lib, vdd), timeout)
-    except subprocess.TimeoutExpired:
-        raise KitError(f"section {section}: ngspice ran past {timeout:g} s in {run}") from None
+    returncode, text = ngspice(binary, run, "ion", deck(section, probes, lib, vdd))
 
     # Parse first even on a failed exit so a missing model bin is reported as such.
     if returncode != 0:

@@ -5,7 +5,7 @@ from __future__ import annotations
 import tomllib
 from pathlib import Path
 
-from . import netlist, structures, synth
+from . import netlist, pins, structures, synth
 from .draw import Drawing
 from .rules import Rules
 
@@ -42,4 +42,16 @@ def drawing_for(cell: str, table: Rules, cells_dir: Path, subckt: str | None = N
         return structures.build(cell, table)
     path = netlist_path(cell, cells_dir)
     by_name = path == Path(cells_dir) / f"{cell}.cdl"
-    return synth.build(netlist.read(path, table, subckt or (cell if by_name else None)), table)
+    read = netlist.read(path, table, subckt or (cell if by_name else None))
+    return synth.build(read, table, listed_directions(read.name, cells_dir) if by_name else None)
+
+
+def listed_directions(cell: str, cells_dir: Path) -> dict[str, str]:
+    """The pin directions that the cell list beside a cell's netlist gives, if it has an entry."""
+    path = Path(cells_dir) / "library.toml"
+    if not path.is_file():
+        return {}
+    try:
+        return pins.declared(entries(path).get(cell))
+    except pins.PinError as error:
+        raise pins.PinError(f"{path}: [{cell}]: {error}") from None

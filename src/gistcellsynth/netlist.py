@@ -10,6 +10,7 @@ from .rules import Rules
 
 SUPPLIES = {"VPWR", "VGND"}
 BODIES = {"VPB", "VNB"}
+PININFO = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 _SCALE = {"": 1.0, "u": 1.0, "um": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
@@ -49,6 +50,8 @@ class Cell:
     ports: tuple[str, ...]
     devices: tuple[Device, ...]
     path: str
+    # directions from the subcircuit's *.PININFO line, as (port, INPUT/OUTPUT/INOUT)
+    pininfo: tuple[tuple[str, str], ...] = ()
 
     @property
     def signal_ports(self) -> tuple[str, ...]:
@@ -60,7 +63,7 @@ def _logical_lines(text: str):
     pending: tuple[int, str] | None = None
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
-        if not line or line.startswith("*"):
+        if not line or (line.startswith("*") and not line.upper().startswith("*.PININFO")):
             continue
         if "$" in line:
             line = line.split("$", 1)[0].rstrip()
@@ -97,6 +100,7 @@ def parse(text: str, rules: Rules, path: str = "<cdl>", cell: str | None = None)
     name = None
     ports: tuple[str, ...] = ()
     devices: list[Device] = []
+    pininfo: dict[str, str] = {}
     start = 0
 
     for number, line in lines:
@@ -107,15 +111,20 @@ def parse(text: str, rules: Rules, path: str = "<cdl>", cell: str | None = None)
                 raise NetlistError(path, number, "nested .SUBCKT")
             if len(words) < 2:
                 raise NetlistError(path, number, ".SUBCKT without a name")
-            name, ports, devices, start = words[1], tuple(words[2:]), [], number
+            name, ports, devices, pininfo, start = words[1], tuple(words[2:]), [], {}, number
             if len(set(ports)) != len(ports):
                 raise NetlistError(path, number, "a port is listed twice")
             continue
         if head == ".ENDS":
             if name is None:
                 raise NetlistError(path, number, ".ENDS without .SUBCKT")
-            found.append(_finish(name, ports, devices, path, start))
+            found.append(_finish(name, ports, devices, path, start, tuple(pininfo.items())))
             name = None
+            continue
+        if head == "*.PININFO":
+            if name is None:
+                raise NetlistError(path, number, "*.PININFO outside a subcircuit")
+            _pininfo(words[1:], ports, pininfo, path, number)
             continue
         if head.startswith("*.") or head in (".GLOBAL", ".PARAM", ".OPTION", ".OPTIONS"):
             continue
@@ -179,7 +188,20 @@ def parse(text: str, rules: Rules, path: str = "<cdl>", cell: str | None = None)
     raise NetlistError(path, None, f"no subcircuit {cell} (it holds {names})")
 
 
-def _finish(name: str, ports, devices, path: str, line: int) -> Cell:
+def _pininfo(words: list[str], ports, found: dict[str, str], path: str, line: int) -> None:
+    """Directions of a *.PININFO line (PORT:I, PORT:O or PORT:B) into found."""
+    for word in words:
+        port, colon, letter = word.rpartition(":")
+        if not colon or not port or letter.upper() not in PININFO:
+            raise NetlistError(path, line, f"cannot read pin direction {word!r} (PORT:I, PORT:O or PORT:B)")
+        if port not in ports:
+            raise NetlistError(path, line, f"pin direction for {port}, which is no port of the subcircuit")
+        if port in found:
+            raise NetlistError(path, line, f"port {port} is given a direction twice")
+        found[port] = PININFO[letter.upper()]
+
+
+def _finish(name: str, ports, devices, path: str, line: int, pininfo=()) -> Cell:
     kinds = {device.kind for device in devices}
     for kind, model in (("n", "nfet"), ("p", "pfet")):
         if devices and kind not in kinds:
@@ -201,7 +223,7 @@ def _finish(name: str, ports, devices, path: str, line: int) -> Cell:
         if net not in ports and len(where) == 1:
             device, terminal = where[0]
             raise NetlistError(path, device.line, f"internal net {net} touches only the {terminal} of {device.name}")
-    return Cell(name, ports, tuple(devices), path)
+    return Cell(name, ports, tuple(devices), path, pininfo)
 
 
 def read(path: str | Path, rules: Rules, cell: str | None = None) -> Cell:

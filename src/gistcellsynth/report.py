@@ -4,10 +4,11 @@ from __future__ import annotations
 
 import os
 import re
+import tempfile
 import time
 from pathlib import Path
 
-from . import euler, fold, library, netlist, place, rules as rule_table, synth
+from . import access, euler, fold, library, netlist, place, rules as rule_table, synth
 from .views import lef
 
 
@@ -90,9 +91,19 @@ def template(root: Path, commit: str) -> str:
             f"| {name} | {round(drawing.width / table.site_width)} | {drawing.width:.2f} | {area:.4f} | "
             f"{' + '.join(names)} | {width:.2f} | {hd_area:.4f} | {area / hd_area:.2f} |")
         if name in made:
-            abstract = lef.read(lef.text(drawing), name)
-            points = {pin: len(lef.access_points(abstract, pin, table)) for pin in netlist_signal_pins(abstract)}
-            made[name] = (made[name], points)
+            made[name] = (made[name], lef.text(drawing))
+    # OpenROAD's own count of access points, in the orientation with fewer
+    with tempfile.TemporaryDirectory(prefix="gcs-access-") as run:
+        folder = Path(run)
+        paths = []
+        for name, (_, text) in made.items():
+            paths.append(folder / f"{name}.lef")
+            paths[-1].write_text(text)
+        site = folder / "gcs7t_site.lef"
+        site.write_text(lef.site_text(table))
+        counted = access.counts(paths, site, table, folder / "openroad")
+    for name in made:
+        made[name] = (made[name][0], {pin: access.fewest(by) for pin, by in counted[name].items()})
     lines += [
         "",
         "## Synthesis of the logic cells",
@@ -101,8 +112,9 @@ def template(root: Path, commit: str) -> str:
         "gives the breaks and the widest crossing (nets passing one column on a wire) of the order",
         "that routed, which after the orders with the fewest breaks may be an annealed one. Room",
         "is the sites the router asked for between columns, tries counts the orders and widths",
-        "routed, and rounds are those of the last, successful routing. An access point is a met1",
-        "track over a li1 track where an mcon fits inside the pin and clear of other met1.",
+        "routed, and rounds are those of the last, successful routing. Access points are",
+        "OpenROAD's own count (pin_access with the kit's technology LEF, on one row of the cells),",
+        "in the orientation of N and FS that gives fewer.",
         "",
         "| cell | columns | breaks | bound | status | placed breaks | widest crossing | sites | room (sites) "
         "| tries | rounds | access points |",
@@ -258,6 +270,3 @@ def ordering(root: Path, commit: str) -> str:
     ]
     return "\n".join(lines)
 
-
-def netlist_signal_pins(abstract) -> list[str]:
-    return [pin for pin in abstract.pins if pin not in netlist.SUPPLIES | netlist.BODIES]

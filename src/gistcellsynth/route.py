@@ -553,6 +553,7 @@ def route_counted(grid: CellGrid, rounds: int = ROUNDS) -> tuple[dict[str, Route
     router = Router(grid.graph, grid.conflicts, grid.fixed, rounds=rounds, spaced=grid.spaced)
     routes = router.route(grid.nets)
     widen_stubs(grid, routes)
+    widen_pins(grid, routes)
     return routes, router.rounds_used
 
 
@@ -594,3 +595,89 @@ def widen_stubs(grid: CellGrid, routes: dict[str, Route]) -> None:
     if stuck:
         raise RouteError("li1 stubs under li.6 with no room beside them: "
                          + ", ".join(f"{net} at {i}" for net, i in stuck), [i for _, i in stuck])
+
+
+# pins a block router can reach in two places
+
+PIN_LANDINGS = 2
+
+
+def landings(grid: CellGrid, routes: dict[str, Route], net: str, holder: dict | None = None) -> list[tuple[int, int, str]]:
+    """Where a block router can land an mcon on the net's li1: (position, track, where).
+
+    The mcon's met1 must be clear of every other net, and met1 must be able to leave it along
+    its track to one side, or the landing is boxed in. The gate-contact level is tall enough
+    for two more mcons above its track (where "centre" and "top"), as OpenROAD's pin access
+    counts them, where the next track up is clear of other nets beside the position too.
+    """
+    holder = holder if holder is not None else _holders(grid, routes)
+    geo = grid.geometry
+    # past the cell's side nothing of the cell lies, so met1 there is clear
+    clear = lambda node: node not in grid.graph or not any(holder.get(other, set()) - {net}
+                                                           for other in grid.conflicts.get(node, (node,)))
+    found = []
+    for node in sorted(routes[net].nodes, key=repr):
+        if node[0] != "li":
+            continue
+        _, i, level = node
+        track = geo.levels[level].track
+        if not (clear(mc_node(i, track)) and (clear(m1_node(i - 1, track)) or clear(m1_node(i + 1, track)))):
+            continue
+        found.append((i, track, "track"))
+        above = track + 1
+        if geo.levels[level].pad and above < len(geo.tracks) and all(clear(m1_node(j, above)) for j in (i - 1, i, i + 1)):
+            found += [(i, track, "centre"), (i, track, "top")]
+    return found
+
+
+def widen_pins(grid: CellGrid, routes: dict[str, Route]) -> None:
+    """Lengthen the li1 of each port that offers fewer than PIN_LANDINGS landings by a free
+    position beside it, on its level or at its position on the next level, while that adds one.
+    Where that is not enough, the cell needs room beside the pin."""
+    holder = _holders(grid, routes)
+    fixed_of = grid.fixed
+    short = []
+    for port in sorted(grid.ports):
+        if port in SUPPLIES or port not in routes:
+            continue
+        route = routes[port]
+        for _ in range(PIN_LANDINGS):
+            have = len(landings(grid, routes, port, holder))
+            if have >= PIN_LANDINGS:
+                break
+            for node in sorted((n for n in route.nodes if n[0] == "li"), key=repr):
+                _, i, level = node
+                steps = [li_node(i + 1, level), li_node(i - 1, level), li_node(i, level + 1), li_node(i, level - 1)]
+                grown = None
+                for step in steps:
+                    if step not in grid.graph or holder.get(step) or step in fixed_of:
+                        continue
+                    if any(holder.get(other, set()) - {port} for other in grid.conflicts.get(step, (step,))):
+                        continue
+                    route.nodes.add(step)
+                    holder[step].add(port)
+                    if len(landings(grid, routes, port, holder)) > have:
+                        route.edges.add(frozenset((node, step)))
+                        grown = step
+                        break
+                    route.nodes.discard(step)
+                    holder[step].discard(port)
+                if grown is not None:
+                    break
+            else:
+                break
+        if len(landings(grid, routes, port, holder)) < PIN_LANDINGS:
+            short.append((port, min(n[1] for n in route.nodes if n[0] == "li")))
+    if short:
+        raise RouteError(f"pins with fewer than {PIN_LANDINGS} free mcon landings: "
+                         + ", ".join(f"{port} at {i}" for port, i in short), [i for _, i in short])
+
+
+def _holders(grid: CellGrid, routes: dict[str, Route]) -> dict:
+    holder: dict = defaultdict(set)
+    for net, route in routes.items():
+        for node in route.occupied():
+            holder[node].add(net)
+    for node, net in grid.fixed.items():
+        holder[node].add(net)
+    return holder

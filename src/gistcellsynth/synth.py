@@ -7,7 +7,7 @@ import math
 from collections import Counter, defaultdict
 from dataclasses import dataclass
 
-from . import euler
+from . import euler, pins
 from .draw import Drawing, Rect, graded_offsets
 from .fold import FoldError, fold_all
 from .netlist import SUPPLIES, Cell
@@ -172,26 +172,30 @@ def _where(cell: Cell, error: Exception | None = None) -> str:
     return f"{cell.path}:{line}: {cell.name}" if line else f"{cell.path}: {cell.name}"
 
 
-def build(cell: Cell, rules: Rules) -> Drawing:
+def build(cell: Cell, rules: Rules, listed: dict[str, str] | None = None) -> Drawing:
     """Fold, pair, order, place, route and draw one cell."""
-    return build_with(cell, rules)[0]
+    return build_with(cell, rules, listed)[0]
 
 
-def build_with(cell: Cell, rules: Rules) -> tuple[Drawing, Synthesis]:
-    """The drawn cell and the synthesis it came from."""
+def build_with(cell: Cell, rules: Rules, listed: dict[str, str] | None = None) -> tuple[Drawing, Synthesis]:
+    """The drawn cell and the synthesis it came from; listed holds the cell list's pin directions."""
+    # directions first, so that a port of unknown direction is refused before the synthesis
+    directions = pins.directions(cell, listed)
     done = synthesise(cell, rules)
     try:
-        return draw_cell(cell, done.placement, done.grid, done.routes, rules, done.sites), done
+        return draw_cell(cell, done.placement, done.grid, done.routes, rules, done.sites, directions), done
     except SynthError as error:
         raise SynthError(f"{_where(cell)}: {error}") from None
 
 
 def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str, Route],
-              rules: Rules, sites: int) -> Drawing:
+              rules: Rules, sites: int, directions: dict[str, str] | None = None) -> Drawing:
     r = rules
     geo = grid.geometry
     half = r.site_width / 2
+    directions = directions if directions is not None else pins.directions(cell)
     drawing = Drawing(cell.name, r, sites * r.site_width)
+    drawing.ports = list(cell.ports)
     drawing.frame()
     x_of = lambda i: round(i * half, 6)
     by_net: dict[str, dict[str, list[Rect]]] = defaultdict(lambda: defaultdict(list))
@@ -274,15 +278,13 @@ def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str
 
     # pins: every li1 shape of a port's net, and its met1, which a block router must not
     # take for an obstruction beside the pin's own mcon landing
-    diffusion_nets = {node.net for node in placement.nodes}
     for port in cell.signal_ports:
         shapes = by_net.get(port, {}).get("li1", [])
         if not shapes:
             raise SynthError(f"port {port} was not routed to a pin")
-        direction = "OUTPUT" if port in diffusion_nets else "INPUT"
         for layer in ("li1", "met1"):
             for shape in sorted(by_net[port][layer], key=lambda s: (s.x0, s.y0, s.x1, s.y1)):
-                drawing.pin(port, layer, shape, direction=direction)
+                drawing.pin(port, layer, shape, direction=directions[port])
     return drawing
 
 

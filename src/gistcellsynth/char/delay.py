@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,8 @@ from .. import kit
 LOAD_CELL = "gcs_inv_1"
 FANOUT = 4
 EDGE_NS = 5.0
-TIMEOUT = 300.0
+# the transient step, which with the stop time bounds the points of a run
+STEP_NS = 0.1
 
 
 class DelayError(RuntimeError):
@@ -76,7 +76,7 @@ def deck(cell: str, netlist: Path, load: Path, waves: dict[str, list[tuple[float
     for out in outputs:
         for k in range(FANOUT):
             lines.append(f"Xload_{out}_{k} {out} 0 0 vdd vdd load_{out}_{k} {LOAD_CELL}")
-    lines.append(f".tran 0.1n {stop_ns:g}n")
+    lines.append(f".tran {STEP_NS:g}n {stop_ns:g}n 0 {STEP_NS:g}n")
     half = vdd / 2
     for arc in arcs:
         start = max(arc.at_ns - 1.0, 0.0)
@@ -115,10 +115,7 @@ def measure(cell: str, netlist: Path, load: Path, waves, arcs: list[Arc], sectio
     text = deck(cell, Path(netlist).resolve(), Path(load).resolve(), waves, arcs, section, vdd, stop_ns,
                 kit.library())
     with tempfile.TemporaryDirectory(prefix=f"delay-{cell}-") as run:
-        try:
-            returncode, output = kit.ngspice(binary, Path(run), "delay", text, TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise DelayError(f"{cell}: ngspice ran past {TIMEOUT:g} s") from None
+        returncode, output = kit.ngspice(binary, Path(run), "delay", text)
     if returncode != 0:
         raise DelayError(f"{cell}: ngspice exited {returncode}: {' | '.join(output.strip().splitlines()[-3:])}")
     return parse(output, arcs)

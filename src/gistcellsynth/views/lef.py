@@ -21,6 +21,16 @@ def _inside(inner: Rect, outer: Rect) -> bool:
             and inner.x1 <= outer.x1 + 1e-9 and inner.y1 <= outer.y1 + 1e-9)
 
 
+def pin_order(drawing: Drawing) -> list[str]:
+    """The pins in the order of the .subckt line; by name for a cell drawn from the table."""
+    if drawing.ports is None:
+        return sorted(drawing.pins)
+    missing = sorted(set(drawing.pins) - set(drawing.ports))
+    if missing:
+        raise ValueError(f"{drawing.name}: pins {', '.join(missing)} are no ports of the subcircuit")
+    return [port for port in drawing.ports if port in drawing.pins]
+
+
 def text(drawing: Drawing, header: str = "") -> str:
     r = drawing.rules
     lines = []
@@ -39,7 +49,7 @@ def text(drawing: Drawing, header: str = "") -> str:
         f"  SITE {r.template['site']} ;",
     ]
     pin_shapes: list[Rect] = []
-    for net in sorted(drawing.pins):
+    for net in pin_order(drawing):
         pin = drawing.pins[net]
         lines += [f"  PIN {net}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if net in ("VPWR", "VGND"):
@@ -107,6 +117,7 @@ class Macro:
     height: float
     pins: dict[str, dict[str, list[tuple[float, float, float, float]]]] = field(default_factory=dict)
     directions: dict[str, str] = field(default_factory=dict)
+    order: list[str] = field(default_factory=list)
     obstructions: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
 
 
@@ -133,6 +144,7 @@ def read(text: str, where: str = "<lef>") -> Macro:
             elif head == "PIN":
                 pin, in_obs, layer = words[1], False, None
                 macro.pins[pin] = {}
+                macro.order.append(pin)
             elif head == "DIRECTION" and pin:
                 macro.directions[pin] = words[1]
             elif head == "OBS":
@@ -155,33 +167,44 @@ def read(text: str, where: str = "<lef>") -> Macro:
 
 
 def access_points(macro: Macro, pin: str, rules: Rules) -> list[tuple[float, float]]:
-    """Where a block router can land an mcon on a pin from a met1 track.
+    """Where a block router can land an mcon on a pin.
 
-    A point lies on a met1 track and on the li1 track grid. The mcon must lie inside one li1
-    rectangle of the pin, and its met1 landing must keep met1 spacing from all met1 that is
-    not the pin's own.
+    A point lies on a li1 track or halfway between two, and on a met1 track or, as OpenROAD's
+    pin access takes them too, at the middle of a pin rectangle or where the mcon meets its
+    top or bottom. The mcon must lie inside one li1 rectangle of the pin, its met1 landing must
+    keep met1 spacing from all met1 that is not the pin's own, and a met1 wire must be able to
+    leave the landing sideways by half a site to one side, clear of that met1 too.
     """
     if pin not in macro.pins:
         raise LefError(f"{macro.name} has no pin {pin}")
     half = rules.mcon_size / 2
     land_x = half + rules.met1_enclose_mcon_end
     land_y = half + rules.met1_enclose_mcon
+    wire = rules.met1_width / 2
+    step = rules.site_width / 2
+    boxes = macro.pins[pin].get("li1", [])
     others = list(macro.obstructions.get("met1", []))
     for name, layers in macro.pins.items():
         if name != pin:
             others += layers.get("met1", [])
+
+    def free(x0, y0, x1, y1):
+        space = rules.met1_space - 1e-9
+        return all(x0 - b1 >= space or b0 - x1 >= space or y0 - c1 >= space or c0 - y1 >= space
+                   for b0, c0, b1, c1 in others)
+
+    rows = {round(rules.met1_track_offset + k * rules.track_pitch, 6)
+            for k in range(round(macro.height / rules.track_pitch))}
+    for _, y0, _, y1 in boxes:
+        rows |= {round((y0 + y1) / 2, 6), round(y0 + half, 6), round(y1 - half, 6)}
+    columns = [round(rules.li1_track_offset + (k - 1) * step, 6) for k in range(round(macro.width / step) + 1)]
     points = []
-    y = rules.met1_track_offset
-    while y < macro.height:
-        x = rules.li1_track_offset
-        while x < macro.width:
+    for y in sorted(rows):
+        for x in columns:
             inside = any(x0 <= x - half + 1e-9 and x + half <= x1 + 1e-9 and y0 <= y - half + 1e-9
-                         and y + half <= y1 + 1e-9 for x0, y0, x1, y1 in macro.pins[pin].get("li1", []))
-            clear = all(x - land_x >= x1 + rules.met1_space - 1e-9 or x + land_x <= x0 - rules.met1_space + 1e-9
-                        or y - land_y >= y1 + rules.met1_space - 1e-9 or y + land_y <= y0 - rules.met1_space + 1e-9
-                        for x0, y0, x1, y1 in others)
-            if inside and clear:
-                points.append((round(x, 6), round(y, 6)))
-            x += rules.site_width
-        y += rules.track_pitch
+                         and y + half <= y1 + 1e-9 for x0, y0, x1, y1 in boxes)
+            if not inside or not free(x - land_x, y - land_y, x + land_x, y + land_y):
+                continue
+            if free(x - step - wire, y - wire, x, y + wire) or free(x, y - wire, x + step + wire, y + wire):
+                points.append((x, y))
     return points

@@ -27,7 +27,7 @@ def magicrc() -> Path:
 SCRIPT = Path(__file__).with_name("write_mag.tcl")
 
 
-def write(cells: list[str], gds_dir: str | Path, mag_dir: str | Path, timeout: float = 300) -> list[Path]:
+def write(cells: list[str], gds_dir: str | Path, mag_dir: str | Path) -> list[Path]:
     if shutil.which("magic") is None:
         raise MagicError("magic is not on PATH")
     gds_dir, mag_dir = Path(gds_dir), Path(mag_dir)
@@ -39,10 +39,12 @@ def write(cells: list[str], gds_dir: str | Path, mag_dir: str | Path, timeout: f
         (mag_dir / f"{cell}.mag").unlink(missing_ok=True)
     environment = dict(os.environ, GCS_GDS_DIR=str(gds_dir.resolve()),
                        GCS_MAG_DIR=str(mag_dir.resolve()), GCS_CELLS=" ".join(cells))
+    # Magic in batch quits at the end of its script, and at the end of its empty input after
+    # an error, so no clock limits it
     with tempfile.TemporaryDirectory(prefix="gcs-mag-") as work:
         done = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)],
-            cwd=work, env=environment, capture_output=True, text=True, timeout=timeout,
+            cwd=work, env=environment, capture_output=True, text=True,
             stdin=subprocess.DEVNULL,
         )
         if done.returncode != 0:
