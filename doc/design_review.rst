@@ -272,3 +272,48 @@ Found while building
        then 45 sites.
      - ``signoff/gcs.toml`` ``logic`` on gcs_dff2_1 at the three corners. How far the
        master-slave race is from failing is not characterised yet (a pending row).
+   * - B7
+     - high
+     - ``gcs build`` called every port that touches diffusion an OUTPUT, so D of gcs_dff_1
+       and gcs_dedff_1 and D0 and D1 of gcs_dff2_1, which reach their storage node through
+       a transmission gate, were OUTPUT in ``lef/``. A placer and a timer take such a pin
+       for a driver.
+     - Each pin's direction comes from ``cells/library.toml`` where the cell has an entry,
+       else from the netlist's ``*.PININFO`` line, else from the transistors: a port that
+       drives only gates, or passes through transmission gates into nodes that drive gates,
+       is an input, and one pulled up through P devices and down through N devices is an
+       output. Any other port is refused by name, and two sources that disagree are refused.
+     - ``tests/test_pins.py``: every committed LEF direction against ``library.toml``, the
+       transistors' reading of all five cells against it, builds of gcs_inv_1, gcs_buf_2 and
+       gcs_dff_1, the latch ``tests/cases/pins/case_latchn.cdl`` given by path with no
+       ``*.PININFO`` (D and GN inputs, Q output), a pass-gate input refused until
+       ``*.PININFO`` names it, and garbled ``*.PININFO`` lines.
+   * - B8
+     - medium
+     - The LEF listed pins by name, so a latch with inputs D and GN and output Q gave
+       D GN Q VGND VNB VPB VPWR where its ``.subckt`` line reads D GN VGND VNB VPB VPWR Q,
+       and signoff's ``lvs`` failed on the port order unless the configuration repeated the
+       ports. ``signoff/gcs.toml`` carried a ``ports =`` line for each flop and the tap.
+     - LEF pins follow the ``.subckt`` line. The ``ports =`` lines are gone from
+       ``signoff/gcs.toml``.
+     - ``tests/test_pins.py`` (the latch case's LEF order, and every committed LEF against its
+       ``.subckt`` line); ``signoff run signoff/gcs.toml`` passes ``lvs`` on the five cells
+       and the tap without ``ports =``.
+   * - B9
+     - medium
+     - OpenROAD's pin access found one access point on gcs_buf_2's A and, on the LEF drawn
+       at da1c4f7, none on gcs_dff2_1's Q0, whose only landing had met1 of other nets on
+       both sides of it along its track. The project's own count gave Q0 one point and gave
+       one for many pins where OpenROAD counts 3 to 12.
+     - The router keeps a pin's landing; after routing, a pin with fewer than two landings
+       whose met1 can leave along the track is lengthened by a free li1 position, and where
+       none is free the placement takes a site of room there. The gate-contact level counts
+       its middle and top as landings where the track above is clear, as OpenROAD does.
+       gcs_buf_2 is 6 sites (was 5) and gcs_dff2_1 48 (was 45); the other cells are
+       unchanged.
+     - ``tests/test_access.py`` runs OpenROAD's ``pin_access`` on one row of the five cells in
+       N and in FS with the kit's technology LEF: every signal pin has two or more points.
+       Our count (``lef.access_points``) finds two exactly where OpenROAD finds two and none
+       where it finds none, on the five cells and on the two older views in
+       ``tests/cases/access``. ``tests/test_route.py`` widens a pin and refuses the 5-site
+       buffer's A.

@@ -123,11 +123,11 @@ def template(root: Path, commit: str) -> str:
     for name, (done, points) in made.items():
         order = done.ordering
         room = sum(done.placement.spread.values())
-        access = ", ".join(f"{pin} {count}" for pin, count in points.items())
+        landings = ", ".join(f"{pin} {count}" for pin, count in points.items())
         widest = max(euler.crossings(done.placement.lines))
         lines.append(f"| {name} | {order.columns} | {order.breaks} | {order.bound} | {order.status} | "
                      f"{done.placement.breaks} | {widest} | {done.sites} | {room} | "
-                     f"{done.tries} | {done.rounds} | {access} |")
+                     f"{done.tries} | {done.rounds} | {landings} |")
     flops = [name for name in made if "clocked_on" in entries[name]]
     if flops:
         lines += [
