@@ -565,12 +565,7 @@ def widen_stubs(grid: CellGrid, routes: dict[str, Route]) -> None:
     of other nets, the cell needs room there.
     """
     geo = grid.geometry
-    holder: dict = defaultdict(set)
-    for net, route in routes.items():
-        for node in route.occupied():
-            holder[node].add(net)
-    for node, net in grid.fixed.items():
-        holder[node].add(net)
+    holder = _holders(grid, routes)
     fixed = set(grid.fixed)
     stuck = []
     for net, route in sorted(routes.items()):
@@ -635,7 +630,6 @@ def widen_pins(grid: CellGrid, routes: dict[str, Route]) -> None:
     position beside it, on its level or at its position on the next level, while that adds one.
     Where that is not enough, the cell needs room beside the pin."""
     holder = _holders(grid, routes)
-    fixed_of = grid.fixed
     short = []
     for port in sorted(grid.ports):
         if port in SUPPLIES or port not in routes:
@@ -643,34 +637,34 @@ def widen_pins(grid: CellGrid, routes: dict[str, Route]) -> None:
         route = routes[port]
         for _ in range(PIN_LANDINGS):
             have = len(landings(grid, routes, port, holder))
-            if have >= PIN_LANDINGS:
-                break
-            for node in sorted((n for n in route.nodes if n[0] == "li"), key=repr):
-                _, i, level = node
-                steps = [li_node(i + 1, level), li_node(i - 1, level), li_node(i, level + 1), li_node(i, level - 1)]
-                grown = None
-                for step in steps:
-                    if step not in grid.graph or holder.get(step) or step in fixed_of:
-                        continue
-                    if any(holder.get(other, set()) - {port} for other in grid.conflicts.get(step, (step,))):
-                        continue
-                    route.nodes.add(step)
-                    holder[step].add(port)
-                    if len(landings(grid, routes, port, holder)) > have:
-                        route.edges.add(frozenset((node, step)))
-                        grown = step
-                        break
-                    route.nodes.discard(step)
-                    holder[step].discard(port)
-                if grown is not None:
-                    break
-            else:
+            if have >= PIN_LANDINGS or not _grow_pin(grid, routes, port, holder, have):
                 break
         if len(landings(grid, routes, port, holder)) < PIN_LANDINGS:
             short.append((port, min(n[1] for n in route.nodes if n[0] == "li")))
     if short:
         raise RouteError(f"pins with fewer than {PIN_LANDINGS} free mcon landings: "
                          + ", ".join(f"{port} at {i}" for port, i in short), [i for _, i in short])
+
+
+def _grow_pin(grid: CellGrid, routes: dict[str, Route], port: str, holder: dict, have: int) -> bool:
+    """Add the first free li1 position beside the port's li1 that gives it more than have
+    landings; whether one was found."""
+    route = routes[port]
+    for node in sorted((n for n in route.nodes if n[0] == "li"), key=repr):
+        _, i, level = node
+        for step in (li_node(i + 1, level), li_node(i - 1, level), li_node(i, level + 1), li_node(i, level - 1)):
+            if step not in grid.graph or holder.get(step) or step in grid.fixed:
+                continue
+            if any(holder.get(other, set()) - {port} for other in grid.conflicts.get(step, (step,))):
+                continue
+            route.nodes.add(step)
+            holder[step].add(port)
+            if len(landings(grid, routes, port, holder)) > have:
+                route.edges.add(frozenset((node, step)))
+                return True
+            route.nodes.discard(step)
+            holder[step].discard(port)
+    return False
 
 
 def _holders(grid: CellGrid, routes: dict[str, Route]) -> dict:

@@ -193,8 +193,7 @@ def access_points(macro: Macro, pin: str, rules: Rules) -> list[tuple[float, flo
         return all(x0 - b1 >= space or b0 - x1 >= space or y0 - c1 >= space or c0 - y1 >= space
                    for b0, c0, b1, c1 in others)
 
-    rows = {round(rules.met1_track_offset + k * rules.track_pitch, 6)
-            for k in range(round(macro.height / rules.track_pitch))}
+    rows = set(rules.met1_tracks)
     for _, y0, _, y1 in boxes:
         rows |= {round((y0 + y1) / 2, 6), round(y0 + half, 6), round(y1 - half, 6)}
     columns = [round(rules.li1_track_offset + (k - 1) * step, 6) for k in range(round(macro.width / step) + 1)]
