@@ -9,12 +9,13 @@ GCS := PYTHONPATH=src $(BIN)/python -m gistcellsynth.cli
 LOGIC := gcs_inv_1 gcs_buf_2 gcs_dff_1 gcs_dedff_1 gcs_dff2_1
 PHYSICAL := gcs_tap_1 gcs_fill_1 gcs_fill_2
 CELLS := $(LOGIC) $(PHYSICAL)
-SOURCES := $(shell find src -name '*.py') rules/gcs7t.toml
+# the characteriser is not part of a cell's layout
+SOURCES := $(shell find src -name '*.py' -not -path '*/char/*') rules/gcs7t.toml
 STRUCTURES := gcs_gates2_test
 CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
 
-.PHONY: all setup cells cell views reports extract signoff test clean
+.PHONY: all setup cells cell views reports extract char char-report signoff test clean
 
 all: cells
 
@@ -34,12 +35,25 @@ $(LOGIC:%=build/gds/%.gds): build/gds/%.gds: cells/%.cdl $(SOURCES) | $(VENV)/.i
 $(PHYSICAL:%=build/gds/%.gds): build/gds/%.gds: $(SOURCES) | $(VENV)/.installed
 	$(GCS) build $*
 
-# and the test structures, chain cases, Magic views and Verilog models
-cells: $(CELLS:%=build/gds/%.gds)
-	$(GCS) build --out build/structures $(STRUCTURES)
-	$(GCS) build --out build/structures --cells-dir tests/cases/chains $(CHAINS)
+# and the test structures, chain cases, Magic views and Verilog models, each made again only
+# when its sources change, so that extraction and characterisation are not repeated for nothing
+$(STRUCTURES:%=build/structures/gds/%.gds): build/structures/gds/%.gds: $(SOURCES) | $(VENV)/.installed
+	$(GCS) build --out build/structures $*
+
+$(CHAINS:%=build/structures/gds/%.gds): build/structures/gds/%.gds: tests/cases/chains/%.cdl $(SOURCES) | $(VENV)/.installed
+	$(GCS) build --out build/structures --cells-dir tests/cases/chains $*
+
+build/mag/.done: $(CELLS:%=build/gds/%.gds)
 	$(GCS) mag $(CELLS)
+	touch $@
+
+build/verilog/.done: cells/library.toml $(SOURCES) | $(VENV)/.installed
 	$(GCS) verilog $(CELLS)
+	touch $@
+
+LAYOUTS := $(CELLS:%=build/gds/%.gds) $(STRUCTURES:%=build/structures/gds/%.gds) $(CHAINS:%=build/structures/gds/%.gds)
+
+cells: $(LAYOUTS) build/mag/.done build/verilog/.done
 
 # one cell into build/, as a fault's build needs: make cell CELL=gcs_buf_2
 cell: setup
@@ -56,9 +70,35 @@ reports: setup
 	$(GCS) report template
 	$(GCS) report ordering
 
-extract: cells
+# the netlists that signoff simulates and that we characterise
+build/extracted/.done: $(LAYOUTS) build/mag/.done $(CONFIGS)
 	signoff extract signoff/gcs.toml
 	signoff extract signoff/gcs_vmin.toml
+	touch $@
+
+extract: build/extracted/.done
+
+# delay, transition, energy, capacitance and leakage tables at every corner, in build/char
+CHAR_SOURCES := $(shell find src/gistcellsynth/char -name '*.py') cells/characterisation.toml cells/library.toml
+
+build/char/.done: build/extracted/.done $(CHAR_SOURCES)
+	$(GCS) char $(LOGIC)
+	touch $@
+
+char: build/char/.done
+
+# outside CI: the hd cells through the same benches, and gcs_dff_1's leakage at the default gmin,
+# for reports/characterisation.md
+HD := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
+KIT_GRID := --corner tt_025C_0v50 --grids cells/characterisation-kit.toml --out build/char/hd
+
+char-report: char
+	signoff extract signoff/gcs.toml $(HD)
+	$(GCS) char sky130_fd_sc_hd__inv_1 --like gcs_inv_1 $(KIT_GRID)
+	$(GCS) char sky130_fd_sc_hd__buf_2 --like gcs_buf_2 $(KIT_GRID)
+	$(GCS) char sky130_fd_sc_hd__dfxtp_1 --like gcs_dff_1 --rename CK=CLK $(KIT_GRID)
+	$(GCS) char gcs_dff_1 --corner ss_025C_0v50 --gmin 1e-12 --out build/char/gmin12
+	$(GCS) report characterisation
 
 # SIGNOFF OPEN and PASS exit 0; only a last line of SIGNOFF PASS is signed off
 signoff: extract
@@ -68,7 +108,7 @@ signoff: extract
 	  cat build/logs/$$(basename $$config .toml).txt; \
 	done; exit $$status
 
-test: cells
+test: cells char
 	$(BIN)/python -m pytest
 	$(MAKE) --no-print-directory signoff
 

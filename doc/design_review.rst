@@ -178,6 +178,58 @@ runs in the tests on the cells' generated Verilog models.
        the solver against it, which leaves 89 CPU-minutes (about 55 minutes on two cores).
      - Arithmetic only. The study is not built yet; ``plan:budget:study_sweep`` is pending.
 
+The review of the characterisation steps
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - U1
+     - high
+     - Twenty 3 x 3 constraint tables at three corners with ten runs a point are 5,400 runs,
+       about 29 CPU-minutes, on top of 35 for the tables: 115 CPU-minutes, 67 minutes on two
+       cores.
+     - Tables 20 and constraints 15 CPU-minutes; each bracket starts two steps either side of
+       the neighbouring point's result; D0 and D1 of gcs_dff2_1 in the same runs.
+     - The ``char`` step of ``.ci/run``: ``make char`` on 8 cores took 148 s and 12.2 CPU-minutes of
+       ngspice for the fifteen tables (run of 2824734 with this change), against 20. The constraint searches are not built
+       yet; ``plan:liberty:constraints`` is pending.
+   * - U2
+     - medium
+     - signoff's simulator options lived only in decks that every run empties, and the
+       extracted netlist has no ``.option`` line, so a characteriser on a fresh clone would use
+       ngspice's defaults (abstol 1 pA against a leakage of a few pA).
+     - The options are the ``[spice] options`` key of ``signoff/gcs.toml`` (and the same line
+       in ``signoff/gcs_vmin.toml``), which signoff applies too, and ``gcs char`` reads that
+       key and refuses a configuration without it.
+     - ``tests/test_char.py``: the deck carries the key's options word for word, the vmin
+       configuration holds the same line, and a configuration without the key is refused.
+   * - U3
+     - medium
+     - At ngspice's default gmin of 1e-12 S, gcs_dff_1's leakage at ss 0.5 V read 4.1 pW
+       against 1.4 pW at 1e-15 (3.0x; 1.26x at tt) in the review's schematic run, and the
+       error grows with node count.
+     - gmin=1e-15 in ``[spice] options``, stated in the characterisation report (and in the
+       Liberty header when it is written).
+     - ``reports/characterisation.md`` gives gcs_dff_1's leakage in every state at ss 0.5 V
+       at both settings (``make char-report`` at 2824734 with this change): 3.3 to 4.59 pW state by
+       state at 1e-12 S against 1.24 to 2.45 pW at 1e-15 S, and 4.59 against 2.45 pW for the
+       largest.
+   * - U4
+     - low
+     - Icarus Verilog does not simulate timing checks and Yosys stops on ``$width``, so a
+       too-short CK pulse passes the block's gate-level simulation.
+     - Pulse widths are enforced by OpenSTA's pulse-width check from the Liberty; the Verilog
+       header says timing checks are not simulated.
+     - Not built yet: ``plan:liberty:min_pulse_width`` is pending, and the OpenSTA test comes
+       with it.
+
 Found while building
 --------------------
 

@@ -9,13 +9,13 @@ import time
 from pathlib import Path
 
 from . import access, euler, kit, library, netlist, pins, report, rules as rule_table, synth
-from .char import delay
+from .char import characterise, config as char_config, delay
 from .views import gds, lef, mag, verilog
 
 # refusals a user can act on: one line each, without a traceback unless --debug
 REFUSALS = (rule_table.RuleError, netlist.NetlistError, synth.SynthError, euler.OrderError,
             mag.MagicError, report.ReportError, verilog.VerilogError, delay.DelayError, kit.KitError,
-            library.LibraryError, pins.PinError, access.AccessError)
+            library.LibraryError, pins.PinError, access.AccessError, char_config.CharError)
 
 
 def _commit(root: Path) -> str:
@@ -88,6 +88,38 @@ def measure_delay(args) -> int:
     return 0
 
 
+def characterise_cells(args) -> int:
+    entries = library.entries(args.library)
+    if args.like:
+        if len(args.cells) != 1:
+            raise char_config.CharError("--like takes one cell")
+        if args.like not in entries:
+            raise char_config.CharError(f"{args.library}: no entry [{args.like}]")
+        names = {}
+        for pair in args.rename:
+            old, equals, new = pair.partition("=")
+            if not equals or not old or not new:
+                raise char_config.CharError(f"--rename {pair!r} is not OLD=NEW")
+            names[old] = new
+        entries = {args.cells[0]: characterise.renamed(entries[args.like], names)}
+    elif args.rename:
+        raise char_config.CharError("--rename goes with --like")
+    setup = char_config.load(Path("."), Path(args.config), Path(args.grids), args.corner)
+    command = "gcs char " + " ".join(args.cells) + "".join(f" --corner {c}" for c in args.corner or [])
+    if args.gmin is not None:
+        setup = char_config.Setup(setup.corners, char_config.with_gmin(setup.options, args.gmin), setup.grids)
+        command += f" --gmin {args.gmin:g}"
+    if args.grids != "cells/characterisation.toml":
+        command += f" --grids {args.grids}"
+    if args.out != "build/char":
+        command += f" --out {args.out}"
+    if args.like:
+        command += f" --like {args.like}" + "".join(f" --rename {pair}" for pair in args.rename)
+    characterise.characterise(args.cells, entries, setup, args.corner, Path(args.extracted), Path(args.out),
+                              args.jobs, command=command)
+    return 0
+
+
 def write_mag(args) -> int:
     start = time.perf_counter()
     written = mag.write(args.cells, Path(args.out) / "gds", Path(args.out) / "mag")
@@ -136,6 +168,25 @@ def main(argv: list[str] | None = None) -> int:
     delay_parser.add_argument("--library", default="cells/library.toml")
     delay_parser.set_defaults(run=measure_delay)
 
+    char_parser = commands.add_parser(
+        "char", parents=[common], help="delay, transition, energy, capacitance and leakage tables of extracted cells",
+        description="Simulates build/extracted/CELL.spice at each corner of the signoff configuration and writes "
+                    "OUT/CORNER/CELL.json.")
+    char_parser.add_argument("cells", nargs="+", metavar="CELL")
+    char_parser.add_argument("--corner", action="append", metavar="NAME", help="default: every corner; may repeat")
+    char_parser.add_argument("--extracted", default="build/extracted")
+    char_parser.add_argument("--out", default="build/char")
+    char_parser.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: nproc)")
+    char_parser.add_argument("--library", default="cells/library.toml")
+    char_parser.add_argument("--config", default="signoff/gcs.toml", help="corners and [spice] options")
+    char_parser.add_argument("--grids", default="cells/characterisation.toml")
+    char_parser.add_argument("--gmin", type=float, metavar="SIEMENS",
+                             help="another gmin than the configuration's, for a study only")
+    char_parser.add_argument("--like", metavar="CELL", help="take the function and pins of this entry (kit cells)")
+    char_parser.add_argument("--rename", action="append", default=[], metavar="OLD=NEW",
+                             help="with --like: a pin of the entry by its name on the kit cell")
+    char_parser.set_defaults(run=characterise_cells)
+
     mag_parser = commands.add_parser("mag", parents=[common],
                                      help="Magic layouts from the built GDS, in one Magic session")
     mag_parser.add_argument("cells", nargs="+", metavar="CELL")
@@ -144,7 +195,7 @@ def main(argv: list[str] | None = None) -> int:
 
     report_parser = commands.add_parser("report", parents=[common],
                                         help="write a report of this checkout into reports/")
-    report_parser.add_argument("name", choices=["template", "ordering"])
+    report_parser.add_argument("name", choices=["template", "ordering", "characterisation"])
     report_parser.add_argument("--output", default=None, help="default reports/NAME.md")
     report_parser.set_defaults(run=write_report)
 

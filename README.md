@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make         # creates .venv, builds every cell into build/ (GDS, LEF, Magic)
-make test    # the unit tests, then signoff extract and signoff run on both configurations
+make test    # signoff extract, the characterisation tables, the unit tests and signoff run on both configurations
 ```
 
 Each cell's layout is made again only when its schematic, the rule table or the synthesiser
@@ -33,6 +33,31 @@ where a block router can land an mcon with room for met1 to leave it; a pin with
 lengthened by a free position beside it, and where none is free the cell takes a site of room
 there. `gcs report template` and
 `gcs report ordering` (`make reports`) write the reports of the checkout they run in.
+
+## Characterisation
+
+`gcs char CELL... [--corner NAME]` simulates each cell's netlist from `signoff extract`
+(build/extracted) at the corners of `signoff/gcs.toml` and writes build/char/CORNER/CELL.json;
+`make char` does the five logic cells at all three corners. We run ngspice with the kit's
+combined models and the `[spice] options` of `signoff/gcs.toml`, which signoff applies to its
+own simulations as well. Thresholds and units are those of the kit's hd Liberty (50% delay,
+20% to 80% transitions, ns, pF, nW, with energies in pJ), and every input is a straight ramp
+whose 20% to 80% time is the index slew. The index grids, 5 x 5 over input slew and output
+load, are set per corner in `cells/characterisation.toml`, and `gcs char` refuses a grid
+that does not hold every output transition of the tables it measures.
+
+Each cell's sequence of input steps comes from its entry in `cells/library.toml`. One
+ngspice session runs all 25 points of a cell's arcs with `alterparam` and `reset`, so the
+models load once; a second session takes each input on its own over the five slews (pin
+capacitance as charge over swing, and for a flop the energy of CK with D held and of D with
+CK held) and then holds every input and stored value for leakage. A flop's output is
+measured with each move of its other outputs, and the table keeps the slowest. The sessions
+run in a pool of `nproc` single-threaded workers, each in its own folder under
+build/char/runs, and a line is printed as each arc is done. A step whose outputs have not
+settled, a measurement that ngspice could not make, or a run that stops is refused with the
+cell, corner, point and ngspice's own message. `make char-report` runs the hd cells and a
+gmin study through the same benches and writes `reports/characterisation.md`; it is not part
+of CI.
 
 ## Using the package elsewhere
 
@@ -72,8 +97,8 @@ which are listed with their reasons in `signoff/pending`.
 | path | contents |
 |---|---|
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
-| `cells/` | the cell schematics, written from each cell's function, and `library.toml` with each cell's function and pins |
-| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (delays in ngspice, `gcs delay`), `kit`, `report`, `cli` |
+| `cells/` | the cell schematics, written from each cell's function, `library.toml` with each cell's function and pins, and the index grids of characterisation |
+| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (characterisation tables, `gcs char`, and the FO4 delay bench, `gcs delay`), `kit`, `report`, `cli` |
 | `lef/`, `verilog/` | committed LEF views and behavioural Verilog models, made by `make views` (`gcs verilog` writes the models from `cells/library.toml`) |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
 | `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force, `cases/pins/` is given by path for its pin directions, `cases/access/` holds two older LEF views with short pins), `faults/` planted patches |
