@@ -369,3 +369,16 @@ Found while building
        where it finds none, on the five cells and on the two older views in
        ``tests/cases/access``. ``tests/test_route.py`` widens a pin and refuses the 5-site
        buffer's A.
+   * - B10
+     - medium
+     - At ngspice's default reltol of 1e-3 and trtol of 7, gcs_dff_1's Q transition at
+       tt 0.5 V with a 2 ns clock slew and 0.5 fF read 6.0% (rising) and 8.5% (falling) above
+       a run whose largest step was 200 times smaller, while the delays were within 0.6%. The
+       output edge comes long after the clock's breakpoints, where the tolerances alone set
+       the step, and signoff's arcs check allows 5%.
+     - ``reltol=1e-4 trtol=1`` join gmin and abstol in ``[spice] options``, so signoff's
+       simulations use them as well. In the same probe the worst of four points fell to
+       0.29% with no longer run time.
+     - ``tests/test_char.py`` (``test_the_time_step_is_fine_enough_for_a_flop_output``) holds
+       gcs_dff_1's delays within 1% and transitions within 2% of a run with a 100 times smaller
+       largest step, at the grid's smallest slew and load at tt 0.5 V.

@@ -314,7 +314,8 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
         session.ports(netlist, cell)
         for corner in chosen:
             jobs += jobs_for(cell, logic, corner, setup.grids[corner.name], netlist)
-    workers = workers or os.cpu_count() or 1
+    # the cores this process may use, as nproc counts them under taskset
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.perf_counter()
     say(f"gcs char: {len(cells)} cells at {len(chosen)} corners, {len(jobs)} ngspice sessions on {workers} workers")
