@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
+from . import session
+from .config import CharError
 
 LOAD_CELL = "gcs_inv_1"
 FANOUT = 4
@@ -31,11 +33,11 @@ class Arc:
     end: str
 
 
-def _ports(netlist: str, cell: str, where: Path) -> list[str]:
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist, re.M | re.I)
-    if not match:
-        raise DelayError(f"{where}: no .subckt {cell}")
-    return match.group(1).split()
+def _ports(netlist: Path, cell: str) -> list[str]:
+    try:
+        return session.ports(netlist, cell)
+    except CharError as error:
+        raise DelayError(str(error)) from None
 
 
 def _pwl(levels: list[tuple[float, int]], vdd: float) -> str:
@@ -52,8 +54,7 @@ def _pwl(levels: list[tuple[float, int]], vdd: float) -> str:
 
 def deck(cell: str, netlist: Path, load: Path, waves: dict[str, list[tuple[float, int]]],
          arcs: list[Arc], section: str, vdd: float, stop_ns: float, library: Path) -> str:
-    text = netlist.read_text()
-    ports = _ports(text, cell, netlist)
+    ports = _ports(netlist, cell)
     supplies = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
     inputs = set(waves)
     outputs = [p for p in ports if p not in supplies and p not in inputs]

@@ -9,12 +9,10 @@ from __future__ import annotations
 
 import heapq
 import itertools
-import re
 from dataclasses import dataclass, field
 
+from ..views import verilog
 from .config import CharError
-
-_TERM = re.compile(r"[A-Za-z_]\w*")
 
 
 @dataclass(frozen=True)
@@ -50,10 +48,7 @@ class Logic:
         self.outputs = list(entry.get("outputs", []))
         if not self.inputs or not self.outputs:
             raise CharError(f"{where}: a characterised cell needs inputs and outputs")
-        states = entry.get("next_state", {})
-        if isinstance(states, str):
-            states = {"IQ": states}
-        self.next_state = dict(states)
+        self.next_state = verilog.next_states(entry)
         self.clock = entry.get("clocked_on")
         self.clock_also = entry.get("clocked_on_also")
         if self.clock is not None:
@@ -64,28 +59,20 @@ class Logic:
                 raise CharError(f"{where}: a clocked cell needs next_state")
             if self.clock_also is not None and self.clock_also.replace(" ", "") != f"!{self.clock}":
                 raise CharError(f"{where}: clocked_on_also must be the clock's inverse, not {self.clock_also!r}")
-        functions = {}
-        for part in str(entry.get("function", "")).split(";"):
-            left, equals, right = part.partition("=")
-            if not equals:
-                raise CharError(f"{where}: function {part.strip()!r} is not OUTPUT = EXPRESSION")
-            functions[left.strip()] = right.strip()
-        if set(functions) != set(self.outputs):
-            raise CharError(f"{where}: the function gives {', '.join(sorted(functions))}, "
-                            f"the outputs are {', '.join(self.outputs)}")
         names = set(self.inputs) | set(self.next_state)
-        self.functions = {out: self._compile(text, names, where) for out, text in functions.items()}
-        self.updates = {state: self._compile(text, names, where) for state, text in self.next_state.items()}
+        try:
+            functions = verilog.output_functions(entry, where)
+            # the Verilog operators ~ & | ^ are Python's too, on 0 and 1 masked to one bit
+            self.functions = {out: self._compile(verilog.expression(text, names, where), where)
+                              for out, text in functions.items()}
+            self.updates = {state: self._compile(verilog.expression(text, names, where), where)
+                            for state, text in self.next_state.items()}
+        except verilog.VerilogError as error:
+            raise CharError(str(error)) from None
 
     @staticmethod
-    def _compile(text: str, names: set, where: str):
-        for term in _TERM.findall(text):
-            if term not in names:
-                raise CharError(f"{where}: {term!r} in {text!r} is neither an input nor a state")
-        if re.search(r"[^\w\s!&|^()]", text):
-            raise CharError(f"{where}: cannot read {text!r}")
-        python = text.replace("!", "~")
-        return compile(f"({python}) & 1", where, "eval")
+    def _compile(text: str, where: str):
+        return compile(f"({text}) & 1", where, "eval")
 
     @property
     def data(self) -> list[str]:

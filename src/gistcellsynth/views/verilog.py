@@ -23,6 +23,29 @@ def expression(text: str, names: set[str], where: str) -> str:
     return " ".join(text.replace("!", "~").split())
 
 
+def output_functions(entry: dict, where: str) -> dict[str, str]:
+    """Each output's expression from a function such as "Q0 = IQ0; Q1 = IQ1"."""
+    outputs = list(entry.get("outputs", []))
+    functions = {}
+    for part in str(entry.get("function", "")).split(";"):
+        left, equals, right = part.partition("=")
+        if not equals:
+            raise VerilogError(f"{where}: function {part.strip()!r} is not OUTPUT = EXPRESSION")
+        functions[left.strip()] = right.strip()
+    if set(functions) != set(outputs):
+        raise VerilogError(f"{where}: the function gives {', '.join(sorted(functions)) or 'nothing'}, "
+                           f"the outputs are {', '.join(outputs)}")
+    return functions
+
+
+def next_states(entry: dict) -> dict[str, str]:
+    """The stored states and their data; a lone next_state is the state IQ."""
+    states = entry.get("next_state")
+    if isinstance(states, str):
+        return {"IQ": states}
+    return dict(states) if isinstance(states, dict) else {}
+
+
 def _edge(clock: str, inputs: list[str], where: str, key: str) -> str:
     """A Liberty clock expression, CK or !CK, as a Verilog edge."""
     pin = clock.lstrip("!").strip()
@@ -48,26 +71,15 @@ def module(name: str, entry: dict, header: str = "") -> str:
         edges = [_edge(entry["clocked_on"], inputs, where, "clocked_on")]
         if "clocked_on_also" in entry:
             edges.append(_edge(entry["clocked_on_also"], inputs, where, "clocked_on_also"))
-        states = entry.get("next_state")
-        if isinstance(states, str):
-            states = {"IQ": states}
-        if not states or not isinstance(states, dict):
+        states = next_states(entry)
+        if not states:
             raise VerilogError(f"{where}: a clocked cell needs next_state")
         lines += [f"  reg {', '.join(states)};", f"  always @({' or '.join(edges)}) begin"]
         lines += [f"    {state} <= {expression(data, names, where)};" for state, data in states.items()]
         lines.append("  end")
         names.update(states)
 
-    functions = {}
-    if outputs:
-        for part in str(entry.get("function", "")).split(";"):
-            left, equals, right = part.partition("=")
-            if not equals:
-                raise VerilogError(f"{where}: function {part.strip()!r} is not OUTPUT = EXPRESSION")
-            functions[left.strip()] = right.strip()
-        if set(functions) != set(outputs):
-            raise VerilogError(f"{where}: the function gives {', '.join(sorted(functions)) or 'nothing'}, "
-                               f"the outputs are {', '.join(outputs)}")
+    functions = output_functions(entry, where) if outputs else {}
     for port in outputs:
         lines.append(f"  assign {port} = {expression(functions[port], names, where)};")
     lines += ["endmodule", ""]
