@@ -197,9 +197,10 @@ The review of the characterisation steps
        cores.
      - Tables 20 and constraints 15 CPU-minutes; each bracket starts two steps either side of
        the neighbouring point's result; D0 and D1 of gcs_dff2_1 in the same runs.
-     - The ``char`` step of ``.ci/run``: ``make char`` on 8 cores took 148 s and 12.2 CPU-minutes of
-       ngspice for the fifteen tables (run of 2824734 with this change), against 20. The constraint searches are not built
-       yet; ``plan:liberty:constraints`` is pending.
+     - The ``char`` step of ``.ci/run`` on a clean clone: 160 s and 13.7 CPU-minutes on 8
+       cores (at 1fa919a), and 359 s and 11.9 CPU-minutes under ``taskset -c 0,1`` (at 95e7403,
+       whose whole run took 811 s), against 20. The constraint searches are not built yet;
+       ``plan:liberty:constraints`` is pending.
    * - U2
      - medium
      - signoff's simulator options lived only in decks that every run empties, and the
@@ -218,7 +219,7 @@ The review of the characterisation steps
      - gmin=1e-15 in ``[spice] options``, stated in the characterisation report (and in the
        Liberty header when it is written).
      - ``reports/characterisation.md`` gives gcs_dff_1's leakage in every state at ss 0.5 V
-       at both settings (``make char-report`` at 2824734 with this change): 3.3 to 4.59 pW state by
+       at both settings (``make char-report`` at 68b1a6d): 3.3 to 4.59 pW state by
        state at 1e-12 S against 1.24 to 2.45 pW at 1e-15 S, and 4.59 against 2.45 pW for the
        largest.
    * - U4
