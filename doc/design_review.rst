@@ -383,3 +383,13 @@ Found while building
      - ``tests/test_char.py`` (``test_the_time_step_is_fine_enough_for_a_flop_output``) holds
        gcs_dff_1's delays within 1% and transitions within 2% of a run with a 100 times smaller
        largest step, at the grid's smallest slew and load at tt 0.5 V.
+   * - B11
+     - medium
+     - At tt 1.8 V a leakage state held 50 ns read gcs_dff_1's largest leakage 1910 pW, where
+       a hold of 50 us gives 1727 pW: its stacked inner nodes settle in microseconds, and the
+       largest state moved from one run to the next with the times of the steps before it.
+     - ``hold_ns`` is 5000 at tt 1.8 V, the leakage holds run in a transient of their own with
+       steps as long as the hold allows, and each hold's leakage must agree within 5% between
+       the last two thirds of the hold, or the run is refused.
+     - ``tests/test_char.py`` (``test_a_leakage_hold_too_short_to_settle_is_refused``) holds
+       gcs_dff_1 at tt 1.8 V for 50 ns a state and expects the refusal.

@@ -224,6 +224,16 @@ def test_a_run_that_stops_short_is_refused(tmp_path):
         run_inverter(tmp_path, session.Timing(1, 20000))
 
 
+def test_a_leakage_hold_too_short_to_settle_is_refused(tmp_path):
+    # at 1.8 V the flop's stacked inner nodes take microseconds to settle
+    netlist = EXTRACTED / "gcs_dff_1.spice"
+    steps, _ = program.pins_and_leakage(logic("gcs_dff_1"))
+    point = session.Point(0.08, 0.005, len(steps), leakage_only=True)
+    with pytest.raises(config.CharError, match="hold_ns is too short"):
+        session.run("gcs_dff_1", netlist, SETUP.corner("tt_025C_1v80"), SETUP.options, steps, [point],
+                    session.Timing(5, 50), tmp_path, "case")
+
+
 def fake_ngspice(tmp_path, output: str, code: int) -> str:
     path = tmp_path / "fake-ngspice"
     path.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {code}\n")

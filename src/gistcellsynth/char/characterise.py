@@ -54,8 +54,8 @@ def jobs_for(cell: str, logic: program.Logic, corner: Corner, grid: Grid, netlis
     points = [session.Point(slew, load, len(arcs)) for slew, load in itertools.product(grid.slews_ns, grid.loads_pf)]
     steps, leak_start = program.pins_and_leakage(logic)
     centre_load = grid.centre[1]
-    pin_points = [session.Point(slew, centre_load, len(steps) if slew == grid.centre[0] else leak_start)
-                  for slew in grid.slews_ns]
+    pin_points = [session.Point(slew, centre_load, leak_start) for slew in grid.slews_ns]
+    pin_points.append(session.Point(grid.centre[0], centre_load, len(steps), leakage_only=True))
     return [Job(cell, corner, grid, "arcs", logic, arcs, points, netlist),
             Job(cell, corner, grid, "pins", logic, steps, pin_points, netlist, leak_start)]
 
@@ -103,7 +103,7 @@ def _progress(job: Job, part: dict, seconds: float) -> list[str]:
     lead = f"{job.cell} {job.corner.name}"
     if job.kind == "pins":
         return [f"{lead} pins {', '.join(part['pins'])} and {len(part['leakage'])} leakage states: "
-                f"{len(job.points)} slews, {seconds:.1f} s"]
+                f"{len(job.grid.slews_ns)} slews, {seconds:.1f} s"]
     lines = []
     middle = job.grid.slews_ns.index(job.grid.centre[0]), job.grid.loads_pf.index(job.grid.centre[1])
     for arc in part["arcs"]:
@@ -150,7 +150,7 @@ def largest(values: dict[str, float]) -> tuple[str, float]:
 
 def _measured_steps(job: Job, point_index: int) -> list:
     point = job.points[point_index]
-    return [step for step in job.steps[:point.steps] if step.kind]
+    return [step for step in job.steps[:point.steps] if point.measures(step)]
 
 
 def _side(step, logic: program.Logic) -> str:

@@ -17,8 +17,10 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 SLEW_SHARE = 0.6
 # the output must end each step within this share of its rail
 SETTLED = 0.05
-# leakage is read over this last share of a hold
+# leakage is read over this last share of a hold, and must agree within LEAK_DRIFT with the
+# share before it, or the hold was too short for the cell's inner nodes to settle
 LEAK_WINDOW = 1 / 3
+LEAK_DRIFT = 0.05
 STEPS_PER_RAMP = 40
 STEPS_PER_SETTLE = 50
 
@@ -31,6 +33,10 @@ class Point:
     slew_ns: float
     load_pf: float
     steps: int                   # how many steps of the program run at this point
+    leakage_only: bool = False   # measure the leakage holds alone, with steps as long as they allow
+
+    def measures(self, step: Step) -> bool:
+        return bool(step.kind) and (step.kind == "leak" or not self.leakage_only)
 
     @property
     def ramp_ns(self) -> float:
@@ -97,8 +103,9 @@ def _pwl(pin: str, program: list[Step], starts, vdd: float) -> str:
 
 
 def _params(point: Point, timing: Timing) -> dict[str, str]:
-    return {"ramp": f"{point.ramp_ns:.6g}n", "slot": f"{timing.slot(point):.6g}n",
-            "hold": f"{timing.hold_ns:.6g}n", "cload": f"{point.load_pf * 1e3:.6g}f"}
+    # as many digits as the measurement times, which are worked out here from the same values
+    return {"ramp": f"{point.ramp_ns:.12g}n", "slot": f"{timing.slot(point):.12g}n",
+            "hold": f"{timing.hold_ns:.12g}n", "cload": f"{point.load_pf * 1e3:.12g}f"}
 
 
 def deck(cell: str, netlist: Path, corner: Corner, options: str, program: list[Step], points: list[Point],
@@ -144,7 +151,8 @@ def _measures(index: int, program: list[Step], starts, point: Point, timing: Tim
     stop = _time(starts[point.steps], point, timing) + 0.01 * timing.slot(point)
     ramp = point.ramp_ns
     # five or more time points in each window that an average is read over
-    lines = [f"tran {ramp / STEPS_PER_RAMP:.6g}n {stop:.9g}n 0 {timing.settle_ns / STEPS_PER_SETTLE:.6g}n"]
+    largest = (timing.hold_ns if point.leakage_only else timing.settle_ns) / STEPS_PER_SETTLE
+    lines = [f"tran {ramp / STEPS_PER_RAMP:.6g}n {stop:.9g}n 0 {largest:.6g}n"]
     names = []
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     for k, step in enumerate(program[:point.steps]):
@@ -156,7 +164,7 @@ def _measures(index: int, program: list[Step], starts, point: Point, timing: Tim
                 name = f"{prefix}v{k}_{out.lower()}"
                 lines.append(f"meas tran {name} find v({out}) at={end:.9g}n")
                 names.append(name)
-        if not step.kind:
+        if not point.measures(step):
             continue
         if step.pin:
             name = f"{prefix}c{k}"
@@ -169,6 +177,10 @@ def _measures(index: int, program: list[Step], starts, point: Point, timing: Tim
         name = f"{prefix}l{k}"
         lines.append(f"meas tran {name} avg i(vdd) from={end - window:.9g}n to={end:.9g}n")
         names.append(name)
+        if step.kind == "leak":
+            name = f"{prefix}m{k}"
+            lines.append(f"meas tran {name} avg i(vdd) from={end - 2 * window:.9g}n to={end - window:.9g}n")
+            names.append(name)
         for event in step.events:
             out = event.output.lower()
             sense = event.edge
@@ -249,7 +261,7 @@ def read(text: str, returncode: int, program: list[Step], points: list[Point], t
                     raise CharError(f"{where}: {out} reads {reading:.4g} V at the end of step {k} "
                                     f"({_describe(step)}), not {level * vdd:g} V, so it had not settled "
                                     f"or the cell failed")
-            if not step.kind:
+            if not point.measures(step):
                 continue
             length = _time(starts[k + 1], point, timing) - _time(starts[k], point, timing)
             leak = -get(f"l{k}")
@@ -257,6 +269,10 @@ def read(text: str, returncode: int, program: list[Step], points: list[Point], t
             if step.kind == "leak":
                 if leak < 0:
                     raise CharError(f"{where}: step {k} ({_describe(step)}) draws {leak:.3g} A from the supply")
+                before = -get(f"m{k}")
+                if abs(before - leak) > LEAK_DRIFT * leak:
+                    raise CharError(f"{where}: leakage at {_describe(step)} moved from {before:.4g} A to "
+                                    f"{leak:.4g} A over the end of its hold, so hold_ns is too short")
                 figures.leakage_nw = leak * vdd * 1e9
             else:
                 energy = -get(f"e{k}") * vdd - leak * vdd * length * 1e-9
