@@ -390,6 +390,9 @@ Found while building
        largest state moved from one run to the next with the times of the steps before it.
      - ``hold_ns`` is 5000 at tt 1.8 V, the leakage holds run in a transient of their own with
        steps as long as the hold allows, and each hold's leakage must agree within 5% between
-       the last two thirds of the hold, or the run is refused.
+       the last two thirds of the hold (or within ten times abstol, the solver's own
+       error), or the run is refused.
      - ``tests/test_char.py`` (``test_a_leakage_hold_too_short_to_settle_is_refused``) holds
-       gcs_dff_1 at tt 1.8 V for 50 ns a state and expects the refusal.
+       gcs_dff_1 at tt 1.8 V for 50 ns a state and expects the refusal, and
+       ``test_leakage_drift_just_past_each_limit_is_refused`` reads drifts just inside and
+       just past 5% and the floor.

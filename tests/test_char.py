@@ -234,6 +234,35 @@ def test_a_leakage_hold_too_short_to_settle_is_refused(tmp_path):
                     session.Timing(5, 50), tmp_path, "case")
 
 
+@pytest.mark.parametrize("leak, drift, fits", [
+    (1e-12, 0.049e-12, True), (1e-12, 0.051e-12, False),     # 5% of the leakage
+    (1e-14, 0.99e-14, True), (1e-14, 1.01e-14, False),       # ten times abstol, 1e-15 A
+])
+def test_leakage_drift_just_past_each_limit_is_refused(leak, drift, fits):
+    steps, _ = program.pins_and_leakage(logic("gcs_inv_1"))
+    point = session.Point(10, 0.005, len(steps), leakage_only=True)
+    timing = session.Timing(3000, 20000)
+    text = session.deck("gcs_inv_1", inverter(), TT, SETUP.options, steps, [point], timing, "drift")
+    printed = []
+    for line in text.splitlines():
+        if line.startswith("print "):
+            name = line.split()[1]
+            k, out = name.split("_")[1][1:], name.split("_")[-1]
+            if name.split("_")[1].startswith("v"):
+                printed.append(f"{name} = {steps[int(k)].outputs[out.upper()] * 0.5}")
+            elif name.split("_")[1].startswith("l"):
+                printed.append(f"{name} = {-leak}")
+            else:
+                printed.append(f"{name} = {-(leak + drift)}")
+    output = "\n".join(printed)
+    if fits:
+        measured = session.read(output, 0, steps, [point], timing, 0.5, "drift", 1e-15)[0]
+        assert [m.leakage_nw for m in measured] == pytest.approx([leak * 0.5 * 1e9] * 2)
+    else:
+        with pytest.raises(config.CharError, match="hold_ns is too short"):
+            session.read(output, 0, steps, [point], timing, 0.5, "drift", 1e-15)
+
+
 def fake_ngspice(tmp_path, output: str, code: int) -> str:
     path = tmp_path / "fake-ngspice"
     path.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {code}\n")

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from .config import CharError, Corner
+from .config import CharError, Corner, option_value
 from .program import Step
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -18,9 +18,12 @@ SLEW_SHARE = 0.6
 # the output must end each step within this share of its rail
 SETTLED = 0.05
 # leakage is read over this last share of a hold, and must agree within LEAK_DRIFT with the
-# share before it, or the hold was too short for the cell's inner nodes to settle
+# share before it, or the hold was too short for the cell's inner nodes to settle; below
+# LEAK_FLOOR times abstol the solver's own error decides
 LEAK_WINDOW = 1 / 3
 LEAK_DRIFT = 0.05
+LEAK_FLOOR = 10
+DEFAULT_ABSTOL = 1e-12
 STEPS_PER_RAMP = 40
 STEPS_PER_SETTLE = 50
 
@@ -230,7 +233,7 @@ def _trouble(text: str, name: str | None = None) -> str:
 
 
 def read(text: str, returncode: int, program: list[Step], points: list[Point], timing: Timing, vdd: float,
-         label: str) -> list[list[Measured]]:
+         label: str, abstol: float = DEFAULT_ABSTOL) -> list[list[Measured]]:
     """Every measured step at every point; a missing, unsettled or reversed figure is refused."""
     if returncode != 0:
         raise CharError(f"{label}: ngspice exited {returncode}: {_trouble(text)}")
@@ -270,7 +273,7 @@ def read(text: str, returncode: int, program: list[Step], points: list[Point], t
                 if leak < 0:
                     raise CharError(f"{where}: step {k} ({_describe(step)}) draws {leak:.3g} A from the supply")
                 before = -get(f"m{k}")
-                if abs(before - leak) > LEAK_DRIFT * leak:
+                if abs(before - leak) > max(LEAK_DRIFT * leak, LEAK_FLOOR * abstol):
                     raise CharError(f"{where}: leakage at {_describe(step)} moved from {before:.4g} A to "
                                     f"{leak:.4g} A over the end of its hold, so hold_ns is too short")
                 figures.leakage_nw = leak * vdd * 1e9
@@ -308,4 +311,5 @@ def run(cell: str, netlist: Path, corner: Corner, options: str, program: list[St
     text = deck(cell, netlist, corner, options, program, points, timing, f"characterisation of {label}")
     folder.mkdir(parents=True, exist_ok=True)
     returncode, output = kit.ngspice(binary, folder, name, text)
-    return read(output, returncode, program, points, timing, corner.vdd, label)
+    abstol = option_value(options, "abstol") or DEFAULT_ABSTOL
+    return read(output, returncode, program, points, timing, corner.vdd, label, abstol)

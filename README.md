@@ -46,18 +46,18 @@ whose 20% to 80% time is the index slew. The index grids, 5 x 5 over input slew 
 load, are set per corner in `cells/characterisation.toml`, and `gcs char` refuses a grid
 that does not hold every output transition of the tables it measures.
 
-Each cell's sequence of input steps comes from its entry in `cells/library.toml`. One
-ngspice session runs all 25 points of a cell's arcs with `alterparam` and `reset`, so the
-models load once; a second session takes each input on its own over the five slews (pin
-capacitance as charge over swing, and for a flop the energy of CK with D held and of D with
-CK held) and then holds every input and stored value for leakage. A flop's output is
-measured with each move of its other outputs, and the table keeps the slowest. The sessions
-run in a pool of `nproc` single-threaded workers, each in its own folder under
-build/char/runs, and a line is printed as each arc is done. A step whose outputs have not
-settled, a measurement that ngspice could not make, or a run that stops is refused with the
-cell, corner, point and ngspice's own message. `make char-report` runs the hd cells and a
-gmin study through the same benches and writes `reports/characterisation.md`; it is not part
-of CI.
+Each cell's sequence of input steps comes from its entry in `cells/library.toml`. One ngspice
+session runs all 25 points of a cell's arcs with `alterparam` and `reset`, so the models load
+once; a second session takes each input on its own over the five slews (pin capacitance as
+charge over swing, and for a flop the energy of CK with D held and of D with CK held), and a
+transient of its own holds every input and stored value for leakage. A flop's output is
+measured with each move of its other outputs, and the table keeps the slowest. The sessions run
+in a pool of `nproc` single-threaded workers, each in its own folder under build/char/runs, and
+a line is printed as each arc is done. A step whose outputs have not settled, a leakage hold
+whose current still moves by more than 5% (or ten times abstol) at its end, a measurement that
+ngspice could not make, or a run that stops is refused with the cell, corner, point and
+ngspice's own message. `make char-report` runs the hd cells and a gmin study through the same
+benches and writes `reports/characterisation.md`; it is not part of CI.
 
 ## Using the package elsewhere
 
