@@ -15,7 +15,7 @@ STRUCTURES := gcs_gates2_test
 CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
 
-.PHONY: all setup cells cell views reports extract char char-report signoff test clean
+.PHONY: all setup cells cell views reports extract char constraints char-report signoff test clean
 
 all: cells
 
@@ -87,16 +87,26 @@ build/char/.done: build/extracted/.done $(CHAR_SOURCES)
 
 char: build/char/.done
 
+# setup, hold and the least CK pulse widths of the flops, into the tables' files
+FLOPS := gcs_dff_1 gcs_dedff_1 gcs_dff2_1
+
+build/char/.constraints: build/char/.done
+	$(GCS) char $(FLOPS) --part constraints
+	touch $@
+
+constraints: build/char/.constraints
+
 # outside CI: the hd cells through the same benches, and gcs_dff_1's leakage at the default gmin,
 # for reports/characterisation.md
 HD := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
 KIT_GRID := --corner tt_025C_0v50 --grids cells/characterisation-kit.toml --out build/char/hd
 
-char-report: char
+char-report: constraints
 	signoff extract signoff/gcs.toml $(HD)
 	$(GCS) char sky130_fd_sc_hd__inv_1 --like gcs_inv_1 $(KIT_GRID)
 	$(GCS) char sky130_fd_sc_hd__buf_2 --like gcs_buf_2 $(KIT_GRID)
 	$(GCS) char sky130_fd_sc_hd__dfxtp_1 --like gcs_dff_1 --rename CK=CLK $(KIT_GRID)
+	$(GCS) char sky130_fd_sc_hd__dfxtp_1 --like gcs_dff_1 --rename CK=CLK $(KIT_GRID) --part constraints
 	$(GCS) char gcs_dff_1 --corner ss_025C_0v50 --gmin 1e-12 --out build/char/gmin12
 	$(GCS) report characterisation
 
@@ -108,7 +118,7 @@ signoff: extract
 	  cat build/logs/$$(basename $$config .toml).txt; \
 	done; exit $$status
 
-test: cells char
+test: cells char constraints
 	$(BIN)/python -m pytest
 	$(MAKE) --no-print-directory signoff
 

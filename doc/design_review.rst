@@ -159,8 +159,12 @@ runs in the tests on the cells' generated Verilog models.
        low pulse about 0.42 us at ss.
      - The minimum high and low CK pulse widths of all three flops are measured at each
        Liberty corner and written to Liberty and as ``$width`` checks to Verilog.
-     - ``run.sh pulse ss tt``. Characterisation is not built yet;
-       ``plan:liberty:min_pulse_width`` is pending.
+     - ``gcs char --part constraints`` measures both widths of the three flops at each corner
+       over the CK slew (the ``constraints`` step of ``.ci/run``); at ss 0.5 V and 330 ns CK
+       slews gcs_dff_1 needs 1041 ns high and 737 ns low. ``tests/test_constraints.py`` holds a
+       width to a sweep read in Python within one step, and shows a pulse that peaks at 87.5% of
+       the supply counted as a fail although the flop stores it. Liberty and ``$width`` are not
+       written yet; ``plan:liberty:min_pulse_width`` is pending.
    * - S4
      - medium
      - The LEF had no antenna data. gcs_inv_1 has (0.42 + 0.895) x 0.15 = 0.197 um2 of gate;
@@ -199,8 +203,10 @@ The review of the characterisation steps
        the neighbouring point's result; D0 and D1 of gcs_dff2_1 in the same runs.
      - The ``char`` step of ``.ci/run`` on a clean clone: 160 s and 13.7 CPU-minutes on 8
        cores (at 1fa919a), and 359 s and 11.9 CPU-minutes under ``taskset -c 0,1`` (at 95e7403,
-       whose whole run took 811 s), against 20. The constraint searches are not built yet;
-       ``plan:liberty:constraints`` is pending.
+       whose whole run took 811 s), against 20. The ``constraints`` step measured setup, hold
+       and both pulse widths of the three flops at three corners in 34.6 CPU-minutes against 15,
+       because a bracket two steps either side of the neighbouring point did not hold
+       (``plan:budget:constraints`` is pending); D0 and D1 of gcs_dff2_1 share their runs.
    * - U2
      - medium
      - signoff's simulator options lived only in decks that every run empties, and the

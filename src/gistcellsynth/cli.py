@@ -115,8 +115,10 @@ def characterise_cells(args) -> int:
         command += f" --out {args.out}"
     if args.like:
         command += f" --like {args.like}" + "".join(f" --rename {pair}" for pair in args.rename)
+    if args.part != "tables":
+        command += f" --part {args.part}"
     characterise.characterise(args.cells, entries, setup, args.corner, Path(args.extracted), Path(args.out),
-                              args.jobs, command=command)
+                              args.jobs, command=command, part=args.part)
     return 0
 
 
@@ -180,6 +182,8 @@ def main(argv: list[str] | None = None) -> int:
     char_parser.add_argument("--library", default="cells/library.toml")
     char_parser.add_argument("--config", default="signoff/gcs.toml", help="corners and [spice] options")
     char_parser.add_argument("--grids", default="cells/characterisation.toml")
+    char_parser.add_argument("--part", choices=["tables", "constraints", "all"], default="tables",
+                             help="the tables, or the flops' setup, hold and pulse widths, which join the tables' files")
     char_parser.add_argument("--gmin", type=float, metavar="SIEMENS",
                              help="another gmin than the configuration's, for a study only")
     char_parser.add_argument("--like", metavar="CELL", help="take the function and pins of this entry (kit cells)")

@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 from . import access, euler, fold, library, netlist, place, rules as rule_table, synth
+from .char import constraints
 from .views import lef
 
 
@@ -369,6 +370,32 @@ def characterisation(root: Path, commit: str) -> str:
             state = ", ".join(f"{k}={v}" for k, v in tables["cell_leakage_state"].items())
             lines.append(f"| {cell} | {caps} | {energy} | {tables['cell_leakage_nw'] * 1e3:.3g} | {state} |")
 
+    lines += ["", "## Setup, hold and the least CK pulse", "",
+              textwrap.fill("Each constraint is the least data arrival, before the clock edge for setup and after "
+                            "it for hold, at which the flop stores the right value with a CK-to-Q delay no more "
+                            f"than {constraints.PUSH_OUT:g} times the delay with the data settled (half a "
+                            "segment away). Each is found by bisection of eight steps, both ends of each bracket "
+                            "checked first. A pulse width is the least width between 50% points at which the "
+                            "flop stores the new value and keeps it through the second edge, where a pulse that "
+                            "does not reach 90% of the supply fails. The figures are at the centre slew of the "
+                            "3 x 3 index, and the step is the bisection's last bracket.", 100), ""]
+    for corner in corners:
+        lines += [f"### {corner}", "", "| cell | check | D rise (ns) | D fall (ns) | step (ns) |", "|---|---|---|---|---|"]
+        for cell in LOGIC_CELLS:
+            tables = found[(cell, corner)]
+            for table in tables.get("constraints", []):
+                lines.append(f"| {cell} | {table['timing_type']} {table['pin']} | "
+                             f"{table['rise_constraint_ns'][1][1]:.4g} | {table['fall_constraint_ns'][1][1]:.4g} | "
+                             f"{max(table['rise_resolution_ns'][1][1], table['fall_resolution_ns'][1][1]):.3g} |")
+        lines += ["", "| cell | least high pulse (ns) | least low pulse (ns) | at CK slews (ns) |", "|---|---|---|---|"]
+        for cell in LOGIC_CELLS:
+            width = found[(cell, corner)].get("min_pulse_width")
+            if width:
+                lines.append(f"| {cell} | {', '.join(f'{v:.4g}' for v in width['high_ns'])} | "
+                             f"{', '.join(f'{v:.4g}' for v in width['low_ns'])} | "
+                             f"{', '.join(f'{v:g}' for v in width['index_clock_slew_ns'])} |")
+        lines.append("")
+
     hd_dir = char / "hd"
     lines += ["", f"## Beside the hd cells at {HD_CORNER}", "",
               textwrap.fill("The hd cells are extracted by `signoff extract` and run through the same benches "
@@ -393,6 +420,19 @@ def characterisation(root: Path, commit: str) -> str:
                          for pin, v in tables["pins"].items())
         energy = _clock_energy(tables, tables["clocked_on"]) if tables["clocked_on"] else "-"
         lines.append(f"| {name} | {caps} | {energy} | {tables['cell_leakage_nw'] * 1e3:.3g} |")
+    lines += ["", "| cell | setup D rise / fall (ns) | hold D rise / fall (ns) | least high / low pulse (ns) |",
+              "|---|---|---|---|"]
+    for name, tables in [(cell, found[(cell, HD_CORNER)]) for cell in LOGIC_CELLS] + list(compared.items()):
+        if "constraints" not in tables:
+            continue
+        rising = {t["timing_type"]: t for t in tables["constraints"] if t["timing_type"].endswith("rising")
+                  and t["pin"] == tables["constraints"][0]["pin"]}
+        width = tables["min_pulse_width"]
+        lines.append(f"| {name} | {rising['setup_rising']['rise_constraint_ns'][1][1]:.4g} / "
+                     f"{rising['setup_rising']['fall_constraint_ns'][1][1]:.4g} | "
+                     f"{rising['hold_rising']['rise_constraint_ns'][1][1]:.4g} / "
+                     f"{rising['hold_rising']['fall_constraint_ns'][1][1]:.4g} | "
+                     f"{width['high_ns'][1]:.4g} / {width['low_ns'][1]:.4g} |")
 
     study = _tables(char / "gmin12" / GMIN_CORNER / f"{GMIN_CELL}.json", "run `make char-report`")
     ours = found[(GMIN_CELL, GMIN_CORNER)]

@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import program, session
+from . import constraints, program, session
 from .config import CharError, Corner, Grid, Setup
 
 
@@ -46,7 +46,24 @@ class Job:
 
     @property
     def weight(self) -> float:
+        if self.kind in ("constraints", "widths"):
+            # ten runs of every segment at each point, against one step per point for the tables
+            return 40 * len(self.points) * len(constraints.searches(self.logic, self.kind))
         return sum(point.steps for point in self.points)
+
+
+def constraint_slews(grid: Grid) -> list[float]:
+    """The index of the constraint and pulse-width tables: the first, centre and last slew."""
+    return [grid.slews_ns[0], grid.slews_ns[len(grid.slews_ns) // 2], grid.slews_ns[-1]]
+
+
+def constraint_jobs(cell: str, logic: program.Logic, corner: Corner, grid: Grid, netlist: Path) -> list[Job]:
+    slews = constraint_slews(grid)
+    load = grid.centre[1]
+    points = [constraints.Point(data, clock, load) for data, clock in itertools.product(slews, slews)]
+    widths = [constraints.Point(grid.centre[0], clock, load) for clock in slews]
+    return [Job(cell, corner, grid, "constraints", logic, [], points, netlist),
+            Job(cell, corner, grid, "widths", logic, [], widths, netlist)]
 
 
 def jobs_for(cell: str, logic: program.Logic, corner: Corner, grid: Grid, netlist: Path) -> list[Job]:
@@ -77,9 +94,13 @@ def run_jobs(jobs: list[Job], setup: Setup, runs: Path, workers: int, done, bina
         folder = folders.get()
         try:
             start = time.perf_counter()
-            timing = session.Timing(job.grid.settle_ns, job.grid.hold_ns)
-            measured = session.run(job.cell, job.netlist, job.corner, setup.options, job.steps, job.points,
-                                   timing, folder, job.name, found)
+            if job.kind in ("constraints", "widths"):
+                measured = constraints.run(job.cell, job.netlist, job.corner, setup.options, job.logic, job.kind,
+                                           job.points, job.grid, folder, found)
+            else:
+                timing = session.Timing(job.grid.settle_ns, job.grid.hold_ns)
+                measured = session.run(job.cell, job.netlist, job.corner, setup.options, job.steps, job.points,
+                                       timing, folder, job.name, found)
             return measured, time.perf_counter() - start
         finally:
             folders.put(folder)
@@ -101,6 +122,14 @@ def run_jobs(jobs: list[Job], setup: Setup, runs: Path, workers: int, done, bina
 
 def _progress(job: Job, part: dict, seconds: float) -> list[str]:
     lead = f"{job.cell} {job.corner.name}"
+    if job.kind == "constraints":
+        return [f"{lead} {table['timing_type']} {table['pin']} to {table['related_pin']}: 3 x 3 points, "
+                f"{table['rise_constraint_ns'][1][1]:.4g} / {table['fall_constraint_ns'][1][1]:.4g} ns at the centre, "
+                f"{seconds:.1f} s" for table in part["constraints"]]
+    if job.kind == "widths":
+        width = part["min_pulse_width"]
+        return [f"{lead} least CK pulse, high / low: {width['high_ns'][1]:.4g} / {width['low_ns'][1]:.4g} ns at the "
+                f"centre slew, {seconds:.1f} s"]
     if job.kind == "pins":
         return [f"{lead} pins {', '.join(part['pins'])} and {len(part['leakage'])} leakage states: "
                 f"{len(job.grid.slews_ns)} slews, {seconds:.1f} s"]
@@ -258,6 +287,34 @@ def pin_tables(job: Job, measured: list) -> tuple[dict, list]:
     return pins, leakage
 
 
+def constraint_tables(job: Job, measured) -> dict:
+    found, results = measured
+    slews = constraint_slews(job.grid)
+    size = len(slews)
+    if len(results) != size * size:
+        raise CharError(f"{job.name}: {len(results)} points, expected {size * size}")
+    tables: dict = {}
+    for k, search in enumerate(found):
+        timing = f"{search.kind}_{'rising' if search.edge == 'rise' else 'falling'}"
+        table = tables.setdefault((timing, search.pin), {
+            "timing_type": timing, "related_pin": job.logic.clock, "pin": search.pin})
+        for name, pick in (("constraint_ns", lambda r: r.value_ns), ("resolution_ns", lambda r: r.value_ns - r.failing_ns),
+                           ("reference_ns", lambda r: r.reference_ns)):
+            table[f"{search.data}_{name}"] = [[pick(results[i * size + j][k]) for j in range(size)]
+                                              for i in range(size)]
+    return {"constraints": list(tables.values())}
+
+
+def width_tables(job: Job, measured) -> dict:
+    found, results = measured
+    entry = {"index_clock_slew_ns": constraint_slews(job.grid), "data_slew_ns": job.grid.centre[0]}
+    for k, search in enumerate(found):
+        entry[f"{search.kind}_ns"] = [row[k].value_ns for row in results]
+        entry[f"{search.kind}_resolution_ns"] = [row[k].value_ns - row[k].failing_ns for row in results]
+        entry[f"{search.kind}_reference_ns"] = [row[k].reference_ns for row in results]
+    return {"min_pulse_width": entry}
+
+
 def covers(grid: Grid, arcs: list[dict], where: str) -> None:
     """Every output transition of the tables lies within the slew index."""
     low, high = grid.slews_ns[0], grid.slews_ns[-1]
@@ -298,8 +355,13 @@ def document(cell: str, logic: program.Logic, corner: Corner, grid: Grid, option
 
 def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[str] | None, extracted: Path,
                  out: Path, workers: int | None = None, binary: str = "ngspice", command: str = "gcs char",
-                 say=_say) -> list[Path]:
-    """Characterise each cell at each corner and write out/CORNER/CELL.json."""
+                 say=_say, part: str = "tables") -> list[Path]:
+    """Characterise each cell at each corner and write out/CORNER/CELL.json: the tables, or the
+    constraints and pulse widths of the flops, which go into the tables' files."""
+    if part not in ("tables", "constraints", "all"):
+        raise CharError(f"unknown part {part!r}: tables, constraints or all")
+    tables = part in ("tables", "all")
+    constraint_part = part in ("constraints", "all")
     chosen = [setup.corner(name) for name in corners] if corners else list(setup.corners)
     jobs = []
     logics = {}
@@ -313,7 +375,10 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
             raise CharError(f"{netlist}: no extracted netlist; run signoff extract first")
         session.ports(netlist, cell)
         for corner in chosen:
-            jobs += jobs_for(cell, logic, corner, setup.grids[corner.name], netlist)
+            if tables:
+                jobs += jobs_for(cell, logic, corner, setup.grids[corner.name], netlist)
+            if constraint_part and logic.clock is not None:
+                jobs += constraint_jobs(cell, logic, corner, setup.grids[corner.name], netlist)
     # the cores this process may use, as nproc counts them under taskset
     workers = workers or len(os.sched_getaffinity(0)) or 1
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -321,12 +386,16 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
     say(f"gcs char: {len(cells)} cells at {len(chosen)} corners, {len(jobs)} ngspice sessions on {workers} workers")
     parts = {}
 
-    def done(job: Job, measured: list, seconds: float) -> None:
+    def done(job: Job, measured, seconds: float) -> None:
         if job.kind == "arcs":
             part = {"arcs": arc_tables(job, measured)}
-        else:
+        elif job.kind == "pins":
             pins, leakage = pin_tables(job, measured)
             part = {"pins": pins, "leakage": leakage}
+        elif job.kind == "constraints":
+            part = constraint_tables(job, measured)
+        else:
+            part = width_tables(job, measured)
         parts[job.name] = part
         for line in _progress(job, part, seconds):
             say(line)
@@ -335,13 +404,25 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
     written = []
     for cell in cells:
         for corner in chosen:
-            arcs_part = parts[f"{cell}-{corner.name}-arcs"]
-            pins_part = parts[f"{cell}-{corner.name}-pins"]
             grid = setup.grids[corner.name]
-            covers(grid, arcs_part["arcs"], f"{cell} {corner.name}")
-            doc = document(cell, logics[cell], corner, grid, setup.options, extracted / f"{cell}.spice", arcs_part["arcs"],
-                           pins_part["pins"], pins_part["leakage"], command)
             path = out / corner.name / f"{cell}.json"
+            netlist = extracted / f"{cell}.spice"
+            if tables:
+                arcs_part = parts[f"{cell}-{corner.name}-arcs"]
+                pins_part = parts[f"{cell}-{corner.name}-pins"]
+                covers(grid, arcs_part["arcs"], f"{cell} {corner.name}")
+                doc = document(cell, logics[cell], corner, grid, setup.options, netlist, arcs_part["arcs"],
+                               pins_part["pins"], pins_part["leakage"], command)
+            else:
+                doc = _tables_of(path, netlist)
+                if logics[cell].clock is None:
+                    continue
+            if constraint_part and logics[cell].clock is not None:
+                doc.update(parts[f"{cell}-{corner.name}-constraints"])
+                doc.update(parts[f"{cell}-{corner.name}-widths"])
+                doc["index_constraint_slew_ns"] = constraint_slews(grid)
+                doc["push_out"] = constraints.PUSH_OUT
+                doc["constraints_generator"] = f"Generated by gistcellsynth ({command}); do not edit."
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(doc, indent=1) + "\n")
             written.append(path)
@@ -351,9 +432,22 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
     record = {"generator": f"Generated by gistcellsynth ({command}); do not edit.", "command": command,
               "cells": cells, "corners": [corner.name for corner in chosen], "workers": workers,
               "sessions": len(jobs), "wall_s": round(wall, 1), "ngspice_cpu_s": round(seconds, 1)}
-    (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+    (out / ("run.json" if tables else "run-constraints.json")).write_text(json.dumps(record, indent=1) + "\n")
     say(f"gcs char: {len(written)} files in {out}, {wall:.0f} s wall, {seconds:.0f} s of ngspice CPU")
     return written
+
+
+def _tables_of(path: Path, netlist: Path) -> dict:
+    """The tables' file of a cell, which the constraints join; it must come from the same netlist."""
+    try:
+        doc = json.loads(path.read_text())
+    except OSError:
+        raise CharError(f"{path} is missing: characterise the tables first (gcs char)") from None
+    except json.JSONDecodeError as error:
+        raise CharError(f"{path}: not valid JSON: {error}") from None
+    if doc.get("netlist_sha256") != hashlib.sha256(netlist.read_bytes()).hexdigest():
+        raise CharError(f"{path} was measured on another {netlist}; characterise the tables again")
+    return doc
 
 
 def renamed(entry: dict, names: dict[str, str]) -> dict:

@@ -62,6 +62,7 @@ class Logic:
         names = set(self.inputs) | set(self.next_state)
         try:
             functions = verilog.output_functions(entry, where)
+            self.function_text = dict(functions)
             # the Verilog operators ~ & | ^ are Python's too, on 0 and 1 masked to one bit
             self.functions = {out: self._compile(verilog.expression(text, names, where), where)
                               for out, text in functions.items()}

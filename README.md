@@ -59,6 +59,16 @@ ngspice could not make, or a run that stops is refused with the cell, corner, po
 ngspice's own message. `make char-report` runs the hd cells and a gmin study through the same
 benches and writes `reports/characterisation.md`; it is not part of CI.
 
+`gcs char FLOP... --part constraints` (`make constraints`) adds each flop's setup and hold and
+its least high and low CK pulse widths to the same files. Every search of a flop (data pin, clock
+edge, setup or hold, data rising or falling) has its own segment of one transient and its own
+parameter, so all of them move together inside one ngspice session: a run with the data settled
+gives each search's reference CK-to-Q delay, both ends of every bracket are run and checked, and
+eight halvings follow. A search passes when the flop stores the right value no later than 1.1
+times the reference delay and keeps it to the end of its segment; a pulse must also reach 90% of
+the supply. The tables are 3 x 3 over data and clock slew (the first, centre and last slew of the
+grid), and the widths are tables over the clock slew.
+
 ## Using the package elsewhere
 
 The package installs with `pip install .` and carries its own copy of the rule table, so `gcs`
