@@ -197,3 +197,39 @@ def test_a_high_pulse_agrees_with_a_sweep_and_a_short_swing_fails(tmp_path):
     assert result.value_ns >= 0.8 * ramp - step
     least = next(value for value, good in zip(values[1:], verdicts[1:]) if good) * 1e9
     assert abs(least - result.value_ns) <= step * 1.001
+
+
+# the dual-edge flop's own bench
+
+def table(timing, pin, rise, fall, step):
+    return {"timing_type": timing, "pin": pin,
+            "rise_constraint_ns": [[0, 0, 0], [0, rise, 0], [0, 0, 0]],
+            "fall_constraint_ns": [[0, 0, 0], [0, fall, 0], [0, 0, 0]],
+            "rise_resolution_ns": [[0, 0, 0], [0, step, 0], [0, 0, 0]],
+            "fall_resolution_ns": [[0, 0, 0], [0, step, 0], [0, 0, 0]]}
+
+
+def test_thirty_percent_short_is_at_least_one_step_short():
+    found = [s for s in constraints.searches(logic("gcs_dff_1"), "constraints")]
+    tables = [table("setup_rising", "D", 10.0, -10.0, 1.0), table("hold_rising", "D", 1.0, 0.0, 1.0)]
+    values = dict(zip((s.name for s in found), constraints.bench_values(found, tables)))
+    assert values["setup_d_rise_rise"] == pytest.approx((10.0, 7.0))
+    assert values["setup_d_rise_fall"] == pytest.approx((-10.0, -13.0))
+    # 30% of 1 ns is less than the step, which then sets the short value
+    assert values["hold_d_rise_rise"] == pytest.approx((1.0, 0.0))
+    assert values["hold_d_rise_fall"] == pytest.approx((0.0, -1.0))
+    with pytest.raises(config.CharError, match="no hold table"):
+        constraints.bench_values(found, tables[:1])
+
+
+def test_the_bench_refuses_values_that_do_not_capture(tmp_path):
+    # setups and holds a third of a segment short of what the flop needs at tt 1.8 V
+    path = EXTRACTED / "gcs_dedff_1.spice"
+    assert path.is_file(), f"{path} is missing: run `make extract` first"
+    corner_name, grid = "tt_025C_1v80", SETUP.grids["tt_025C_1v80"]
+    point = constraints.Point(grid.centre[0], grid.centre[0], grid.centre[1])
+    tables = [table(f"{kind}_{edge}", "D", -0.4, -0.4, 0.01)
+              for kind in ("setup", "hold") for edge in ("rising", "falling")]
+    with pytest.raises(config.CharError, match="did not capture at the measured value"):
+        constraints.bench("gcs_dedff_1", path, SETUP.corner(corner_name), SETUP.options, logic("gcs_dedff_1"),
+                          point, grid, tables, tmp_path, shutil.which("ngspice"))

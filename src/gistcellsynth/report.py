@@ -394,6 +394,14 @@ def characterisation(root: Path, commit: str) -> str:
                 lines.append(f"| {cell} | {', '.join(f'{v:.4g}' for v in width['high_ns'])} | "
                              f"{', '.join(f'{v:.4g}' for v in width['low_ns'])} | "
                              f"{', '.join(f'{v:g}' for v in width['index_clock_slew_ns'])} |")
+        for cell in LOGIC_CELLS:
+            bench = found[(cell, corner)].get("dual_edge_bench")
+            if bench:
+                good = sum(case["captures"] and case["disturbed"] for case in bench["cases"])
+                lines += ["", textwrap.fill(
+                    f"{cell}'s own bench at data and CK slews of {bench['data_slew_ns']:g} ns: {good} of "
+                    f"{len(bench['cases'])} searches capture at their measured value and are disturbed "
+                    f"{bench['short'] * 100:.0f}% short of it (at least one step short).", 100)]
         lines.append("")
 
     hd_dir = char / "hd"

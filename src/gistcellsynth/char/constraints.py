@@ -1,11 +1,4 @@
-"""Setup, hold and minimum CK pulse widths of a flop, each found by bisection inside one ngspice
-session.
-
-Every search of a flop (each data pin, each clock edge, setup and hold, data rising and falling)
-has a segment of its own in one transient, with its own parameter, so all of them move together:
-both ends of every bracket are run first, then eight halvings. A pass is the right value on the
-output no later than PUSH_OUT times the delay with the data settled, held to the end of the segment.
-"""
+"""Setup, hold and least CK pulse widths of a flop, bisected inside one ngspice session."""
 
 from __future__ import annotations
 
@@ -369,3 +362,74 @@ def run(cell: str, netlist: Path, corner: Corner, options: str, logic: program.L
     folder.mkdir(parents=True, exist_ok=True)
     returncode, output = kit.ngspice(binary, folder, f"{cell}-{corner.name}-{kind}", text)
     return found, read(output, returncode, found, points, label)
+
+
+# our own check of a dual-edge flop, whose constraints signoff does not simulate
+
+SHORT = 0.3
+
+
+def bench_values(found: list[Search], tables: list[dict]) -> list[tuple[float, float]]:
+    """Each search's measured value at the centre point, and the value 30% short of it (at least
+    one bisection step short), in ns."""
+    by_type = {(t["timing_type"], t["pin"]): t for t in tables}
+    values = []
+    for search in found:
+        table = by_type.get((f"{search.kind}_{'rising' if search.edge == 'rise' else 'falling'}", search.pin))
+        if table is None:
+            raise CharError(f"no {search.kind} table of {search.pin} at the {search.edge} edge to check")
+        value = table[f"{search.data}_constraint_ns"][1][1]
+        step = table[f"{search.data}_resolution_ns"][1][1]
+        values.append((value, min(value - SHORT * abs(value), value - step)))
+    return values
+
+
+def bench(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, point: Point, grid: Grid,
+          tables: list[dict], folder: Path, binary: str) -> list[dict]:
+    """Every search at its measured value must store the right value in time, and 30% short of it
+    must not."""
+    found = searches(logic, "constraints")
+    values = bench_values(found, tables)
+    lines = netlist_lines(cell, netlist, corner, options, logic, found, "constraints")
+    vdd = corner.vdd
+    count = len(found)
+    period = unit(point, grid, "constraints")
+    stop = (max(s.segment for s in found) * 4 + 4.5) * period
+    tran = (f"tran {min(point.clock_ramp, point.data_ramp) * 1e-9 / session.STEPS_PER_RAMP:.6g} {stop:.12g} 0 "
+            f"{grid.settle_ns * 1e-9 / QUIET_STEPS:.6g}")
+    lines += [".control", "set num_threads=1"] + [f"let {name}{k} = 0" for name in ("lim", "tq", "pass")
+                                                   for k in range(count)]
+    lines += [f"alterparam P={period:.12g}", f"alterparam rck={point.clock_ramp * 1e-9:.12g}",
+              f"alterparam rd={point.data_ramp * 1e-9:.12g}", f"alterparam cload={point.load_pf * 1e-12:.12g}"]
+    lines += [f"alterparam x{k}={period / 2:.12g}" for k in range(count)] + ["reset", tran]
+    for k, search in enumerate(found):
+        edge, _, _, _ = _times(search, k, logic, point, grid, "constraints")
+        start = edge - point.clock_ramp * 1e-9
+        lines += [f"meas tran b_ref{k} trig v({logic.clock}) val={vdd / 2:g} {search.edge}=1 td={start:.12g} "
+                  f"targ v({search.output}) val={vdd / 2:g} {search.sense}=1 td={start:.12g}",
+                  f"print b_ref{k}", f"let lim{k} = {PUSH_OUT:g} * b_ref{k}"]
+    for label, pick in (("at", 0), ("short", 1)):
+        lines += [f"alterparam x{k}={values[k][pick] * 1e-9:.12g}" for k in range(count)] + ["reset", tran]
+        for k, search in enumerate(found):
+            lines += _judge(search, k, logic, point, grid, "constraints", vdd, f"{values[k][pick] * 1e-9:.12g}")
+            lines += [f"let b_{label}{k} = pass{k}", f"print b_{label}{k}"]
+    lines += [".endc", ".end", ""]
+    folder.mkdir(parents=True, exist_ok=True)
+    returncode, output = kit.ngspice(binary, folder, f"{cell}-{corner.name}-bench", "\n".join(lines))
+    label = f"{cell} {corner.name} dual-edge bench"
+    if returncode != 0:
+        raise CharError(f"{label}: ngspice exited {returncode}: {session._trouble(output)}")
+    printed = {match.group(1): match.group(2) for match in re.finditer(r"^\s*(b_\w+)\s*=\s*(\S+)", output, re.M)}
+    cases = []
+    for k, search in enumerate(found):
+        try:
+            captures, disturbed = float(printed[f"b_at{k}"]) == 1, float(printed[f"b_short{k}"]) == 0
+        except (KeyError, ValueError):
+            raise CharError(f"{label}: no verdict for {search.name}: {session._trouble(output)}") from None
+        cases.append({"search": search.name, "value_ns": values[k][0], "short_ns": values[k][1],
+                      "captures": captures, "disturbed": disturbed})
+    wrong = [c["search"] for c in cases if not (c["captures"] and c["disturbed"])]
+    if wrong:
+        raise CharError(f"{label}: {', '.join(wrong)} did not capture at the measured value or was not "
+                        f"disturbed 30% short of it")
+    return cases

@@ -1,9 +1,4 @@
-"""Input sequences that take a cell through its arcs, its pins' own switching and its leakage states.
-
-A program is a list of steps. Each step moves at most one input, ramped at the start of its slot,
-and the logic model of the cell's entry in cells/library.toml says what every output must read at
-the end of the slot.
-"""
+"""Input steps that take a cell through its arcs, its pins' own switching and its leakage states."""
 
 from __future__ import annotations
 

@@ -67,7 +67,10 @@ gives each search's reference CK-to-Q delay, both ends of every bracket are run 
 eight halvings follow. A search passes when the flop stores the right value no later than 1.1
 times the reference delay and keeps it to the end of its segment; a pulse must also reach 90% of
 the supply. The tables are 3 x 3 over data and clock slew (the first, centre and last slew of the
-grid), and the widths are tables over the clock slew.
+grid), and the widths are tables over the clock slew. signoff does not simulate the constraints
+of a flop with `clocked_on_also`, so for gcs_dedff_1 our own bench runs every search at the centre
+point at its measured value, where the flop must capture, and 30% short of it (at least one
+bisection step short), where it must not; a case that does either wrong fails the step.
 
 ## Using the package elsewhere
 
