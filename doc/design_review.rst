@@ -203,10 +203,12 @@ The review of the characterisation steps
        the neighbouring point's result; D0 and D1 of gcs_dff2_1 in the same runs.
      - The ``char`` step of ``.ci/run`` on a clean clone: 160 s and 13.7 CPU-minutes on 8
        cores (at 1fa919a), and 359 s and 11.9 CPU-minutes under ``taskset -c 0,1`` (at 95e7403,
-       whose whole run took 811 s), against 20. The ``constraints`` step measured setup, hold
-       and both pulse widths of the three flops at three corners in 34.6 CPU-minutes against 15,
-       because a bracket two steps either side of the neighbouring point did not hold
-       (``plan:budget:constraints`` is pending); D0 and D1 of gcs_dff2_1 share their runs.
+       whose whole run took 811 s), against 20. The ``constraints`` step (setup, hold and both
+       pulse widths of the three flops at three corners) took 383 s and 35.6 CPU-minutes on 6
+       cores and 981 s and 32.1 CPU-minutes under ``taskset -c 0,1`` (both at e473f7a, whose
+       two-core run took 1987 s in all), against 15: a bracket two steps either side of the
+       neighbouring point did not hold, so every point is bisected from its full bracket
+       (``plan:budget:constraints`` is pending). D0 and D1 of gcs_dff2_1 share their runs.
    * - U2
      - medium
      - signoff's simulator options lived only in decks that every run empties, and the
