@@ -237,6 +237,28 @@ def _judge(search: Search, index: int, logic: program.Logic, point: Point, grid:
     return lines
 
 
+def _tran(point: Point, grid: Grid, period: float, segments: int) -> str:
+    step = min(point.clock_ramp, point.data_ramp) * 1e-9 / session.STEPS_PER_RAMP
+    return f"tran {step:.6g} {(segments * 4 + 0.5) * period:.12g} 0 {grid.settle_ns * 1e-9 / QUIET_STEPS:.6g}"
+
+
+def _settled(found: list[Search], logic: program.Logic, point: Point, grid: Grid, kind: str, vdd: float,
+             period: float, settled: float, tran: str, name: str) -> list[str]:
+    """A run with every search at the settled value, which gives each its reference delay NAMEk and
+    its limit limk."""
+    lines = [f"alterparam P={period:.12g}", f"alterparam rck={point.clock_ramp * 1e-9:.12g}",
+             f"alterparam rd={point.data_ramp * 1e-9:.12g}", f"alterparam cload={point.load_pf * 1e-12:.12g}"]
+    lines += [f"alterparam x{k}={settled:.12g}" for k in range(len(found))] + ["reset", tran]
+    for k, search in enumerate(found):
+        edge, share, _, _ = _times(search, k, logic, point, grid, kind)
+        start = edge + share * settled - point.clock_ramp * 1e-9
+        clock_edge = search.edge if share == 0 else ("rise" if search.edge == "fall" else "fall")
+        lines += [f"meas tran {name}{k} trig v({logic.clock}) val={vdd / 2:g} {clock_edge}=1 td={start:.12g} "
+                  f"targ v({search.output}) val={vdd / 2:g} {search.sense}=1 td={start:.12g}",
+                  f"print {name}{k}", f"let lim{k} = {PUSH_OUT:g} * {name}{k}"]
+    return lines
+
+
 def deck(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, found: list[Search],
          kind: str, points: list[Point], grid: Grid) -> str:
     """Per point: a run with the data settled for the reference delays, both ends of every
@@ -265,23 +287,10 @@ def deck(cell: str, netlist: Path, corner: Corner, options: str, logic: program.
         period = unit(point, grid, kind)
         low, high = bracket(point, grid, kind)
         resolution = (high - low) / 2 ** STEPS
-        stop = (segments * 4 + 0.5) * period
-        step = min(point.clock_ramp, point.data_ramp) * 1e-9 / session.STEPS_PER_RAMP
-        largest = grid.settle_ns * 1e-9 / QUIET_STEPS
-        tran = f"tran {step:.6g} {stop:.12g} 0 {largest:.6g}"
-        lines += [f"alterparam P={period:.12g}", f"alterparam rck={point.clock_ramp * 1e-9:.12g}",
-                  f"alterparam rd={point.data_ramp * 1e-9:.12g}", f"alterparam cload={point.load_pf * 1e-12:.12g}"]
-
+        tran = _tran(point, grid, period, segments)
         # the settled delays: data half a period from the edge, or the widest pulse
         settled = period / 2 if kind == "constraints" else high
-        lines += run_at([f"{settled:.12g}"] * count, tran)
-        for k, search in enumerate(found):
-            edge, share, _, _ = _times(search, k, logic, point, grid, kind)
-            start = edge + share * settled - point.clock_ramp * 1e-9
-            clock_edge = search.edge if share == 0 else ("rise" if search.edge == "fall" else "fall")
-            lines += [f"meas tran c{p}_ref{k} trig v({logic.clock}) val={vdd / 2:g} {clock_edge}=1 td={start:.12g} "
-                      f"targ v({search.output}) val={vdd / 2:g} {search.sense}=1 td={start:.12g}",
-                      f"print c{p}_ref{k}", f"let lim{k} = {PUSH_OUT:g} * c{p}_ref{k}"]
+        lines += _settled(found, logic, point, grid, kind, vdd, period, settled, tran, f"c{p}_ref")
 
         # the bracket, checked at both ends
         lines += [f"let lo{k} = {low:.12g}" for k in range(count)]
@@ -394,20 +403,10 @@ def bench(cell: str, netlist: Path, corner: Corner, options: str, logic: program
     vdd = corner.vdd
     count = len(found)
     period = unit(point, grid, "constraints")
-    stop = (max(s.segment for s in found) * 4 + 4.5) * period
-    tran = (f"tran {min(point.clock_ramp, point.data_ramp) * 1e-9 / session.STEPS_PER_RAMP:.6g} {stop:.12g} 0 "
-            f"{grid.settle_ns * 1e-9 / QUIET_STEPS:.6g}")
+    tran = _tran(point, grid, period, max(s.segment for s in found) + 1)
     lines += [".control", "set num_threads=1"] + [f"let {name}{k} = 0" for name in ("lim", "tq", "pass")
                                                    for k in range(count)]
-    lines += [f"alterparam P={period:.12g}", f"alterparam rck={point.clock_ramp * 1e-9:.12g}",
-              f"alterparam rd={point.data_ramp * 1e-9:.12g}", f"alterparam cload={point.load_pf * 1e-12:.12g}"]
-    lines += [f"alterparam x{k}={period / 2:.12g}" for k in range(count)] + ["reset", tran]
-    for k, search in enumerate(found):
-        edge, _, _, _ = _times(search, k, logic, point, grid, "constraints")
-        start = edge - point.clock_ramp * 1e-9
-        lines += [f"meas tran b_ref{k} trig v({logic.clock}) val={vdd / 2:g} {search.edge}=1 td={start:.12g} "
-                  f"targ v({search.output}) val={vdd / 2:g} {search.sense}=1 td={start:.12g}",
-                  f"print b_ref{k}", f"let lim{k} = {PUSH_OUT:g} * b_ref{k}"]
+    lines += _settled(found, logic, point, grid, "constraints", vdd, period, period / 2, tran, "b_ref")
     for label, pick in (("at", 0), ("short", 1)):
         lines += [f"alterparam x{k}={values[k][pick] * 1e-9:.12g}" for k in range(count)] + ["reset", tran]
         for k, search in enumerate(found):
