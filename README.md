@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make         # creates .venv, builds every cell into build/ (GDS, LEF, Magic)
-make test    # signoff extract, the characterisation tables, the unit tests and signoff run on both configurations
+make test    # signoff extract, the characterisation tables and constraints, the unit tests and signoff run on both configurations
 ```
 
 Each cell's layout is made again only when its schematic, the rule table or the synthesiser
