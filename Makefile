@@ -15,7 +15,7 @@ STRUCTURES := gcs_gates2_test
 CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
 
-.PHONY: all setup cells cell views reports extract char constraints char-report signoff test clean
+.PHONY: all setup cells cell views reports extract char constraints liberty char-report signoff test clean
 
 all: cells
 
@@ -66,6 +66,11 @@ views: cells
 	mkdir -p verilog
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
+# committed Liberty from build/, after `make liberty`
+liberty-views: liberty
+	mkdir -p liberty
+	cp build/liberty/*.lib liberty/
+
 reports: setup
 	$(GCS) report template
 	$(GCS) report ordering
@@ -96,6 +101,10 @@ build/char/.constraints: build/char/.done
 
 constraints: build/char/.constraints
 
+# Liberty at each corner, from build/char alone
+liberty: build/char/.constraints
+	$(GCS) liberty $(LOGIC)
+
 # outside CI: the hd cells through the same benches, and gcs_dff_1's leakage at the default gmin,
 # for reports/characterisation.md
 HD := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
@@ -118,7 +127,7 @@ signoff: extract
 	  cat build/logs/$$(basename $$config .toml).txt; \
 	done; exit $$status
 
-test: cells char constraints
+test: cells char constraints liberty
 	$(BIN)/python -m pytest
 	$(MAKE) --no-print-directory signoff
 

@@ -34,7 +34,15 @@ def test_every_edge_data_move_and_data_pin_has_its_search():
     # D0 and D1 share each segment, so both are searched in the same runs
     assert len(two) == 8 and len({s.segment for s in two}) == 4
     assert {(s.pin, s.output) for s in two} == {("D0", "Q0"), ("D1", "Q1")}
-    assert [s.kind for s in constraints.searches(logic("gcs_dedff_1"), "widths")] == ["high", "low"]
+    widths = constraints.searches(logic("gcs_dedff_1"), "widths")
+    assert [(s.kind, s.data) for s in widths] == [("high", "rise"), ("high", "fall"), ("low", "rise"), ("low", "fall")]
+
+
+def test_the_widest_pulse_of_the_stored_values_is_taken_in_either_order():
+    from gistcellsynth.char import characterise
+    assert characterise.widest({"1": 154.9, "0": 162.9}) == ("0", 162.9)
+    assert characterise.widest({"0": 162.9, "1": 154.9}) == ("0", 162.9)
+    assert characterise.widest({"1": 170.0, "0": 162.9}) == ("1", 170.0)
 
 
 def test_hold_keeps_the_old_value_and_setup_takes_the_new():

@@ -315,13 +315,24 @@ def constraint_tables(job: Job, measured) -> dict:
     return {"constraints": list(tables.values())}
 
 
+def widest(values: dict[str, float]) -> tuple[str, float]:
+    """The stored value whose pulse must be widest; the first on a tie."""
+    return largest(values)
+
+
 def width_tables(job: Job, measured) -> dict:
     found, results = measured
     entry = {"index_clock_slew_ns": constraint_slews(job.grid), "data_slew_ns": job.grid.centre[0]}
     for k, search in enumerate(found):
-        entry[f"{search.kind}_ns"] = [row[k].value_ns for row in results]
-        entry[f"{search.kind}_resolution_ns"] = [row[k].value_ns - row[k].failing_ns for row in results]
-        entry[f"{search.kind}_reference_ns"] = [row[k].reference_ns for row in results]
+        stored = "1" if search.data == "rise" else "0"
+        entry[f"{search.kind}_storing_{stored}_ns"] = [row[k].value_ns for row in results]
+        entry[f"{search.kind}_storing_{stored}_resolution_ns"] = [row[k].value_ns - row[k].failing_ns for row in results]
+        entry[f"{search.kind}_storing_{stored}_reference_ns"] = [row[k].reference_ns for row in results]
+    for level in ("high", "low"):
+        picks = [widest({stored: entry[f"{level}_storing_{stored}_ns"][i] for stored in ("1", "0")})
+                 for i in range(len(results))]
+        entry[f"{level}_ns"] = [value for _, value in picks]
+        entry[f"{level}_storing"] = [stored for stored, _ in picks]
     return {"min_pulse_width": entry}
 
 

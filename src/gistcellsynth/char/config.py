@@ -78,18 +78,24 @@ def _merged(path: Path, root: Path, seen: tuple[Path, ...] = ()) -> list[dict]:
 
 def corners_and_options(config: Path, root: Path) -> tuple[tuple[Corner, ...], str]:
     """The [[corner]] entries and `[spice] options` of a signoff configuration."""
-    corners, options = [], None
+    entries, options = {}, None
     for data in _merged(config, root):
+        # entries of one name add up, as in signoff: the specification's corner and our lib
         for entry in data.get("corner", []):
-            try:
-                corners.append(Corner(str(entry["name"]), kit.check_section(entry.get("process", "tt")),
-                                      float(entry["vdd"]), float(entry.get("temp", kit.TEMPERATURE))))
-            except KeyError as error:
-                raise CharError(f"{config}: a [[corner]] has no {error.args[0]}") from None
-            except kit.KitError as error:
-                raise CharError(f"{config}: corner {entry.get('name')}: {error}") from None
+            if "name" not in entry:
+                raise CharError(f"{config}: a [[corner]] has no name")
+            entries.setdefault(str(entry["name"]), {}).update(entry)
         if "options" in data.get("spice", {}):
             options = data["spice"]["options"]
+    corners = []
+    for name, entry in entries.items():
+        try:
+            corners.append(Corner(name, kit.check_section(entry.get("process", "tt")), float(entry["vdd"]),
+                                  float(entry.get("temp", kit.TEMPERATURE))))
+        except KeyError as error:
+            raise CharError(f"{config}: corner {name} has no {error.args[0]}") from None
+        except kit.KitError as error:
+            raise CharError(f"{config}: corner {name}: {error}") from None
     if not corners:
         raise CharError(f"{config}: no [[corner]]")
     if not isinstance(options, str) or not options.strip():

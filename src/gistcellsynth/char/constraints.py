@@ -82,9 +82,10 @@ def searches(logic: program.Logic, kind: str) -> list[Search]:
                 sense = data if test == "setup" else ("fall" if new else "rise")
                 found.append(Search(test, pin, edge, data, out, sense, segment))
         return found
+    # a width stores each value, since storing 0 can need a longer pulse than storing 1
     pin, out = next(iter(shown.items()))
-    for segment, level in enumerate(("high", "low")):
-        found.append(Search(level, logic.clock, "rise" if level == "high" else "fall", "rise", out, "rise", segment))
+    for segment, (level, data) in enumerate(itertools.product(("high", "low"), ("rise", "fall"))):
+        found.append(Search(level, logic.clock, "rise" if level == "high" else "fall", data, out, data, segment))
     return found
 
 

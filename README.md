@@ -72,6 +72,13 @@ of a flop with `clocked_on_also`, so for gcs_dedff_1 our own bench runs every se
 point at its measured value, where the flop must capture, and 30% short of it (at least one
 bisection step short), where it must not; a case that does either wrong fails the step.
 
+`gcs liberty CELL...` (`make liberty`) writes build/liberty/gcs__CORNER.lib from build/char and
+`cells/library.toml` alone, with the kit hd library's units and thresholds, and `make
+liberty-views` copies them into the committed `liberty/`, which `signoff/gcs.toml` names as each
+corner's library. A dual-edge flop's ff group carries `clocked_on_also : "!CK"`, with
+rising_edge and falling_edge arcs and constraints. A pulse width is the wider of storing 0 and
+storing 1, and the internal power of a dual-edge flop's CK arc is the greater of its two edges.
+
 ## Using the package elsewhere
 
 The package installs with `pip install .` and carries its own copy of the rule table, so `gcs`
