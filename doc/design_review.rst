@@ -163,8 +163,10 @@ runs in the tests on the cells' generated Verilog models.
        over the CK slew (the ``constraints`` step of ``.ci/run``); at ss 0.5 V and 330 ns CK
        slews gcs_dff_1 needs 1041 ns high and 737 ns low. ``tests/test_constraints.py`` holds a
        width to a sweep read in Python within one step, and shows a pulse that peaks at 87.5% of
-       the supply counted as a fail although the flop stores it. Liberty and ``$width`` are not
-       written yet; ``plan:liberty:min_pulse_width`` is pending.
+       the supply counted as a fail although the flop stores it. The widths are in the Liberty
+       at each corner (``min_pulse_width`` over the CK slew), and signoff's ``arcs`` check
+       simulates them again; ``$width`` in Verilog and the OpenSTA test are not built yet
+       (``plan:liberty:min_pulse_width``).
    * - S4
      - medium
      - The LEF had no antenna data. gcs_inv_1 has (0.42 + 0.895) x 0.15 = 0.197 um2 of gate;
@@ -404,3 +406,12 @@ Found while building
        gcs_dff_1 at tt 1.8 V for 50 ns a state and expects the refusal, and
        ``test_leakage_drift_just_past_each_limit_is_refused`` reads drifts just inside and
        just past 5% and the floor.
+   * - B12
+     - medium
+     - The width search stored a 1 only. signoff's ``arcs`` check found gcs_dff_1 at tt 0.5 V
+       with 10 ns CK edges still failing a 162.9 ns high pulse when it stores a 0 (from
+       CK=0 D=0 Q=1), where the table gave 154.9 ns.
+     - Each pulse level is searched storing 0 and storing 1, and the table takes the wider.
+     - ``signoff run signoff/gcs.toml`` passes ``arcs``, every table of the five cells at three
+       corners against ngspice, 284 of 284 items (clean-clone CI at d9df4b0);
+       ``tests/test_constraints.py`` takes the wider value in either order.
