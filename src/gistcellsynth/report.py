@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import json
 import os
 import re
 import tempfile
@@ -11,7 +10,7 @@ import time
 from pathlib import Path
 
 from . import access, euler, fold, library, netlist, place, rules as rule_table, synth
-from .char import constraints
+from .char import config as char_config, constraints
 from .views import lef
 
 
@@ -284,11 +283,9 @@ GMIN_CELL, GMIN_CORNER = "gcs_dff_1", "ss_025C_0v50"
 
 def _tables(path: Path, hint: str) -> dict:
     try:
-        return json.loads(path.read_text())
-    except OSError:
-        raise ReportError(f"{path} is missing: {hint}") from None
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: not valid JSON: {error}") from None
+        return char_config.read_tables(path, hint)
+    except char_config.CharError as error:
+        raise ReportError(str(error)) from None
 
 
 def _centre(table: list[list[float]]) -> float:

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -74,6 +75,16 @@ def _merged(path: Path, root: Path, seen: tuple[Path, ...] = ()) -> list[dict]:
     for include in includes:
         found += _merged(root / include, root, seen + (path,))
     return found + [data]
+
+
+def read_tables(path: Path, hint: str) -> dict:
+    """A characterisation file of build/char; hint says what makes it."""
+    try:
+        return json.loads(path.read_text())
+    except OSError:
+        raise CharError(f"{path} is missing: {hint}") from None
+    except json.JSONDecodeError as error:
+        raise CharError(f"{path}: not valid JSON: {error}") from None
 
 
 def corners_and_options(config: Path, root: Path) -> tuple[tuple[Corner, ...], str]:

@@ -2,10 +2,10 @@
 
 from __future__ import annotations
 
-import json
 import re
 from pathlib import Path
 
+from ..char import config
 from . import verilog
 
 
@@ -31,11 +31,9 @@ def _table(name: str, template: str, rows, indent: str) -> list[str]:
 
 def _read(path: Path) -> dict:
     try:
-        return json.loads(path.read_text())
-    except OSError:
-        raise LibertyError(f"{path} is missing: run `make char constraints` first") from None
-    except json.JSONDecodeError as error:
-        raise LibertyError(f"{path}: not valid JSON: {error}") from None
+        return config.read_tables(path, "run `make char constraints` first")
+    except config.CharError as error:
+        raise LibertyError(str(error)) from None
 
 
 def area(lef: Path) -> float:
