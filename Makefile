@@ -9,13 +9,14 @@ GCS := PYTHONPATH=src $(BIN)/python -m gistcellsynth.cli
 LOGIC := gcs_inv_1 gcs_buf_2 gcs_dff_1 gcs_dedff_1 gcs_dff2_1
 PHYSICAL := gcs_tap_1 gcs_fill_1 gcs_fill_2
 CELLS := $(LOGIC) $(PHYSICAL)
-# the characteriser is not part of a cell's layout
-SOURCES := $(shell find src -name '*.py' -not -path '*/char/*') rules/gcs7t.toml
+# the characteriser and the Liberty writer, reader and check are not part of a cell's layout
+LIBERTY_SOURCES := src/gistcellsynth/views/liberty.py src/gistcellsynth/views/libread.py src/gistcellsynth/views/dualedge.py
+SOURCES := $(filter-out $(LIBERTY_SOURCES),$(shell find src -name '*.py' -not -path '*/char/*')) rules/gcs7t.toml
 STRUCTURES := gcs_gates2_test
 CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
 
-.PHONY: all setup cells cell views reports extract char constraints liberty char-report signoff test clean
+.PHONY: all setup cells cell views reports extract char constraints liberty liberty-views dual-edge char-report signoff test clean
 
 all: cells
 
@@ -47,7 +48,8 @@ build/mag/.done: $(CELLS:%=build/gds/%.gds)
 	$(GCS) mag $(CELLS)
 	touch $@
 
-build/verilog/.done: cells/library.toml $(SOURCES) | $(VENV)/.installed
+# the specify blocks come from the committed tt 0.5 V Liberty, which `rebuilt` holds to build/liberty
+build/verilog/.done: cells/library.toml liberty/gcs__tt_025C_0v50.lib $(SOURCES) src/gistcellsynth/views/libread.py | $(VENV)/.installed
 	$(GCS) verilog $(CELLS)
 	touch $@
 
@@ -102,8 +104,15 @@ build/char/.constraints: build/char/.done
 constraints: build/char/.constraints
 
 # Liberty at each corner, from build/char alone
+CORNERS := tt_025C_0v50 ss_025C_0v50 tt_025C_1v80
+
 liberty: build/char/.constraints
 	$(GCS) liberty $(LOGIC)
+
+# our own check that each dual-edge flop has both edges' arcs, constraints and pulse widths at
+# every corner, on the Liberty just written
+dual-edge: | $(VENV)/.installed
+	$(GCS) dual-edge $(CORNERS:%=build/liberty/gcs__%.lib)
 
 # outside CI: the hd cells through the same benches, and gcs_dff_1's leakage at the default gmin,
 # for reports/characterisation.md
@@ -128,6 +137,7 @@ signoff: extract
 	done; exit $$status
 
 test: cells char constraints liberty
+	$(MAKE) --no-print-directory dual-edge
 	$(BIN)/python -m pytest
 	$(MAKE) --no-print-directory signoff
 

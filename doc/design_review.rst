@@ -1,8 +1,9 @@
 Design review
 =============
 
-This table follows each finding of the plan's design review, and of the second review of the
-plan, to the test or run that covers it in this repository. A row whose part is not built yet
+This table follows each finding of the plan's design reviews (the first, the second, the review
+of the changes for the second, and the review of the characterisation steps) to the test or run
+that covers it in this repository. A row whose part is not built yet
 names the step that brings it, and its open item stands in ``signoff/pending``.
 
 The first review
@@ -49,7 +50,14 @@ The first review
      - high
      - signoff does not check senses or missing arcs of a dual-edge cell.
      - Our own dual-edge Liberty check, with the dual-edge fault as a ``command`` fault.
-     - Not built yet (step 8); ``plan:fault:dual_edge_arc`` is pending.
+     - ``gcs dual-edge`` (``make dual-edge``, run by ``make test`` on build/liberty) requires
+       both edges' CK to Q delay and transition tables, setup and hold at both edges and both
+       pulse widths of every ``clocked_on_also`` cell in every corner's file.
+       ``tests/test_dual_edge.py`` deletes one arc, table, constraint or width, or garbles one
+       table, and each fails. The ``dual_edge_arc`` fault of ``signoff/gcs.toml`` patches the
+       writer to keep one timing group per related pin, writes the Liberty again from
+       build/char, and the check prints "gcs_dedff_1: Q has no falling_edge arc from CK" (a
+       ``signoff run --only faults`` on a configuration holding this fault alone: caught, 6 s).
    * - R3
      - high
      - Flops with minimum keepers hold below the locked 0.50 V row, so the keeper fault
@@ -165,8 +173,9 @@ runs in the tests on the cells' generated Verilog models.
        width to a sweep read in Python within one step, and shows a pulse that peaks at 87.5% of
        the supply counted as a fail although the flop stores it. The widths are in the Liberty
        at each corner (``min_pulse_width`` over the CK slew), and signoff's ``arcs`` check
-       simulates them again; ``$width`` in Verilog and the OpenSTA test are not built yet
-       (``plan:liberty:min_pulse_width``).
+       simulates them again. Each Verilog model carries them as ``$width`` at the Liberty's
+       default_max_transition (``tests/test_verilog.py`` holds each within its table, which
+       signoff does not), and OpenSTA enforces them: see U4.
    * - S4
      - medium
      - The LEF had no antenna data. gcs_inv_1 has (0.42 + 0.895) x 0.15 = 0.197 um2 of gate;
@@ -183,6 +192,54 @@ runs in the tests on the cells' generated Verilog models.
      - The study sweep is committed as a generated table with its generator, and CI tests
        the solver against it, which leaves 89 CPU-minutes (about 55 minutes on two cores).
      - Arithmetic only. The study is not built yet; ``plan:budget:study_sweep`` is pending.
+
+The review of the changes for the second review
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - T1
+     - high
+     - gcs_diode_2 with LEF class CORE is never found by OpenROAD, and a small block has no
+       antenna violation to repair, so no diode is placed and ``routed`` fails for an unused
+       row cell.
+     - CLASS CORE ANTENNACELL; one gcs_diode_2 instantiated by name on the serial input; a block
+       test that fails on any antenna violation in the router's report.
+     - Not built yet: ``plan:cell:gcs_diode_2`` and ``plan:block:full`` are pending.
+   * - T2
+     - high
+     - The least high width grows with the CK edge (at ss 0.5 V 0.59 us with 5 ns edges, 1.15 us
+       with 1 us edges), and a pulse whose flat top goes to zero stays high to the end of the
+       run, so a bisection can settle on a false minimum.
+     - Widths as a table over CK transition; pulses from 50% points as PWL, clipped to a
+       triangle; a pulse under 90% swing fails; capture judged in a window from CK-to-Q;
+       ``$width`` at the block's largest CK slew; both widths in the dual-edge check.
+     - ``tests/test_constraints.py`` compares gcs_dff_1's high width at tt 1.8 V and the
+       largest CK slew with a sweep of pulses read in Python, within one step, and a pulse that
+       peaks at 87.5% of the supply counts as a fail although the flop stores it. signoff's
+       ``arcs`` check simulates each width again. ``gcs dual-edge`` requires both widths
+       (``tests/test_dual_edge.py``). ``$width`` is at the Liberty's default_max_transition
+       until the block gives its largest CK slew (``plan:verilog:width_slew``).
+   * - T3
+     - medium
+     - Judging every storage node within 10% of its rail fails a working gcs_dedff_1 at 0.60 V:
+       the transparent latch follows D by design.
+     - At each clock level judge only the opaque latch's nodes, from the hold time on.
+     - Not built yet: the vmin_NAME benches (``gcs_vmin:spec:*`` rows) are pending.
+   * - T4
+     - medium
+     - A keeper resized after the committed sweep leaves CI green while V_opt moves by about
+       31 mV for a factor of two in leakage.
+     - A hash of the sweep's inputs in its header, recomputed by a CI test.
+     - Not built yet: the study and its sweep (``plan:budget:study_sweep``,
+       ``plan:study:model_fit``) are pending.
 
 The review of the characterisation steps
 ----------------------------------------
@@ -238,8 +295,12 @@ The review of the characterisation steps
        too-short CK pulse passes the block's gate-level simulation.
      - Pulse widths are enforced by OpenSTA's pulse-width check from the Liberty; the Verilog
        header says timing checks are not simulated.
-     - Not built yet: ``plan:liberty:min_pulse_width`` is pending, and the OpenSTA test comes
-       with it.
+     - ``tests/test_sta.py`` runs OpenSTA on one gcs_dff_1 at tt 0.5 V with a 300 ns CK slew,
+       between the width table's points at 90 and 700 ns: a CK high time 1% under the least
+       width (529.2 ns) is reported VIOLATED and 1% over it MET, and the same for the low time;
+       OpenSTA's required width equals the test's own interpolation of the table.
+       ``tests/test_verilog.py`` checks that each model's header says the timing checks are
+       not simulated.
 
 Found while building
 --------------------

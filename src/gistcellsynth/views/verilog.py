@@ -1,9 +1,13 @@
-"""Behavioural Verilog of a cell from its entry in cells/library.toml."""
+"""Behavioural Verilog of a cell from its entry in cells/library.toml, with a specify block from Liberty."""
 
 from __future__ import annotations
 
 import re
 from pathlib import Path
+
+import numpy as np
+
+from .libread import Group, Library, LibertyReadError
 
 
 class VerilogError(ValueError):
@@ -54,8 +58,9 @@ def _edge(clock: str, inputs: list[str], where: str, key: str) -> str:
     return f"{'negedge' if clock.startswith('!') else 'posedge'} {pin}"
 
 
-def module(name: str, entry: dict, header: str = "") -> str:
-    """The model of one cell; cells with no output get an empty module."""
+def module(name: str, entry: dict, header: str = "", timing: list[str] | None = None) -> str:
+    """The model of one cell, with the lines of its specify block if given; cells with no output
+    get an empty module."""
     where = f"cells/library.toml [{name}]"
     inputs = list(entry.get("inputs", []))
     outputs = list(entry.get("outputs", []))
@@ -82,11 +87,127 @@ def module(name: str, entry: dict, header: str = "") -> str:
     functions = output_functions(entry, where) if outputs else {}
     for port in outputs:
         lines.append(f"  assign {port} = {expression(functions[port], names, where)};")
+    if timing:
+        lines += ["  specify", *[f"    {line}" for line in timing], "  endspecify"]
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
 
-def write(name: str, entry: dict, path: Path, header: str = "") -> Path:
+def write(name: str, entry: dict, path: Path, header: str = "", timing: list[str] | None = None) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(module(name, entry, header))
+    path.write_text(module(name, entry, header, timing))
     return path
+
+
+# the specify block: each delay and limit is one entry of a Liberty table, and where several timing
+# groups (side states) give the same path or check, the worst, which is the greatest
+EDGES = {"rising": "posedge", "falling": "negedge"}
+
+
+def _number(value: float) -> str:
+    return f"{value:.10g}"
+
+
+def _middle(library: Library, table: Group) -> tuple[float, list[float]]:
+    """A table's value at the middle point of each index, and those index values."""
+    values = library.values(table)
+    first = library.index(table, 1)
+    i = len(first) // 2
+    second = library.second_index(table)
+    if second is None:
+        return values[0][i], [first[i]]
+    j = len(second) // 2
+    return values[i][j], [first[i], second[j]]
+
+
+def _worst(library: Library, groups: list[Group], name: str, where: str) -> tuple[float, list[float]]:
+    found = []
+    for group in groups:
+        table = group.first(name)
+        if table is None:
+            raise VerilogError(f"{where}: a timing group has no {name} table")
+        found.append(_middle(library, table))
+    return max(found, key=lambda pair: pair[0])
+
+
+def _at(library: Library, table: Group, slew: float, where: str) -> float:
+    index = library.index(table, 1)
+    if library.second_index(table) is not None:
+        raise VerilogError(f"{where}: a pulse width table of two variables")
+    values = library.values(table)[0]
+    if not index[0] <= slew <= index[-1]:
+        raise VerilogError(f"{where}: CK slew {slew:g} ns lies outside the table's {index[0]:g} to {index[-1]:g} ns")
+    return float(np.interp(slew, index, values))
+
+
+def _grouped(pin: Group, kinds) -> dict[tuple[str, str], list[Group]]:
+    found: dict[tuple[str, str], list[Group]] = {}
+    for timing in pin.all("timing"):
+        kind = timing.get("timing_type", "combinational")
+        if kind in kinds:
+            found.setdefault((timing.get("related_pin", ""), kind), []).append(timing)
+    return found
+
+
+def specify(name: str, entry: dict, library: Library, ck_slew: float) -> list[str]:
+    """The lines of a specify block from one Liberty file: path delays, $setuphold and $width."""
+    where = f"{library.path} cell {name}"
+    cell = library.cell(name)
+    if cell is None:
+        raise VerilogError(f"{library.path}: no cell {name}")
+    functions = output_functions(entry, f"cells/library.toml [{name}]") if entry.get("outputs") else {}
+    states = next_states(entry)
+    lines = []
+    try:
+        for out in entry.get("outputs", []):
+            pin = cell.first("pin", out)
+            if pin is None:
+                raise VerilogError(f"{where}: no pin {out}")
+            groups = _grouped(pin, ("combinational", "rising_edge", "falling_edge"))
+            if not groups:
+                raise VerilogError(f"{where}: no arc to {out}")
+            for (related, kind), timings in groups.items():
+                rise, point = _worst(library, timings, "cell_rise", f"{where} {related} to {out}")
+                fall, _ = _worst(library, timings, "cell_fall", f"{where} {related} to {out}")
+                if kind == "combinational":
+                    sense = {"positive_unate": "+", "negative_unate": "-"}.get(timings[0].get("timing_sense"), "")
+                    path = f"({related} {sense}=> {out})"
+                else:
+                    text = functions[out].strip()
+                    state = text.lstrip("!").strip()
+                    if state not in states:
+                        raise VerilogError(f"{where}: {out} = {text} does not show a stored state")
+                    polarity = "-" if text.startswith("!") else "+"
+                    path = f"({EDGES[kind.split('_')[0]]} {related} => ({out} {polarity}: {states[state]}))"
+                lines.append(f"{path} = ({_number(rise)}, {_number(fall)});"
+                             f"  // {related} slew {point[0]:g} ns, {out} load {point[1]:g} pF")
+        clock = entry.get("clocked_on", "").lstrip("!")
+        for data in entry.get("inputs", []):
+            pin = cell.first("pin", data)
+            if pin is None:
+                raise VerilogError(f"{where}: no pin {data}")
+            checks = _grouped(pin, ("setup_rising", "setup_falling", "hold_rising", "hold_falling"))
+            for edge in ("rising", "falling"):
+                for related in dict.fromkeys(r for r, kind in checks if kind.endswith(edge)):
+                    setup = checks.get((related, f"setup_{edge}"))
+                    hold = checks.get((related, f"hold_{edge}"))
+                    if not setup or not hold:
+                        raise VerilogError(f"{where}: {data} has {'setup' if setup else 'hold'}_{edge} to {related} "
+                                           f"without its {'hold' if setup else 'setup'}")
+                    for table, data_edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                        before, point = _worst(library, setup, table, f"{where} {data} setup_{edge}")
+                        after, _ = _worst(library, hold, table, f"{where} {data} hold_{edge}")
+                        lines.append(f"$setuphold({EDGES[edge]} {related}, {data_edge} {data}, {_number(before)}, "
+                                     f"{_number(after)});  // {data} slew {point[0]:g} ns, {related} slew {point[1]:g} ns")
+        pin = cell.first("pin", clock) if clock else None
+        widths = [t for t in pin.all("timing") if t.get("timing_type") == "min_pulse_width"] if pin else []
+        for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+            found = [group.first(table) for group in widths]
+            if widths and None in found:
+                raise VerilogError(f"{where}: a min_pulse_width group of {clock} has no {table}")
+            if found:
+                width = max(_at(library, t, ck_slew, f"{where} {clock} {table}") for t in found)
+                lines.append(f"$width({edge} {clock}, {_number(width)});  // {clock} slew {ck_slew:g} ns")
+    except LibertyReadError as error:
+        raise VerilogError(str(error)) from None
+    return lines

@@ -79,6 +79,23 @@ corner's library. A dual-edge flop's ff group carries `clocked_on_also : "!CK"`,
 rising_edge and falling_edge arcs and constraints. A pulse width is the wider of storing 0 and
 storing 1, and the internal power of a dual-edge flop's CK arc is the greater of its two edges.
 
+signoff does not judge the missing arcs of a cell with `clocked_on_also`, so `gcs dual-edge
+LIB...` (`make dual-edge`, run by `make test` on build/liberty) checks that every such cell has,
+in every file given, CK to Q delay and transition tables at both clock edges, setup and hold of
+its data at both edges, and both least pulse widths, each table numeric and as large as its
+index. It prints one line per thing missing and exits 1.
+
+`gcs verilog` writes each logic cell's model with a `specify` block from the committed
+`liberty/gcs__tt_025C_0v50.lib`: each path delay, setup and hold is its table's entry at the
+middle point of the index (where several timing groups give the same path, the greatest), and
+each `$width` is the least CK pulse width at the Liberty's `default_max_transition` (700 ns),
+until the block gives its own largest CK slew. Icarus Verilog does not simulate these timing
+checks and Yosys skips the block (it stops on `$width` under `read_verilog -specify`), so
+pulse widths are held by OpenSTA's check from the Liberty tables; `tests/test_sta.py` runs
+OpenSTA on gcs_dff_1 with CK high and low times 1% under and 1% over the least widths, maps a
+shift register with Yosys onto each corner's file, and compares OpenSTA's CK to Q with the table.
+After `make liberty-views`, `make views` writes the models again.
+
 ## Using the package elsewhere
 
 The package installs with `pip install .` and carries its own copy of the rule table, so `gcs`
@@ -106,7 +123,8 @@ and `src/gistcellsynth/gcs7t.toml` is a link to it that the wheel turns into a f
 ## Required tools
 
 The project needs Python 3.11, ngspice, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD (whose
-pin access counts each pin's access points in the tests and the template report), the SKY130 kit
+pin access counts each pin's access points in the tests and the template report), Yosys and
+OpenSTA (`sta`, which read the Liberty files in the tests), the SKY130 kit
 under `$PDK_ROOT` and the sign-off command `signoff`. `signoff` is the project's sign-off: `make test`
 runs `signoff run signoff/gcs.toml` and `signoff run signoff/gcs_vmin.toml`, and only a last
 line of `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` still has open items,
@@ -119,8 +137,9 @@ which are listed with their reasons in `signoff/pending`.
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
 | `cells/` | the cell schematics, written from each cell's function, `library.toml` with each cell's function and pins, and the index grids of characterisation |
 | `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (characterisation tables, `gcs char`, and the FO4 delay bench, `gcs delay`), `kit`, `report`, `cli` |
-| `lef/`, `verilog/` | committed LEF views and behavioural Verilog models, made by `make views` (`gcs verilog` writes the models from `cells/library.toml`) |
+| `lef/`, `verilog/` | committed LEF views and behavioural Verilog models, made by `make views` (`gcs verilog` writes the models from `cells/library.toml` and their specify blocks from the tt 0.5 V Liberty) |
+| `liberty/` | committed Liberty at the three corners, made by `make liberty-views` (`gcs liberty` from build/char) |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
-| `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force, `cases/pins/` is given by path for its pin directions, `cases/access/` holds two older LEF views with short pins), `faults/` planted patches |
+| `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force, `cases/pins/` is given by path for its pin directions, `cases/access/` holds two older LEF views with short pins), `cases/liberty/` a Liberty file with unequal side states, `cases/sta/` the designs of the OpenSTA and Yosys tests, `faults/` planted patches |
 | `reports/` | short reports, each naming the command and commit that made it |
 | `doc/design_review.rst` | the design-review findings and what covers each |
