@@ -84,6 +84,15 @@ def test_a_missing_cell_name(tmp_path):
     assert line.startswith(f"[1/1] gcs_nothing_1: FAILED: {CELLS}/gcs_nothing_1.cdl: cannot read")
 
 
+def test_verilog_without_its_liberty_is_refused_or_written_without_specify(tmp_path):
+    library = str(CELLS / "library.toml")
+    line = one_line(gcs("verilog", "--library", library, "--out", "out", "gcs_inv_1", cwd=tmp_path))
+    assert line == ("gcs: liberty/gcs__tt_025C_0v50.lib: cannot read (No such file or directory); "
+                    "give --liberty FILE, or --no-specify")
+    done = gcs("verilog", "--library", library, "--out", "out", "--no-specify", "gcs_inv_1", cwd=tmp_path)
+    assert done.returncode == 0 and "specify" not in (tmp_path / "out" / "verilog" / "gcs_inv_1.v").read_text()
+
+
 def test_a_missing_rule_table(tmp_path):
     line = one_line(gcs("build", "--out", "out", "--rules", "absent.toml", str(CELLS / "gcs_inv_1.cdl"), cwd=tmp_path))
     assert line == "gcs: absent.toml: cannot read the rule table: No such file or directory"

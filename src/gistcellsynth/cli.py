@@ -67,13 +67,13 @@ def build(args) -> int:
 def write_verilog(args) -> int:
     entries = library.entries(args.library)
     names = args.cells or list(entries)
-    timed = [name for name in names if name in entries and entries[name].get("outputs")]
+    timed = [] if args.no_specify else [name for name in names if name in entries and entries[name].get("outputs")]
     tables, slew = None, None
     if timed:
         try:
             tables = libread.read(Path(args.liberty))
         except libread.LibertyReadError as error:
-            raise verilog.VerilogError(str(error)) from None
+            raise verilog.VerilogError(f"{error}; give --liberty FILE, or --no-specify") from None
         slew = args.ck_slew
         if slew is None:
             try:
@@ -219,6 +219,8 @@ def main(argv: list[str] | None = None) -> int:
                                 help="the Liberty file of the specify blocks")
     verilog_parser.add_argument("--ck-slew", type=float, metavar="NS",
                                 help="the CK slew of each $width; default: the Liberty's default_max_transition")
+    verilog_parser.add_argument("--no-specify", action="store_true",
+                                help="models without specify blocks, for cells with no Liberty yet")
     verilog_parser.set_defaults(run=write_verilog)
 
     delay_parser = commands.add_parser("delay", parents=[common],

@@ -179,8 +179,8 @@ def specify(name: str, entry: dict, library: Library, ck_slew: float) -> list[st
                         raise VerilogError(f"{where}: {out} = {text} does not show a stored state")
                     polarity = "-" if text.startswith("!") else "+"
                     path = f"({EDGES[kind.split('_')[0]]} {related} => ({out} {polarity}: {states[state]}))"
-                lines.append(f"{path} = ({_number(rise)}, {_number(fall)});"
-                             f"  // {related} slew {point[0]:g} ns, {out} load {point[1]:g} pF")
+                note = f"{related} slew {point[0]:g} ns" + (f", {out} load {point[1]:g} pF" if point[1:] else "")
+                lines.append(f"{path} = ({_number(rise)}, {_number(fall)});  // {note}")
         clock = entry.get("clocked_on", "").lstrip("!")
         for data in entry.get("inputs", []):
             pin = cell.first("pin", data)
@@ -197,8 +197,9 @@ def specify(name: str, entry: dict, library: Library, ck_slew: float) -> list[st
                     for table, data_edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
                         before, point = _worst(library, setup, table, f"{where} {data} setup_{edge}")
                         after, _ = _worst(library, hold, table, f"{where} {data} hold_{edge}")
+                        note = f"{data} slew {point[0]:g} ns" + (f", {related} slew {point[1]:g} ns" if point[1:] else "")
                         lines.append(f"$setuphold({EDGES[edge]} {related}, {data_edge} {data}, {_number(before)}, "
-                                     f"{_number(after)});  // {data} slew {point[0]:g} ns, {related} slew {point[1]:g} ns")
+                                     f"{_number(after)});  // {note}")
         pin = cell.first("pin", clock) if clock else None
         widths = [t for t in pin.all("timing") if t.get("timing_type") == "min_pulse_width"] if pin else []
         for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
