@@ -57,9 +57,9 @@ def test_a_missing_file_is_refused(tmp_path):
 
 @pytest.mark.parametrize("values, reason", [
     ('"1, 2", "3, 4"', None),
-    ('"1, 2", "3"', "rows of 2x1 values for a 2x2 index"),            # one value short
-    ('"1, 2", "3, 4, 5"', "rows of 2x3 values for a 2x2 index"),      # one value over
-    ('"1, 2"', "rows of 2 values for a 2x2 index"),                   # one row short
+    ('"1, 2", "3"', "rows of 2, 1 values for a 2 x 2 index"),            # one value short
+    ('"1, 2", "3, 4, 5"', "rows of 2, 3 values for a 2 x 2 index"),      # one value over
+    ('"1, 2"', "rows of 2 values for a 2 x 2 index"),                   # one row short
     ('"1, 2", "3, x"', "'x' is not a number"),
     ('"1, 2", "3, nan"', "'nan' is not a finite number"),
 ])
@@ -72,6 +72,15 @@ def test_a_table_must_fill_its_index(values, reason):
     else:
         with pytest.raises(libread.LibertyReadError, match=reason):
             library.values(table)
+
+
+def test_values_or_an_index_written_as_a_simple_attribute_is_refused():
+    library = read('library (x) {\n  t (none) {\n    index_1 : "1, 2";\n    values ("1, 2");\n  }\n'
+                   '  u (none) {\n    index_1 ("1, 2");\n    values : "1, 2";\n  }\n}\n')
+    with pytest.raises(libread.LibertyReadError, match="case.lib:2: index_1 of t is not a quoted list"):
+        library.values(library.top.first("t"))
+    with pytest.raises(libread.LibertyReadError, match="case.lib:6: u: values is not a list of quoted rows"):
+        library.values(library.top.first("u"))
 
 
 def test_a_table_without_values_or_template_is_refused():

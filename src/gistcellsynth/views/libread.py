@@ -54,13 +54,16 @@ class Library:
         """index_NUMBER of a table: its own, else its template's."""
         own = table.get(f"index_{number}")
         if own is None:
-            template = next((g for g in self.top.groups if g.kind.endswith("_template") and g.name == table.name), None)
+            template = self._template(table)
             if template is None:
                 raise LibertyReadError(f"{self.path}:{table.line}: {table.kind} names no template {table.name!r}")
             own = template.get(f"index_{number}")
             if own is None:
                 raise LibertyReadError(f"{self.path}:{template.line}: template {table.name!r} has no index_{number}")
-        return _row(own, f"{self.path}:{table.line}: index_{number} of {table.kind}")
+        where = f"{self.path}:{table.line}: index_{number} of {table.kind}"
+        if isinstance(own, str):
+            raise LibertyReadError(f"{where} is not a quoted list")
+        return _row(own, where)
 
     def values(self, table: Group) -> list[list[float]]:
         """A table's values as rows, each row as long as index_2 and as many rows as index_1."""
@@ -68,6 +71,8 @@ class Library:
         raw = table.get("values")
         if raw is None:
             raise LibertyReadError(f"{where} has no values")
+        if isinstance(raw, str):
+            raise LibertyReadError(f"{where}: values is not a list of quoted rows")
         rows = [_row([text], where) for text in raw]
         first = self.index(table, 1)
         second = self.second_index(table)
@@ -77,18 +82,19 @@ class Library:
                 raise LibertyReadError(f"{where} has {len(rows[0])} values for {len(first)} index points")
             return rows
         if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
-            shape = "x".join(str(len(row)) for row in rows)
-            raise LibertyReadError(f"{where} has rows of {shape} values for a {len(first)}x{len(second)} index")
+            shape = ", ".join(str(len(row)) for row in rows)
+            raise LibertyReadError(f"{where} has rows of {shape} values for a {len(first)} x {len(second)} index")
         return rows
 
     def second_index(self, table: Group) -> list[float] | None:
         """index_2 of a table or its template, or None for a table of one variable."""
-        if table.get("index_2") is not None:
-            return self.index(table, 2)
-        template = next((g for g in self.top.groups if g.kind.endswith("_template") and g.name == table.name), None)
-        if template is not None and template.get("index_2") is not None:
+        template = self._template(table)
+        if table.get("index_2") is not None or (template is not None and template.get("index_2") is not None):
             return self.index(table, 2)
         return None
+
+    def _template(self, table: Group) -> Group | None:
+        return next((g for g in self.top.groups if g.kind.endswith("_template") and g.name == table.name), None)
 
 
 def _row(parts, where: str) -> list[float]:
