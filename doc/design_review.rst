@@ -265,7 +265,9 @@ The review of the characterisation steps
        whose whole run took 811 s), against 20. The ``constraints`` step (setup, hold and both
        pulse widths of the three flops at three corners) took 383 s and 35.6 CPU-minutes on 6
        cores and 981 s and 32.1 CPU-minutes under ``taskset -c 0,1`` (both at e473f7a, whose
-       two-core run took 1987 s in all), against 15: a bracket two steps either side of the
+       two-core run took 1987 s in all); with both stored values per width it took 331 s and
+       38.8 CPU-minutes on 8 cores (at fc26101) and 980 s and 31.5 CPU-minutes under
+       ``taskset -c 0,1`` (at 041f70e, whose two-core run took 1933 s in all), against 15: a bracket two steps either side of the
        neighbouring point did not hold, so every point is bisected from its full bracket
        (``plan:budget:constraints`` is pending). D0 and D1 of gcs_dff2_1 share their runs.
    * - U2
