@@ -1,13 +1,12 @@
 """The Liberty writer: tables as measured, and refusals."""
 
 import json
-import re
 from pathlib import Path
 
 import pytest
 
 from gistcellsynth import library
-from gistcellsynth.views import liberty
+from gistcellsynth.views import liberty, libread
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "build" / "char"
@@ -21,13 +20,10 @@ def written(corner="tt_025C_0v50"):
 
 
 def block(text: str, cell: str, pin: str, related: str, timing: str, table: str) -> list[list[float]]:
-    body = text[text.index(f'cell ("{cell}")'):]
-    body = body[body.index(f'pin ("{pin}")'):]
-    start = body.index(f'related_pin : "{related}";\n        timing_type : "{timing}";')
-    found = body[start:]
-    found = found[found.index(f"{table} ("):]
-    found = found[:found.index(");")]
-    return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', found)[1:]]
+    found = libread.parse(text, Path("written.lib"))
+    group = next(t for t in found.cell(cell).first("pin", pin).all("timing")
+                 if t.get("related_pin") == related and t.get("timing_type") == timing)
+    return found.values(group.first(table))
 
 
 def test_an_arc_table_is_the_json_point_for_point():

@@ -88,12 +88,7 @@ def write_verilog(args) -> int:
         timing = None
         if name in timed:
             timing = verilog.specify(name, entries[name], tables, slew)
-            header += (f" and {source}; do not edit.\n"
-                       "Each specify delay, setup and hold is the Liberty table's entry at its middle point, and each\n"
-                       f"$width the least pulse width at a CK slew of {slew:g} ns{' (default_max_transition)' if args.ck_slew is None else ''}.\n"
-                       "These timing checks are not simulated: Icarus Verilog ignores them, and Yosys skips the\n"
-                       "specify block (with read_verilog -specify it stops on $width). OpenSTA holds a design to\n"
-                       "setup, hold and pulse width from the Liberty tables.")
+            header += verilog.specify_header(source, slew, args.ck_slew is None)
         else:
             header += "; do not edit."
         verilog.write(name, entries[name], Path(args.out) / "verilog" / f"{name}.v", header, timing)

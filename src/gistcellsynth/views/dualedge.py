@@ -11,17 +11,10 @@ import re
 from pathlib import Path
 
 from .libread import Group, Library, LibertyReadError, read
+from . import verilog
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-
-
-def _clock(expression: str) -> tuple[str, str] | None:
-    """A clock expression, CK or !CK, as its pin and edge; anything else is None."""
-    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", expression or "")
-    if not match:
-        return None
-    return match.group(2), "falling" if match.group(1) else "rising"
 
 
 def _tables(library: Library, timing: Group, names, what: str) -> list[str]:
@@ -46,7 +39,7 @@ def cell_problems(library: Library, cell: Group) -> list[str]:
     """What a dual-edge cell lacks; an empty list when it has everything."""
     problems = []
     for ff in cell.all("ff"):
-        clocks = [_clock(ff.get("clocked_on", "")), _clock(ff.get("clocked_on_also", ""))]
+        clocks = [verilog.clock(ff.get("clocked_on", "")), verilog.clock(ff.get("clocked_on_also", ""))]
         if None in clocks:
             problems.append(f"ff {ff.name} has clocks {ff.get('clocked_on')!r} and {ff.get('clocked_on_also')!r}, "
                             "not a pin or its inverse each")

@@ -15,6 +15,7 @@ class VerilogError(ValueError):
 
 
 _TERM = re.compile(r"[A-Za-z_]\w*")
+EDGES = {"rising": "posedge", "falling": "negedge"}
 
 
 def expression(text: str, names: set[str], where: str) -> str:
@@ -50,12 +51,20 @@ def next_states(entry: dict) -> dict[str, str]:
     return dict(states) if isinstance(states, dict) else {}
 
 
-def _edge(clock: str, inputs: list[str], where: str, key: str) -> str:
-    """A Liberty clock expression, CK or !CK, as a Verilog edge."""
-    pin = clock.lstrip("!").strip()
-    if pin not in inputs or clock.count("!") > 1:
-        raise VerilogError(f"{where}: {key} {clock!r} is not an input or its inverse")
-    return f"{'negedge' if clock.startswith('!') else 'posedge'} {pin}"
+def clock(expression: str) -> tuple[str, str] | None:
+    """A Liberty clock expression, CK or !CK, as its pin and edge (rising or falling); else None."""
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", expression or "")
+    if not match:
+        return None
+    return match.group(2), "falling" if match.group(1) else "rising"
+
+
+def _edge(expression: str, inputs: list[str], where: str, key: str) -> str:
+    """A Liberty clock expression as a Verilog edge."""
+    found = clock(expression)
+    if found is None or found[0] not in inputs:
+        raise VerilogError(f"{where}: {key} {expression!r} is not an input or its inverse")
+    return f"{EDGES[found[1]]} {found[0]}"
 
 
 def module(name: str, entry: dict, header: str = "", timing: list[str] | None = None) -> str:
@@ -101,7 +110,6 @@ def write(name: str, entry: dict, path: Path, header: str = "", timing: list[str
 
 # the specify block: each delay and limit is one entry of a Liberty table, and where several timing
 # groups (side states) give the same path or check, the worst, which is the greatest
-EDGES = {"rising": "posedge", "falling": "negedge"}
 
 
 def _number(value: float) -> str:
@@ -147,6 +155,16 @@ def _grouped(pin: Group, kinds) -> dict[tuple[str, str], list[Group]]:
         if kind in kinds:
             found.setdefault((timing.get("related_pin", ""), kind), []).append(timing)
     return found
+
+
+def specify_header(source: str, slew: float, default: bool) -> str:
+    """The lines of a model's header that say where its specify block comes from and what reads it."""
+    return (f" and {source}; do not edit.\n"
+            "Each specify delay, setup and hold is the Liberty table's entry at its middle point, and each\n"
+            f"$width the least pulse width at a CK slew of {slew:g} ns{' (default_max_transition)' if default else ''}.\n"
+            "These timing checks are not simulated: Icarus Verilog ignores them, and Yosys skips the\n"
+            "specify block (with read_verilog -specify it stops on $width). OpenSTA holds a design to\n"
+            "setup, hold and pulse width from the Liberty tables.")
 
 
 def specify(name: str, entry: dict, library: Library, ck_slew: float) -> list[str]:
