@@ -21,8 +21,8 @@ module gcs_dedff_1 (CK, D, Q);
     $setuphold(posedge CK, posedge D, -70.3125, 154.6875);  // D slew 90 ns, CK slew 90 ns
     $setuphold(posedge CK, negedge D, 70.3125, 168.75);  // D slew 90 ns, CK slew 90 ns
     $setuphold(negedge CK, posedge D, 91.40625, 7.03125);  // D slew 90 ns, CK slew 90 ns
-    $setuphold(negedge CK, negedge D, -91.4062, 161.7188);  // D slew 90 ns, CK slew 90 ns
-    $width(posedge CK, 1108.724);  // CK slew 700 ns
-    $width(negedge CK, 1007.161);  // CK slew 700 ns
+    $setuphold(negedge CK, negedge D, -91.40625, 161.71875);  // D slew 90 ns, CK slew 90 ns
+    $width(posedge CK, 1108.723958);  // CK slew 700 ns
+    $width(negedge CK, 1007.161458);  // CK slew 700 ns
   endspecify
 endmodule

@@ -23,10 +23,10 @@ module gcs_dff2_1 (CK, D0, D1, Q0, Q1);
     (posedge CK => (Q0 +: D0)) = (408.4459, 358.9925);  // CK slew 90 ns, Q0 load 0.005 pF
     (posedge CK => (Q1 +: D1)) = (381.0634, 348.4205);  // CK slew 90 ns, Q1 load 0.005 pF
     $setuphold(posedge CK, posedge D0, -28.125, 140.625);  // D0 slew 90 ns, CK slew 90 ns
-    $setuphold(posedge CK, negedge D0, 77.34375, 175.7812);  // D0 slew 90 ns, CK slew 90 ns
-    $setuphold(posedge CK, posedge D1, -28.125, 133.5938);  // D1 slew 90 ns, CK slew 90 ns
+    $setuphold(posedge CK, negedge D0, 77.34375, 175.78125);  // D0 slew 90 ns, CK slew 90 ns
+    $setuphold(posedge CK, posedge D1, -28.125, 133.59375);  // D1 slew 90 ns, CK slew 90 ns
     $setuphold(posedge CK, negedge D1, 77.34375, 154.6875);  // D1 slew 90 ns, CK slew 90 ns
-    $width(posedge CK, 1057.943);  // CK slew 700 ns
-    $width(negedge CK, 939.4531);  // CK slew 700 ns
+    $width(posedge CK, 1057.942708);  // CK slew 700 ns
+    $width(negedge CK, 939.453125);  // CK slew 700 ns
   endspecify
 endmodule

@@ -17,9 +17,9 @@ module gcs_dff_1 (CK, D, Q);
   assign Q = IQ;
   specify
     (posedge CK => (Q +: D)) = (366.0183, 348.0236);  // CK slew 90 ns, Q load 0.005 pF
-    $setuphold(posedge CK, posedge D, -42.1875, 133.5938);  // D slew 90 ns, CK slew 90 ns
+    $setuphold(posedge CK, posedge D, -42.1875, 133.59375);  // D slew 90 ns, CK slew 90 ns
     $setuphold(posedge CK, negedge D, 77.34375, 35.15625);  // D slew 90 ns, CK slew 90 ns
-    $width(posedge CK, 1049.479);  // CK slew 700 ns
-    $width(negedge CK, 939.4531);  // CK slew 700 ns
+    $width(posedge CK, 1049.479167);  // CK slew 700 ns
+    $width(negedge CK, 939.453125);  // CK slew 700 ns
   endspecify
 endmodule

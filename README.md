@@ -60,17 +60,29 @@ ngspice's own message. `make char-report` runs the hd cells and a gmin study thr
 benches and writes `reports/characterisation.md`; it is not part of CI.
 
 `gcs char FLOP... --part constraints` (`make constraints`) adds each flop's setup and hold and
-its least high and low CK pulse widths to the same files. Every search of a flop (data pin, clock
-edge, setup or hold, data rising or falling) has its own segment of one transient and its own
-parameter, so all of them move together inside one ngspice session: a run with the data settled
-gives each search's reference CK-to-Q delay, both ends of every bracket are run and checked, and
-eight halvings follow. A search passes when the flop stores the right value no later than 1.1
-times the reference delay and keeps it to the end of its segment; a pulse must also reach 90% of
-the supply. The tables are 3 x 3 over data and clock slew (the first, centre and last slew of the
-grid), and the widths are tables over the clock slew. signoff does not simulate the constraints
+its least high and low CK pulse widths to the same files. Each search (data pin, clock edge, setup
+or hold, data rising or falling) runs on a lattice of 256 steps across a fixed bracket per point,
+reaching half the two ramps and a quarter of the settle time either side of the edge. One ngspice
+session per flop, corner and kind takes its commands over a pipe, and every run is one segment
+(the flop stores the old value, then the capture edge) whose sources are set with `alter`. A run
+with the data settled gives the reference CK-to-Q delay of each search, once per clock slew. A
+search passes when the flop stores the right value no later than 1.1 times the reference delay and
+keeps it to the end of its segment; a pulse must also reach 90% of the supply. The result is the
+least passing step, with the step below it run and failing.
+
+The points go by clock slew, then data slew. The first point's bracket spans the reference delay
+and half the two ramps around zero (a width: around the reference delay); each later point starts
+from a least-squares fit of the results so far over the data and clock ramps. Both ends of a
+bracket are run and must hold. An end that does not is moved out, and each move is counted in the
+table's `widened` entry; an end of the full bracket that does not hold stops the step. Inside the
+bracket the next step comes from the output delays already seen, since 1 / (ratio - 1) is close
+to linear in the value near the 1.1 limit, or by halving where three runs did not halve the
+bracket. The tables are 3 x 3 over data and clock slew (the first, centre and last slew of the
+grid), and the widths are tables over the clock slew. `build/char/run-constraints.json` records each
+session's transients and ngspice CPU seconds. signoff does not simulate the constraints
 of a flop with `clocked_on_also`, so for gcs_dedff_1 our own bench runs every search at the centre
 point at its measured value, where the flop must capture, and 30% short of it (at least one
-bisection step short), where it must not; a case that does either wrong fails the step.
+step short), where it must not; a case that does either wrong fails the step.
 
 `gcs liberty CELL...` (`make liberty`) writes build/liberty/gcs__CORNER.lib from build/char and
 `cells/library.toml` alone, with the kit hd library's units and thresholds, and `make
