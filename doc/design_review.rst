@@ -486,25 +486,29 @@ Found while building
        (a settled run, both ends of the full bracket, eight halvings), each holding every
        search's segment. The constraints sessions took 2663 s (gcs_dedff_1 297 to 390 s and
        gcs_dff2_1 294 to 405 s a corner, with eight searches each; gcs_dff_1 137 to 172 s), the
-       widths 396 s (27 to 112 s). Within a transient about 100 time points go to each clock
-       edge and data move and under 10% to the settled stretches, and each ``reset`` after
-       ``alterparam`` cost 0.15 s against 0.2 s for a one-segment transient.
-     - One ngspice session per flop, corner and kind driven over a pipe, one segment a run,
-       its sources set with ``alter`` (no ``reset``), ending before the edge after the end check.
-       Each search keeps today's lattice of 256 steps, starts from a bracket around the
-       reference delay (first point) or a fit over the ramps of the points before, runs both
-       ends, moves an end that does not hold with a count in ``widened``, and steers inside the
-       bracket by the output delays already seen. The reference delay is run once per clock
-       slew.
-     - The same command at the same state: 1460 s of ngspice CPU and 243 s wall on 8 workers
-       (constraints sessions 54 to 161 s, widths 33 to 90 s). Of 648 entries of the nine flop
-       files, 633 are unchanged, 14 moved by one step and one by two
-       (gcs_dff2_1 setup of D1 falling at ss 0.5 V, 30 ns data and 3500 ns clock slew), a
-       listed miss in ``tests/test_constraints.py``, which compares every entry of the three
-       flops at three corners with the tables of 5c4c22e in ``tests/cases/constraints``.
-       ``tests/test_constraints.py`` also runs the lattice search on made-up flops (widening,
-       refusals at the lattice ends, a pass below a fail, the run count),
-       and ``tests/test_constraint_fields.py`` holds every constraint, width and bench field of
-       build/char to its condition, the reference delays within 5% of the tables' own CK to
-       output delays.
-
+       widths 396 s (27 to 112 s), and each session loaded the models for about 7 s. Within a
+       transient about 100 time points go to each clock edge and data move and under 10% to the
+       settled stretches (a longest step of a third of the settle time instead of a tenth saves
+       6%), and each ``reset`` after ``alterparam`` cost 0.15 s against 0.2 s for a one-segment
+       transient.
+     - One ngspice session per flop and corner driven over a pipe, which runs the constraints,
+       the widths and the dual-edge bench; one segment a run, its sources set with ``alter``
+       (no ``reset``), ending before the edge after the end check. Each search keeps the
+       lattice of 256 steps, starts from a bracket around the reference delay (first point) or a
+       fit over the ramps of the points before, and steers by the output delays it has seen,
+       with the slope of the point before. The reference delay is run once per clock slew for
+       the searches with the same capturing edge and output move. D0 and D1 of gcs_dff2_1 move
+       together, as the halving search mostly had them: moved alone, each met setup at ss 0.5 V
+       four and five steps earlier.
+     - ``gcs char gcs_dff_1 gcs_dedff_1 gcs_dff2_1 --part constraints`` under ``taskset -c 0,1``
+       on the work tree of this change: 1225 s of ngspice CPU and 643 s wall (gcs_dff_1 71 to
+       85 s a corner, gcs_dedff_1 128 to 161 s, gcs_dff2_1 177 to 207 s), against 1453 s for
+       the first version of this change in the two-core clean-clone run at 0901dc7. Of the 648
+       entries of the nine flop files, 640 are unchanged against the tables of 5c4c22e and 8
+       moved by one step. ``tests/test_constraints.py`` compares every entry of the three flops
+       at three corners with those tables (``tests/cases/constraints``), runs the lattice search
+       on made-up flops (widening, refusals at the lattice ends, a pass below a fail, the run
+       count, the slope of the point before), and ``tests/test_constraint_fields.py`` holds every
+       constraint, width and bench field of build/char to its condition, the reference delays
+       within 5% of the tables' own CK to output delays. 15 CPU-minutes is not met
+       (``plan:budget:constraints``).

@@ -82,11 +82,20 @@ def test_the_full_lattice_finds_the_least_passing_step(threshold):
     assert hunt.widened == 0 and hunt.probes <= 2 + 2 * constraints.STEPS
 
 
-@pytest.mark.parametrize("guess, widened", [(150.0, 0), (120.0, 2), (180.0, 2), (60.0, 4)])
+@pytest.mark.parametrize("guess, widened", [(150.0, 0), (120.0, 6), (180.0, 6), (60.0, 10)])
 def test_a_guess_that_misses_widens_with_a_record(guess, widened):
+    # every run outside the bracket of 3 steps either side of the guess is counted
     hunt = hunt_to_the_end(constraints.Hunt(LATTICE, guess, 3), 150.4, captured_to=0)
     assert (hunt.failing, hunt.passing) == (150, 151)
     assert hunt.widened == widened
+
+
+@pytest.mark.parametrize("guess, runs", [(150.0, 3), (149.0, 2), (146.0, 3)])
+def test_the_slope_of_the_point_before_places_the_other_end(guess, runs):
+    # near the limit 1 / (ratio - 1) of the made-up flop rises by about 2 a step
+    hunt = hunt_to_the_end(constraints.Hunt(LATTICE, guess, 3, slope=2.0), 150.4)
+    assert (hunt.failing, hunt.passing, hunt.probes) == (150, 151, runs)
+    assert hunt.measured_slope() == pytest.approx(2.0, rel=0.3)
 
 
 def test_a_bracket_whose_lattice_end_does_not_hold_is_refused():
@@ -104,8 +113,9 @@ def test_a_bracket_whose_lattice_end_does_not_hold_is_refused():
 def test_a_pass_below_a_fail_is_refused():
     hunt = constraints.Hunt(LATTICE, 100.0, 10)
     hunt.record(hunt.next(), constraints.Probe(False, None))
+    hunt.record(90, constraints.Probe(True, 1.01))
     with pytest.raises(constraints.BracketError, match="passes at step 90 and fails at step 110"):
-        hunt.record(hunt.next(), constraints.Probe(True, 1.01))
+        hunt.next()
 
 
 def test_a_search_stops_at_its_count_of_runs():
@@ -132,7 +142,7 @@ def test_the_first_point_starts_from_the_reference_delay():
     # 300 ns and half the two 150 ns ramps, in steps of 1800 / 256 ns
     assert spread == pytest.approx(450 / (1800 / 256))
     guess, _ = constraints.predict([], point, lattice, 300.0, "widths")
-    assert lattice.value(guess) == pytest.approx(300e-9)
+    assert lattice.value(guess) == pytest.approx(150e-9)
 
 
 def test_a_fit_over_the_ramps_in_either_order():
@@ -216,10 +226,6 @@ def steps_apart(old: dict, new: dict) -> list[tuple[str, float]]:
     return [(where, (after - before) / step) for where, before, after, step in pairs]
 
 
-# entries that moved by more than one step, with the search that moved them
-MOVED = {("gcs_dff2_1", "ss_025C_0v50"): {"setup_rising D1 fall [0][2]"}}
-
-
 @pytest.mark.parametrize("corner", ["tt_025C_0v50", "ss_025C_0v50", "tt_025C_1v80"])
 @pytest.mark.parametrize("cell", ["gcs_dff_1", "gcs_dedff_1", "gcs_dff2_1"])
 def test_the_new_search_gives_the_halving_search_values_within_one_step(cell, corner):
@@ -227,15 +233,8 @@ def test_the_new_search_gives_the_halving_search_values_within_one_step(cell, co
     old = json.loads((ROOT / f"tests/cases/constraints/{cell}-{corner}-5c4c22e.json").read_text())
     new = config.read_tables(ROOT / f"build/char/{corner}/{cell}.json", "run `make constraints`")
     found = steps_apart(old, new)
-    searches = 2 * len(old["constraints"]) * 9 + 4 * 3
-    assert len(found) == searches
-    apart = {where for where, steps in found if abs(steps) > 1.001}
-    listed = MOVED.get((cell, corner), set())
-    if listed:
-        # a listed miss: D1 of gcs_dff2_1 moved two steps where its run shares a transient with D0
-        if apart == listed:
-            pytest.xfail(f"{', '.join(sorted(listed))} moved by two steps against the halving search")
-    assert apart == set()
+    assert len(found) == 2 * len(old["constraints"]) * 9 + 4 * 3
+    assert [f"{where}: {steps:+.2f} steps" for where, steps in found if abs(steps) > 1.001] == []
 
 
 def test_constraints_need_the_tables_of_the_same_netlist(tmp_path):
@@ -263,7 +262,7 @@ def sweep(tmp_path, kind: str, corner_name: str, point, index: int, values: list
     grid = SETUP.grids[corner_name]
     search = found[index]
     group = [s for s in found if s.segment == search.segment]
-    lines = constraints.netlist_lines(cell, flop(), corner, SETUP.options, logic(cell), kind)
+    lines = constraints.netlist_lines(cell, flop(), corner, SETUP.options, logic(cell))
     settled = constraints.unit(point, grid, kind) / 2 if kind == "constraints" else constraints.bracket(
         point, grid, kind)[1]
     stop = constraints.times(search, logic(cell), point, grid, kind)[4]

@@ -18,8 +18,8 @@ module gcs_dedff_1 (CK, D, Q);
   specify
     (posedge CK => (Q +: D)) = (417.3922, 322.6793);  // CK slew 90 ns, Q load 0.005 pF
     (negedge CK => (Q +: D)) = (331.5631, 441.3047);  // CK slew 90 ns, Q load 0.005 pF
-    $setuphold(posedge CK, posedge D, -70.3125, 154.6875);  // D slew 90 ns, CK slew 90 ns
-    $setuphold(posedge CK, negedge D, 70.3125, 168.75);  // D slew 90 ns, CK slew 90 ns
+    $setuphold(posedge CK, posedge D, -63.28125, 154.6875);  // D slew 90 ns, CK slew 90 ns
+    $setuphold(posedge CK, negedge D, 77.34375, 168.75);  // D slew 90 ns, CK slew 90 ns
     $setuphold(negedge CK, posedge D, 91.40625, 7.03125);  // D slew 90 ns, CK slew 90 ns
     $setuphold(negedge CK, negedge D, -91.40625, 161.71875);  // D slew 90 ns, CK slew 90 ns
     $width(posedge CK, 1108.723958);  // CK slew 700 ns

@@ -39,7 +39,7 @@ class Job:
     points: list
     netlist: Path
     leak_start: int = 0
-    tables: list | None = None      # the constraint tables that a bench checks
+    widths: list | None = None      # a flop's points of the pulse-width tables
 
     @property
     def name(self) -> str:
@@ -47,11 +47,10 @@ class Job:
 
     @property
     def weight(self) -> float:
-        if self.kind == "bench":
-            return 1
-        if self.kind in ("constraints", "widths"):
-            # about six runs of every segment at each point, against one step per point for the tables
-            return 24 * len(self.points) * len(constraints.searches(self.logic, self.kind))
+        if self.kind == "flop":
+            # about six runs of every search at each point, against one step per point for the tables
+            return 24 * sum(len(points) * len(constraints.searches(self.logic, kind))
+                            for kind, points in (("constraints", self.points), ("widths", self.widths)))
         return sum(point.steps for point in self.points)
 
 
@@ -65,8 +64,13 @@ def constraint_jobs(cell: str, logic: program.Logic, corner: Corner, grid: Grid,
     load = grid.centre[1]
     points = [constraints.Point(data, clock, load) for data, clock in itertools.product(slews, slews)]
     widths = [constraints.Point(grid.centre[0], clock, load) for clock in slews]
-    return [Job(cell, corner, grid, "constraints", logic, [], points, netlist),
-            Job(cell, corner, grid, "widths", logic, [], widths, netlist)]
+    return [Job(cell, corner, grid, "flop", logic, [], points, netlist, widths=widths)]
+
+
+def bench_point(grid: Grid) -> constraints.Point:
+    """Where our own bench checks a dual-edge flop: the centre of the constraint tables."""
+    slews = constraint_slews(grid)
+    return constraints.Point(slews[1], slews[1], grid.centre[1])
 
 
 def jobs_for(cell: str, logic: program.Logic, corner: Corner, grid: Grid, netlist: Path) -> list[Job]:
@@ -97,12 +101,12 @@ def run_jobs(jobs: list[Job], setup: Setup, runs: Path, workers: int, done, bina
         folder = folders.get()
         try:
             start = time.perf_counter()
-            if job.kind == "bench":
-                measured = constraints.bench(job.cell, job.netlist, job.corner, setup.options, job.logic,
-                                             job.points[0], job.grid, job.tables, folder, found)
-            elif job.kind in ("constraints", "widths"):
-                measured = constraints.run(job.cell, job.netlist, job.corner, setup.options, job.logic, job.kind,
-                                           job.points, job.grid, folder, found)
+            if job.kind == "flop":
+                dual = job.logic.clock_also is not None
+                measured = constraints.run_flop(
+                    job.cell, job.netlist, job.corner, setup.options, job.logic, job.points, job.widths, job.grid,
+                    folder, found, tables_of=lambda *part: constraint_tables(job, part)["constraints"],
+                    bench_point=bench_point(job.grid) if dual else None)
             else:
                 timing = session.Timing(job.grid.settle_ns, job.grid.hold_ns)
                 measured = session.run(job.cell, job.netlist, job.corner, setup.options, job.steps, job.points,
@@ -128,18 +132,18 @@ def run_jobs(jobs: list[Job], setup: Setup, runs: Path, workers: int, done, bina
 
 def _progress(job: Job, part: dict, seconds: float) -> list[str]:
     lead = f"{job.cell} {job.corner.name}"
-    if job.kind == "constraints":
-        return [f"{lead} {table['timing_type']} {table['pin']} to {table['related_pin']}: 3 x 3 points, "
-                f"{table['rise_constraint_ns'][1][1]:.4g} / {table['fall_constraint_ns'][1][1]:.4g} ns at the centre, "
-                f"{seconds:.1f} s" for table in part["constraints"]]
-    if job.kind == "bench":
-        cases = part["dual_edge_bench"]["cases"]
-        return [f"{lead} dual-edge bench: {sum(c['captures'] and c['disturbed'] for c in cases)} of {len(cases)} "
-                f"searches capture at their value and are disturbed 30% short of it, {seconds:.1f} s"]
-    if job.kind == "widths":
+    if job.kind == "flop":
+        lines = [f"{lead} {table['timing_type']} {table['pin']} to {table['related_pin']}: 3 x 3 points, "
+                 f"{table['rise_constraint_ns'][1][1]:.4g} / {table['fall_constraint_ns'][1][1]:.4g} ns at the centre"
+                 for table in part["constraints"]]
         width = part["min_pulse_width"]
-        return [f"{lead} least CK pulse, high / low: {width['high_ns'][1]:.4g} / {width['low_ns'][1]:.4g} ns at the "
-                f"centre slew, {seconds:.1f} s"]
+        lines.append(f"{lead} least CK pulse, high / low: {width['high_ns'][1]:.4g} / {width['low_ns'][1]:.4g} ns at "
+                     f"the centre slew")
+        if "dual_edge_bench" in part:
+            cases = part["dual_edge_bench"]["cases"]
+            lines.append(f"{lead} dual-edge bench: {sum(c['captures'] and c['disturbed'] for c in cases)} of "
+                         f"{len(cases)} searches capture at their value and are disturbed 30% short of it")
+        return lines + [f"{lead} flop: {seconds:.1f} s"]
     if job.kind == "pins":
         return [f"{lead} pins {', '.join(part['pins'])} and {len(part['leakage'])} leakage states: "
                 f"{len(job.grid.slews_ns)} slews, {seconds:.1f} s"]
@@ -298,7 +302,7 @@ def pin_tables(job: Job, measured: list) -> tuple[dict, list]:
 
 
 def constraint_tables(job: Job, measured) -> dict:
-    found, results, _ = measured
+    found, results = measured[:2]
     slews = constraint_slews(job.grid)
     size = len(slews)
     if len(results) != size * size:
@@ -321,11 +325,11 @@ def widest(values: dict[str, float]) -> tuple[str, float]:
 
 
 def width_tables(job: Job, measured) -> dict:
-    found, results, _ = measured
-    data_slews = {point.data_slew_ns for point in job.points}
+    found, results = measured[:2]
+    data_slews = {point.data_slew_ns for point in job.widths}
     if len(data_slews) != 1:
         raise CharError(f"{job.name}: the width searches ran at data slews {sorted(data_slews)}, not one")
-    entry = {"index_clock_slew_ns": [point.clock_slew_ns for point in job.points], "data_slew_ns": data_slews.pop()}
+    entry = {"index_clock_slew_ns": [point.clock_slew_ns for point in job.widths], "data_slew_ns": data_slews.pop()}
     for k, search in enumerate(found):
         stored = "1" if search.data == "rise" else "0"
         entry[f"{search.kind}_storing_{stored}_ns"] = [row[k].value_ns for row in results]
@@ -413,10 +417,11 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
     costs = []
 
     def done(job: Job, measured, seconds: float) -> None:
-        if job.kind in ("constraints", "widths"):
-            usage = measured[2]
-            costs.append({"session": job.name, "cell": job.cell, "corner": job.corner.name, "kind": job.kind,
-                          "points": len(job.points), "searches": len(measured[0]),
+        if job.kind == "flop":
+            usage = measured.usage
+            costs.append({"session": job.name, "cell": job.cell, "corner": job.corner.name,
+                          "points": len(job.points) + len(job.widths),
+                          "searches": len(measured.constraints[0]) + len(measured.widths[0]),
                           "transients": usage.transients, "cpu_s": round(usage.cpu_s, 1),
                           "wall_s": round(seconds, 1)})
         if job.kind == "arcs":
@@ -424,32 +429,23 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
         elif job.kind == "pins":
             pins, leakage = pin_tables(job, measured)
             part = {"pins": pins, "leakage": leakage}
-        elif job.kind == "constraints":
-            part = constraint_tables(job, measured)
-        elif job.kind == "bench":
-            point = job.points[0]
-            part = {"dual_edge_bench": {"data_slew_ns": point.data_slew_ns, "clock_slew_ns": point.clock_slew_ns,
-                                        "load_pf": point.load_pf, "short": constraints.SHORT, "cases": measured}}
+        elif job.kind == "flop":
+            part = {**constraint_tables(job, measured.constraints), **width_tables(job, measured.widths)}
+            if measured.bench is not None:
+                point = bench_point(job.grid)
+                part["dual_edge_bench"] = {"data_slew_ns": point.data_slew_ns, "clock_slew_ns": point.clock_slew_ns,
+                                           "load_pf": point.load_pf, "short": constraints.SHORT,
+                                           "cases": measured.bench}
         else:
-            part = width_tables(job, measured)
+            raise CharError(f"{job.name}: no tables for a job of kind {job.kind}")
         parts[job.name] = part
         for line in _progress(job, part, seconds):
             say(line)
-        if job.kind in ("constraints", "widths"):
-            say(f"{job.cell} {job.corner.name} {job.kind}: {costs[-1]['transients']} transients, "
+        if job.kind == "flop":
+            say(f"{job.cell} {job.corner.name}: {costs[-1]['transients']} transients, "
                 f"{costs[-1]['cpu_s']:.1f} s of ngspice CPU")
 
     run_jobs(jobs, setup, out / "runs", workers, done, binary, say)
-    # our own check of each dual-edge flop at the centre point, on the tables just measured
-    benches = []
-    for job in jobs:
-        if job.kind == "constraints" and job.logic.clock_also is not None:
-            slews = constraint_slews(job.grid)
-            point = constraints.Point(slews[1], slews[1], job.grid.centre[1])
-            benches.append(Job(job.cell, job.corner, job.grid, "bench", job.logic, [], [point], job.netlist,
-                               tables=parts[job.name]["constraints"]))
-    if benches:
-        run_jobs(benches, setup, out / "runs", workers, done, binary, say)
     written = []
     for cell in cells:
         for corner in chosen:
@@ -467,9 +463,7 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
                 if logics[cell].clock is None:
                     continue
             if constraint_part and logics[cell].clock is not None:
-                doc.update(parts[f"{cell}-{corner.name}-constraints"])
-                doc.update(parts[f"{cell}-{corner.name}-widths"])
-                doc.update(parts.get(f"{cell}-{corner.name}-bench", {}))
+                doc.update(parts[f"{cell}-{corner.name}-flop"])
                 doc["index_constraint_slew_ns"] = constraint_slews(grid)
                 doc["push_out"] = constraints.PUSH_OUT
                 doc["constraints_generator"] = f"Generated by gistcellsynth ({command}); do not edit."

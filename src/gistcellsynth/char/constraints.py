@@ -18,8 +18,9 @@ STEPS = 8
 # ratios of output delay to the reference that steer a search; outside them the delay hardly moves
 # with the value, or the output barely switches
 USEFUL = (1.02, 1.5)
-# ratios that put the limit within a few steps
-CLOSE = (1.05, 1.3)
+# runs whose 1 / (ratio - 1) lies within these shares of the limit's are near enough to extrapolate
+# from
+NEAR = (0.5, 2.0)
 # a search probes at most this many lattice values at one point
 MAX_PROBES = 40
 # a segment's unit of time is twice the two ramps and the grid's settle time, and a bracket
@@ -29,7 +30,7 @@ BRACKET_SHARE = 0.25
 # a pulse must reach this share of the swing
 PULSE_SWING = 0.9
 # no average is read here, so a quiet stretch may take long steps
-QUIET_STEPS = 10
+QUIET_STEPS = 3
 
 
 @dataclass(frozen=True)
@@ -116,7 +117,8 @@ def bracket(point: Point, grid: Grid, kind: str) -> tuple[float, float]:
 def _capture(search: Search, logic: program.Logic) -> tuple[float, float]:
     """The capturing edge of a search, as (periods from the segment start, share of the width)."""
     if search.kind in ("setup", "hold"):
-        return (3.0 if search.edge == "rise" else 2.0), 0.0
+        # a dual-edge flop stores at the edge before, so its prep needs one edge only
+        return (3.0 if search.edge == "rise" and not logic.clock_also else 2.0), 0.0
     if search.kind == "high" or logic.clock_also:
         return 3.0, 0.0
     # a low pulse on a rising-edge flop stores at its end
@@ -125,11 +127,11 @@ def _capture(search: Search, logic: program.Logic) -> tuple[float, float]:
 
 # the circuit: one segment, its sources' waveforms set before each run
 
-def netlist_lines(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, kind: str) -> list[str]:
+def netlist_lines(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic) -> list[str]:
     """The flop between its sources, whose waveforms each run sets with alter."""
     cell_ports = session.ports(netlist, cell)
     lines = [
-        f"* {kind} of {cell}, corner {corner.name}",
+        f"* constraints and pulse widths of {cell}, corner {corner.name}",
         ".option scale=1e-6",
         f".option {options}",
         f'.lib "{kit.library()}" {corner.process}',
@@ -158,13 +160,16 @@ def waveforms(group: list[Search], values: list[float], logic: program.Logic, po
               kind: str, vdd: float) -> dict[str, list[tuple[float, float]]]:
     """Each source's PWL for one run of a segment, in seconds and volts.
 
-    CK makes four edges a period apart. A width's pulse at 3P runs through its 50% points and is
-    cut to a triangle when it is shorter than its edges."""
+    CK makes four edges a period apart, from low, or for a dual-edge flop's rising-edge search from
+    high. A width's pulse at 3P runs through its 50% points and is cut to a triangle when it is
+    shorter than its edges."""
     period = unit(point, grid, kind)
     rck, rd = point.clock_ramp * 1e-9, point.data_ramp * 1e-9
     found = {}
     first = group[0]
-    if kind == "constraints":
+    if kind == "constraints" and logic.clock_also and first.edge == "rise":
+        found[logic.clock] = _ramp([(period, 0), (2 * period, vdd), (3 * period, 0)], vdd, rck)
+    elif kind == "constraints":
         found[logic.clock] = _ramp([(period, vdd), (2 * period, 0), (3 * period, vdd), (4 * period, 0)], 0, rck)
     else:
         width = values[0]
@@ -329,15 +334,17 @@ class BracketError(CharError):
 class Hunt:
     """One search at one point: the least passing lattice value, from a bracket around a guess.
 
-    Both ends of the bracket are run and must hold. An end that does not is moved out by twice the
-    bracket's width, and each such move is counted in widened; an end of the full lattice that does
-    not hold is refused. Inside the bracket the next value comes from the delays already seen, since
-    1 / (ratio - 1) is close to linear in the value near the push-out limit, or by halving where
-    that did not halve the bracket over two runs."""
+    The first run is the bracket's passing end, or two steps above the guess where the point
+    before gave a slope. Where a run shows the output delay near the 1.1 limit, the next goes where
+    1 / (ratio - 1) meets the limit, on a line through two runs or through one with that slope;
+    otherwise it is the bracket's other end. Each run past the bracket is counted in widened, and an
+    end of the full lattice that does not hold is refused. Inside a bracket the next value comes
+    from the delays the same way, or by halving where three runs did not halve the bracket."""
 
     lattice: Lattice
     guess: float | None = None      # a lattice index, or None for the full lattice
     spread: float = 0.0             # lattice steps either side of the guess
+    slope: float | None = None      # d(1 / (ratio - 1)) / dk at the limit, from the point before
     failing: int | None = None
     passing: int | None = None
     widened: int = 0
@@ -348,83 +355,106 @@ class Hunt:
         size = self.lattice.size
         if self.guess is None:
             self._low, self._high = 0, size
+            self._first = size
         else:
             spread = max(1.0, self.spread)
             self._high = min(size, max(1, math.ceil(self.guess + spread)))
             self._low = max(0, min(self._high - 1, math.floor(self.guess - spread)))
-        self._pending = [self._high, self._low]
+            aim = math.ceil(self.guess + SPREAD_FLOOR) if self.slope is not None else self._high
+            self._first = min(self._high, max(1, aim))
+        self._reach = self._high - self._low
         self._widths = []
 
     @property
+    def opening(self) -> bool:
+        return self.failing is None or self.passing is None
+
+    @property
     def done(self) -> bool:
-        return not self._pending and self.passing - self.failing <= 1
+        return not self.opening and self.passing - self.failing <= 1
 
     def next(self) -> int:
         if self.probes >= MAX_PROBES:
             raise CharError(f"no result within {MAX_PROBES} runs")
-        if self._pending:
-            return self._pending[0]
+        size = self.lattice.size
+        if self.failing is None and self.passing is None:
+            return self._first
+        estimate = self._estimate()
+        if self.failing is None:
+            if self.passing <= 0:
+                raise BracketError("passes at the failing end of its bracket")
+            if estimate is not None and estimate < self.passing:
+                return max(0, min(self.passing - 1, math.ceil(estimate - 1e-9) - 1))
+            if self.passing > self._low:
+                return self._low
+            self._reach *= 2
+            return max(0, self.passing - self._reach)
+        if self.passing is None:
+            if self.failing >= size:
+                raise BracketError("fails at the passing end of its bracket")
+            if estimate is not None and estimate > self.failing:
+                return min(size, max(self.failing + 1, math.ceil(estimate - 1e-9)))
+            if self.failing < self._high:
+                return self._high
+            self._reach *= 2
+            return min(size, self.failing + self._reach)
         low, high = self.failing, self.passing
+        if low >= high:
+            raise BracketError(f"passes at step {high} and fails at step {low} above it")
         self._widths.append(high - low)
         middle = (low + high) // 2
-        # halve where the last three steps together did not
         if len(self._widths) >= 4 and 2 * self._widths[-1] > self._widths[-4]:
             return middle
-        guess = self._interpolate()
-        if guess is None or not low < guess < high:
+        if estimate is None or not low < estimate < high:
             return middle
-        return min(high - 1, max(low + 1, math.ceil(guess - 1e-9)))
+        return min(high - 1, max(low + 1, math.ceil(estimate - 1e-9)))
 
     def record(self, k: int, probe: Probe) -> None:
         self.probes += 1
         if probe.ratio is not None and USEFUL[0] < probe.ratio < USEFUL[1]:
             self.seen[k] = probe.ratio
+        if not self._low <= k <= self._high:
+            self.widened += 1
         if probe.passed:
             self.passing = k if self.passing is None else min(self.passing, k)
         else:
             self.failing = k if self.failing is None else max(self.failing, k)
-        if self._pending and self._pending[0] == k:
-            self._pending.pop(0)
-            if not self._pending:
-                self._check_ends()
 
-    def _check_ends(self) -> None:
-        size = self.lattice.size
-        width = self._high - self._low
-        if self.passing is None:
-            if self._high >= size:
-                raise BracketError("fails at the passing end of its bracket")
-            self._low, self._high = self._high, min(size, self._high + self._move(self._high, width))
-            self._pending = [self._high]
-            self.widened += 1
-        elif self.failing is None:
-            if self._low <= 0:
-                raise BracketError("passes at the failing end of its bracket")
-            self._low, self._high = max(0, self._low - self._move(self._low, width)), self._low
-            self._pending = [self._low]
-            self.widened += 1
-        elif self.failing >= self.passing:
-            raise BracketError(f"passes at step {self.passing} and fails at step {self.failing} above it")
+    def _points(self) -> list[tuple[int, float]]:
+        return [(k, 1 / (ratio - 1)) for k, ratio in self.seen.items()]
 
-    def _move(self, end: int, width: int) -> int:
-        """How far an end that did not hold moves out: a few steps where its output delay shows the
-        limit close by, else twice the bracket's width."""
-        ratio = self.seen.get(end)
-        if ratio is not None and CLOSE[0] < ratio < CLOSE[1]:
-            return 2 * SPREAD_FLOOR
-        return max(1, 2 * width)
-
-    def _interpolate(self) -> float | None:
-        """Where 1 / (ratio - 1) meets the push-out limit, on the line through the two runs nearest it."""
+    def _estimate(self) -> float | None:
+        """Where 1 / (ratio - 1) meets the push-out limit: on the line through two runs either side
+        of it, or through two runs near it, or through one run near it with the slope of the point
+        before. Far from the limit the line bends too much to say."""
         target = 1 / (PUSH_OUT - 1)
-        points = sorted(((k, 1 / (ratio - 1)) for k, ratio in self.seen.items()),
-                        key=lambda point: abs(point[1] - target))[:2]
+        points = sorted(self._points(), key=lambda point: abs(point[1] - target))
+        near = [point for point in points if NEAR[0] * target <= point[1] <= NEAR[1] * target]
+        below = [point for point in points if point[1] < target]
+        above = [point for point in points if point[1] >= target]
+        pair = None
+        if below and above:
+            pair = (max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1]))
+        elif len(near) >= 2:
+            pair = near[0], near[1]
+        if pair is not None:
+            (k1, y1), (k2, y2) = pair
+            if k1 != k2 and y2 != y1 and (y2 - y1) / (k2 - k1) > 0:
+                return k1 + (target - y1) * (k2 - k1) / (y2 - y1)
+        if near and self.slope:
+            k1, y1 = near[0]
+            return k1 + (target - y1) / self.slope
+        return None
+
+    def measured_slope(self) -> float | None:
+        """d(1 / (ratio - 1)) / dk through the two runs nearest the limit, for the point after."""
+        target = 1 / (PUSH_OUT - 1)
+        points = sorted(self._points(), key=lambda point: abs(point[1] - target))[:2]
         if len(points) < 2:
-            return None
+            return self.slope
         (k1, y1), (k2, y2) = points
-        if y2 == y1:
-            return None
-        return k1 + (target - y1) * (k2 - k1) / (y2 - y1)
+        slope = (y2 - y1) / (k2 - k1)
+        return slope if slope > 0 else self.slope
 
 
 # where the next point's search starts: a fit of the results so far over the two ramps
@@ -439,11 +469,14 @@ def predict(history: list[tuple[Point, float]], point: Point, lattice: Lattice, 
     """A lattice index to start from and the steps either side of it.
 
     The first point starts from a bracket of the reference delay and the two ramps around zero (a
-    width: around the reference delay); the others from a fit of the results so far over the ramps."""
+    width: a quarter of the reference delay and half the clock ramp around half the reference
+    delay); the others from a fit of the results so far over the ramps."""
     step = lattice.step * 1e9
     if not history:
-        guess = 0.0 if kind == "constraints" else reference_ns
-        spread = reference_ns + (point.clock_ramp + point.data_ramp) / 2
+        if kind == "constraints":
+            guess, spread = 0.0, reference_ns + (point.clock_ramp + point.data_ramp) / 2
+        else:
+            guess, spread = reference_ns / 2, reference_ns / 4 + point.clock_ramp / 2
         return lattice.index(guess * 1e-9), spread / step
     columns, names = [[1.0] * len(history)], []
     unknown = 0.0
@@ -463,6 +496,12 @@ def predict(history: list[tuple[Point, float]], point: Point, lattice: Lattice, 
     nearest = min(history, key=lambda item: abs(item[0].data_ramp - point.data_ramp)
                   + abs(item[0].clock_ramp - point.clock_ramp))
     spread = SPREAD_FLOOR * step + unknown + FIT_DOUBT * abs(guess - nearest[1])
+    if kind == "widths":
+        # no pulse narrower than this reaches the swing, so a width the flop itself would take
+        # below it is that bound
+        swing = 2 * (PULSE_SWING - 0.5) * point.clock_ramp
+        if guess < swing:
+            guess, spread = swing, SPREAD_FLOOR * step
     return lattice.index(guess * 1e-9), spread / step
 
 
@@ -494,6 +533,17 @@ class Usage:
     cpu_s: float
 
 
+def _moves(group: list[Search], logic: program.Logic) -> tuple:
+    """The clock edge that each search captures at and its output's move there: searches that
+    agree share one reference run."""
+    moves = []
+    for search in group:
+        share = _capture(search, logic)[1]
+        clock_edge = search.edge if share == 0 else ("rise" if search.edge == "fall" else "fall")
+        moves.append((clock_edge, search.output, search.sense))
+    return tuple(moves)
+
+
 def _groups(found: list[Search]) -> dict[int, list[int]]:
     groups: dict[int, list[int]] = {}
     for k, search in enumerate(found):
@@ -505,47 +555,89 @@ def _where(label: str, point: Point) -> str:
     return f"{label} at data slew {point.data_slew_ns:g} ns, clock slew {point.clock_slew_ns:g} ns"
 
 
-def run(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, kind: str,
-        points: list[Point], grid: Grid, folder: Path, binary: str) -> tuple[list[Search], list[list[Result]], Usage]:
+def _search(live: Live, label: str, corner: Corner, logic: program.Logic, kind: str, points: list[Point],
+            grid: Grid) -> tuple[list[Search], list[list[Result]]]:
     """Each search at each point. Points go by clock slew, then data slew, so each starts from a fit
-    of the ones before; a segment's reference delay is run once for each clock slew."""
+    of the ones before; a reference delay is run once for each clock slew."""
     found = searches(logic, kind)
-    label = f"{cell} {corner.name} {kind}"
-    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic, kind) + [".end", ""])
+    label = f"{label} {kind}"
     results: list[list[Result | None]] = [[None] * len(found) for _ in points]
     history: dict[int, list] = {k: [] for k in range(len(found))}
     references: dict = {}
     order = sorted(range(len(points)), key=lambda p: (points[p].clock_slew_ns, points[p].data_slew_ns))
+    for p in order:
+        point = points[p]
+        where = _where(label, point)
+        lattice = Lattice(*bracket(point, grid, kind))
+        live.send(_loads(logic, point))
+        for members in _groups(found).values():
+            group = [found[k] for k in members]
+            key = (_moves(group, logic), point.clock_slew_ns)
+            if key not in references:
+                references[key] = _reference(live, group, logic, point, grid, kind, corner.vdd)
+            hunts = []
+            for k, reference in zip(members, references[key]):
+                guess, spread = predict([done[:2] for done in history[k]], point, lattice, reference * 1e9, kind)
+                slopes = [done[2] for done in history[k] if done[2] is not None]
+                slope = slopes[-1] * lattice.step * 1e9 if slopes else None
+                hunts.append(Hunt(lattice, guess, spread, slope))
+            # the data pins of one segment move together, since a neighbouring bit's move slows
+            # the shared clock pair: the first search still open picks the value of each run
+            while not all(hunt.done for hunt in hunts):
+                lead, search = next((hunt, search) for hunt, search in zip(hunts, group) if not hunt.done)
+                try:
+                    k = lead.next()
+                except BracketError as error:
+                    raise CharError(f"{where}: {search.name} {error}; the bracket does not hold") from None
+                probes = _probe(live, group, [lattice.value(k)] * len(group), references[key], logic, point,
+                                grid, kind, corner.vdd)
+                for hunt, probe in zip(hunts, probes):
+                    if not hunt.done:
+                        hunt.record(k, probe)
+            for k, hunt, reference in zip(members, hunts, references[key]):
+                result = Result(lattice.value(hunt.passing) * 1e9, lattice.value(hunt.failing) * 1e9,
+                                reference * 1e9, hunt.probes, hunt.widened)
+                results[p][k] = result
+                slope = hunt.measured_slope()
+                history[k].append((point, result.value_ns, None if slope is None else slope / (lattice.step * 1e9)))
+    return found, results
+
+
+def run(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, kind: str,
+        points: list[Point], grid: Grid, folder: Path, binary: str) -> tuple[list[Search], list[list[Result]], Usage]:
+    """One kind of search (constraints or widths) in a session of its own."""
+    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic) + [".end", ""])
+    label = f"{cell} {corner.name}"
     with Live(binary, folder, f"{cell}-{corner.name}-{kind}", text, label) as live:
-        for p in order:
-            point = points[p]
-            where = _where(label, point)
-            lattice = Lattice(*bracket(point, grid, kind))
-            live.send(_loads(logic, point))
-            for segment, members in _groups(found).items():
-                group = [found[k] for k in members]
-                key = (segment, point.clock_slew_ns)
-                if key not in references:
-                    references[key] = _reference(live, group, logic, point, grid, kind, corner.vdd)
-                hunts = [Hunt(lattice, *predict(history[k], point, lattice, reference * 1e9, kind))
-                         for k, reference in zip(members, references[key])]
-                while not all(hunt.done for hunt in hunts):
-                    chosen = [hunt.passing if hunt.done else hunt.next() for hunt in hunts]
-                    probes = _probe(live, group, [lattice.value(k) for k in chosen], references[key], logic, point,
-                                    grid, kind, corner.vdd)
-                    for hunt, search, k, probe in zip(hunts, group, chosen, probes):
-                        if hunt.done:
-                            continue
-                        try:
-                            hunt.record(k, probe)
-                        except BracketError as error:
-                            raise CharError(f"{where}: {search.name} {error}; the bracket does not hold") from None
-                for k, hunt, reference in zip(members, hunts, references[key]):
-                    result = Result(lattice.value(hunt.passing) * 1e9, lattice.value(hunt.failing) * 1e9,
-                                    reference * 1e9, hunt.probes, hunt.widened)
-                    results[p][k] = result
-                    history[k].append((point, result.value_ns))
+        found, results = _search(live, label, corner, logic, kind, points, grid)
     return found, results, Usage(live.runs, live.cpu_s)
+
+
+@dataclass
+class Flop:
+    """Everything one session measured of a flop at a corner."""
+
+    constraints: tuple
+    widths: tuple
+    bench: list | None
+    usage: Usage
+
+
+def run_flop(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, points: list[Point],
+             width_points: list[Point], grid: Grid, folder: Path, binary: str, tables_of=None,
+             bench_point: Point | None = None) -> Flop:
+    """Setup and hold, then the pulse widths, then for a dual-edge flop our own bench at
+    bench_point on the tables that tables_of makes of the results, in one session, so the models
+    load once."""
+    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic) + [".end", ""])
+    label = f"{cell} {corner.name}"
+    bench_cases = None
+    with Live(binary, folder, f"{cell}-{corner.name}-flop", text, label) as live:
+        constraint_part = _search(live, label, corner, logic, "constraints", points, grid)
+        width_part = _search(live, label, corner, logic, "widths", width_points, grid)
+        if bench_point is not None:
+            bench_cases = _bench(live, label, corner, logic, bench_point, grid, tables_of(*constraint_part))
+    return Flop(constraint_part, width_part, bench_cases, Usage(live.runs, live.cpu_s))
 
 
 # our own check of a dual-edge flop, whose constraints signoff does not simulate
@@ -568,27 +660,33 @@ def bench_values(found: list[Search], tables: list[dict]) -> list[tuple[float, f
     return values
 
 
-def bench(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, point: Point, grid: Grid,
-          tables: list[dict], folder: Path, binary: str) -> list[dict]:
-    """Every search at its measured value must store the right value in time, and 30% short of it
-    must not."""
+def _bench(live: Live, label: str, corner: Corner, logic: program.Logic, point: Point, grid: Grid,
+           tables: list[dict]) -> list[dict]:
     found = searches(logic, "constraints")
     values = bench_values(found, tables)
-    label = f"{cell} {corner.name} dual-edge bench"
-    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic, "constraints") + [".end", ""])
+    label = f"{label} dual-edge bench"
     cases = []
-    with Live(binary, folder, f"{cell}-{corner.name}-bench", text, label) as live:
-        live.send(_loads(logic, point))
-        for members in _groups(found).values():
-            group = [found[k] for k in members]
-            references = _reference(live, group, logic, point, grid, "constraints", corner.vdd)
-            verdicts = [_probe(live, group, [values[k][pick] * 1e-9 for k in members], references, logic, point, grid,
-                               "constraints", corner.vdd) for pick in (0, 1)]
-            for k, at, short in zip(members, *verdicts):
-                cases.append({"search": found[k].name, "value_ns": values[k][0], "short_ns": values[k][1],
-                              "captures": at.passed, "disturbed": not short.passed})
+    live.send(_loads(logic, point))
+    for members in _groups(found).values():
+        group = [found[k] for k in members]
+        references = _reference(live, group, logic, point, grid, "constraints", corner.vdd)
+        verdicts = [_probe(live, group, [values[k][pick] * 1e-9 for k in members], references, logic, point, grid,
+                           "constraints", corner.vdd) for pick in (0, 1)]
+        for k, at, short in zip(members, *verdicts):
+            cases.append({"search": found[k].name, "value_ns": values[k][0], "short_ns": values[k][1],
+                          "captures": at.passed, "disturbed": not short.passed})
     wrong = [c["search"] for c in cases if not (c["captures"] and c["disturbed"])]
     if wrong:
         raise CharError(f"{label}: {', '.join(wrong)} did not capture at the measured value or was not "
                         f"disturbed 30% short of it")
     return cases
+
+
+def bench(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, point: Point, grid: Grid,
+          tables: list[dict], folder: Path, binary: str) -> list[dict]:
+    """Every search at its measured value must store the right value in time, and 30% short of it
+    must not."""
+    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic) + [".end", ""])
+    label = f"{cell} {corner.name}"
+    with Live(binary, folder, f"{cell}-{corner.name}-bench", text, label) as live:
+        return _bench(live, label, corner, logic, point, grid, tables)

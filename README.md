@@ -60,29 +60,40 @@ ngspice's own message. `make char-report` runs the hd cells and a gmin study thr
 benches and writes `reports/characterisation.md`; it is not part of CI.
 
 `gcs char FLOP... --part constraints` (`make constraints`) adds each flop's setup and hold and
-its least high and low CK pulse widths to the same files. Each search (data pin, clock edge, setup
-or hold, data rising or falling) runs on a lattice of 256 steps across a fixed bracket per point,
-reaching half the two ramps and a quarter of the settle time either side of the edge. One ngspice
-session per flop, corner and kind takes its commands over a pipe, and every run is one segment
-(the flop stores the old value, then the capture edge) whose sources are set with `alter`. A run
-with the data settled gives the reference CK-to-Q delay of each search, once per clock slew. A
-search passes when the flop stores the right value no later than 1.1 times the reference delay and
-keeps it to the end of its segment; a pulse must also reach 90% of the supply. The result is the
-least passing step, with the step below it run and failing.
+its least high and low CK pulse widths to the same files. One ngspice session per flop and corner
+takes its commands over a pipe and runs the setup and hold searches, then the widths, then for
+gcs_dedff_1 our own bench, so the models load once. Every run is one segment: the flop stores the
+old value, and the capturing edge follows a period later, with the sources set by `alter` and the
+run stopped before the next edge. A search (data pin, clock edge, setup or hold, data rising or
+falling) passes when the flop stores the right value no later than 1.1 times the reference CK-to-Q
+delay and keeps it to the end of its segment; a pulse must also reach 90% of the supply. The
+reference comes from a run with the data settled, once per clock slew for the searches that
+capture at the same edge with the same output move.
 
-The points go by clock slew, then data slew. The first point's bracket spans the reference delay
-and half the two ramps around zero (a width: around the reference delay); each later point starts
-from a least-squares fit of the results so far over the data and clock ramps. Both ends of a
-bracket are run and must hold. An end that does not is moved out, and each move is counted in the
-table's `widened` entry; an end of the full bracket that does not hold stops the step. Inside the
-bracket the next step comes from the output delays already seen, since 1 / (ratio - 1) is close
-to linear in the value near the 1.1 limit, or by halving where three runs did not halve the
-bracket. The tables are 3 x 3 over data and clock slew (the first, centre and last slew of the
-grid), and the widths are tables over the clock slew. `build/char/run-constraints.json` records each
-session's transients and ngspice CPU seconds. signoff does not simulate the constraints
-of a flop with `clocked_on_also`, so for gcs_dedff_1 our own bench runs every search at the centre
-point at its measured value, where the flop must capture, and 30% short of it (at least one
-step short), where it must not; a case that does either wrong fails the step.
+Each search runs on a lattice of 256 steps across a fixed bracket per point, which reaches half the
+two ramps and a quarter of the settle time either side of the edge, and its result is the least
+passing step with the step below it run and failing. The points go by clock slew, then data
+slew. The first point starts from a bracket of the reference delay and half the two ramps around
+zero (a width from a quarter of the reference delay and half the clock ramp around half of it),
+and each later point from a least-squares fit of the results so far over the data and clock ramps.
+The first run is the bracket's passing end. Where a run shows the output delay near the limit, the
+next goes where 1 / (ratio - 1), which is close to linear in the value there, meets the limit,
+either through two runs or through one with the slope of the point before; otherwise the bracket's
+failing end is run, and halving takes over where three runs did not halve the bracket. A run past
+the bracket moves it out and is counted in the table's `widened` entry, and an end of the full
+bracket that does not hold stops the step. A width's bracket starts no lower than the least pulse
+that reaches 90% of the supply (0.8 times the full CK ramp). A dual-edge flop's search at the
+rising edge starts with CK high, since the falling edge before it stores the old value.
+
+The two data pins of gcs_dff2_1 move together, one value a run, because a neighbouring bit's move
+slows the shared clock pair: at ss 0.5 V with a 30 ns data slew and a 3500 ns clock slew, each bit
+moved alone still met setup at the lowest value tried, four (D0) and five (D1) steps below where
+both moved together. The tables are 3 x 3 over data and clock slew (the first, centre and last
+slew of the grid), and the widths are tables over the clock slew. `build/char/run-constraints.json`
+records each session's transients and ngspice CPU seconds. signoff does not simulate the
+constraints of a flop with `clocked_on_also`, so for gcs_dedff_1 our own bench runs every search at
+the centre point at its measured value, where the flop must capture, and 30% short of it (at least
+one step short), where it must not; a case that does either wrong fails the step.
 
 `gcs liberty CELL...` (`make liberty`) writes build/liberty/gcs__CORNER.lib from build/char and
 `cells/library.toml` alone, with the kit hd library's units and thresholds, and `make
@@ -148,7 +159,7 @@ which are listed with their reasons in `signoff/pending`.
 |---|---|
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
 | `cells/` | the cell schematics, written from each cell's function, `library.toml` with each cell's function and pins, and the index grids of characterisation |
-| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (characterisation tables, `gcs char`, and the FO4 delay bench, `gcs delay`), `kit`, `report`, `cli` |
+| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (characterisation tables and constraint searches, `gcs char`, an ngspice session over a pipe, `live`, and the FO4 delay bench, `gcs delay`), `kit`, `report`, `cli` |
 | `lef/`, `verilog/` | committed LEF views and behavioural Verilog models, made by `make views` (`gcs verilog` writes the models from `cells/library.toml` and their specify blocks from the tt 0.5 V Liberty) |
 | `liberty/` | committed Liberty at the three corners, made by `make liberty-views` (`gcs liberty` from build/char) |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
