@@ -118,6 +118,16 @@ def test_a_pass_below_a_fail_is_refused():
         hunt.next()
 
 
+@pytest.mark.parametrize("passed, y, then", [(True, 19.99, 97), (True, 20.01, 90), (False, 5.01, 105),
+                                            (False, 4.99, 110)])
+def test_one_run_steers_only_near_the_limit(passed, y, then):
+    # 1 / (ratio - 1) within half and twice the limit's 10, with a slope of 2 a step
+    hunt = constraints.Hunt(LATTICE, 100.0, 10, slope=2.0)
+    assert hunt.next() == 102
+    hunt.record(102, constraints.Probe(passed, 1 + 1 / y))
+    assert hunt.next() == then
+
+
 def test_a_search_stops_at_its_count_of_runs():
     hunt = constraints.Hunt(LATTICE)
     hunt.probes = constraints.MAX_PROBES - 1

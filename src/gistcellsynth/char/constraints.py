@@ -309,7 +309,7 @@ def _probe(live: Live, group: list[Search], values: list[float], references: lis
 
 @dataclass
 class Lattice:
-    """Today's bracket of a point and its 2**STEPS steps: k = 0 must fail and k = size pass."""
+    """A point's full bracket and its 2**STEPS steps: k = 0 must fail and k = size pass."""
 
     low: float
     high: float
