@@ -268,8 +268,9 @@ The review of the characterisation steps
        two-core run took 1987 s in all); with both stored values per width it took 331 s and
        38.8 CPU-minutes on 8 cores (at fc26101) and 980 s and 31.5 CPU-minutes under
        ``taskset -c 0,1`` (at 041f70e, whose two-core run took 1933 s in all), against 15: a bracket two steps either side of the
-       neighbouring point did not hold, so every point is bisected from its full bracket
-       (``plan:budget:constraints`` is pending). D0 and D1 of gcs_dff2_1 share their runs.
+       neighbouring point did not hold, so every point was bisected from its full bracket. The
+       search that replaced it, and its step times, are in row B13. D0 and D1 of gcs_dff2_1
+       share their runs.
    * - U2
      - medium
      - signoff's simulator options lived only in decks that every run empties, and the
@@ -500,15 +501,19 @@ Found while building
        the searches with the same capturing edge and output move. D0 and D1 of gcs_dff2_1 move
        together, as the halving search mostly had them: moved alone, each met setup at ss 0.5 V
        four and five steps earlier.
-     - ``gcs char gcs_dff_1 gcs_dedff_1 gcs_dff2_1 --part constraints`` under ``taskset -c 0,1``
-       on the work tree of this change: 1225 s of ngspice CPU and 643 s wall (gcs_dff_1 71 to
-       85 s a corner, gcs_dedff_1 128 to 161 s, gcs_dff2_1 177 to 207 s), against 1453 s for
-       the first version of this change in the two-core clean-clone run at 0901dc7. Of the 648
-       entries of the nine flop files, 640 are unchanged against the tables of 5c4c22e and 8
-       moved by one step. ``tests/test_constraints.py`` compares every entry of the three flops
-       at three corners with those tables (``tests/cases/constraints``), runs the lattice search
-       on made-up flops (widening, refusals at the lattice ends, a pass below a fail, the run
-       count, the slope of the point before), and ``tests/test_constraint_fields.py`` holds every
-       constraint, width and bench field of build/char to its condition, the reference delays
-       within 5% of the tables' own CK to output delays. 15 CPU-minutes is not met
+     - The ``constraints`` step of ``.ci/run`` on a clean clone at e59424d: under ``taskset -c 0,1``
+       with nothing else running, 571 s wall and 18.4 CPU-minutes (1094 s of ngspice CPU;
+       gcs_dff_1 67 to 73 s a corner, gcs_dedff_1 114 to 147 s, gcs_dff2_1 160 to 173 s), against
+       31.5 before; at fc3d5d2, whose searches are the same, on cores 2 to 7 beside a two-core run,
+       177 s wall and 14.9 CPU-minutes. The transient counts are the same in every run (3141).
+       CPU time per transient depends on what else the machine runs: the same sessions took
+       1225 s of ngspice CPU under ``taskset -c 0,1`` while other simulations ran on the other
+       cores. Of the 648 entries of the nine flop files, 640 are unchanged against the tables of
+       5c4c22e and 8 moved by one step. ``tests/test_constraints.py`` compares every entry of the
+       three flops at three corners with those tables (``tests/cases/constraints``), runs the
+       lattice search on made-up flops (widening, refusals at the lattice ends, a pass below a
+       fail, the run count, the slope of the point before, one run steering only near the limit),
+       and ``tests/test_constraint_fields.py`` holds every constraint, width and bench field and
+       the run records of build/char to their conditions, the reference delays within 5% of the
+       tables' own CK to output delays. 15 CPU-minutes on two cores is not met
        (``plan:budget:constraints``).
