@@ -504,8 +504,10 @@ Found while building
      - The ``constraints`` step of ``.ci/run`` on a clean clone at e59424d: under ``taskset -c 0,1``
        with nothing else running, 571 s wall and 18.4 CPU-minutes (1094 s of ngspice CPU;
        gcs_dff_1 67 to 73 s a corner, gcs_dedff_1 114 to 147 s, gcs_dff2_1 160 to 173 s), against
-       31.5 before; at fc3d5d2, whose searches are the same, on cores 2 to 7 beside a two-core run,
-       177 s wall and 14.9 CPU-minutes. The transient counts are the same in every run (3141).
+       31.5 before; at aad75de on all 8 cores with nothing else running, 206 s wall and 19.4
+       CPU-minutes (1153 s of ngspice CPU), against 38.8 at fc26101; at fc3d5d2, whose searches
+       are the same, on cores 2 to 7 beside a two-core run, 177 s wall and 14.9 CPU-minutes. The
+       transient counts are the same in every run (3141).
        CPU time per transient depends on what else the machine runs: the same sessions took
        1225 s of ngspice CPU under ``taskset -c 0,1`` while other simulations ran on the other
        cores. Of the 648 entries of the nine flop files, 640 are unchanged against the tables of
