@@ -143,7 +143,7 @@ def _progress(job: Job, part: dict, seconds: float) -> list[str]:
             cases = part["dual_edge_bench"]["cases"]
             lines.append(f"{lead} dual-edge bench: {sum(c['captures'] and c['disturbed'] for c in cases)} of "
                          f"{len(cases)} searches capture at their value and are disturbed 30% short of it")
-        return lines + [f"{lead} flop: {seconds:.1f} s"]
+        return lines
     if job.kind == "pins":
         return [f"{lead} pins {', '.join(part['pins'])} and {len(part['leakage'])} leakage states: "
                 f"{len(job.grid.slews_ns)} slews, {seconds:.1f} s"]
@@ -302,7 +302,7 @@ def pin_tables(job: Job, measured: list) -> tuple[dict, list]:
 
 
 def constraint_tables(job: Job, measured) -> dict:
-    found, results = measured[:2]
+    found, results = measured
     slews = constraint_slews(job.grid)
     size = len(slews)
     if len(results) != size * size:
@@ -325,7 +325,7 @@ def widest(values: dict[str, float]) -> tuple[str, float]:
 
 
 def width_tables(job: Job, measured) -> dict:
-    found, results = measured[:2]
+    found, results = measured
     data_slews = {point.data_slew_ns for point in job.widths}
     if len(data_slews) != 1:
         raise CharError(f"{job.name}: the width searches ran at data slews {sorted(data_slews)}, not one")
@@ -417,13 +417,6 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
     costs = []
 
     def done(job: Job, measured, seconds: float) -> None:
-        if job.kind == "flop":
-            usage = measured.usage
-            costs.append({"session": job.name, "cell": job.cell, "corner": job.corner.name,
-                          "points": len(job.points) + len(job.widths),
-                          "searches": len(measured.constraints[0]) + len(measured.widths[0]),
-                          "transients": usage.transients, "cpu_s": round(usage.cpu_s, 1),
-                          "wall_s": round(seconds, 1)})
         if job.kind == "arcs":
             part = {"arcs": arc_tables(job, measured)}
         elif job.kind == "pins":
@@ -436,14 +429,18 @@ def characterise(cells: list[str], entries: dict, setup: Setup, corners: list[st
                 part["dual_edge_bench"] = {"data_slew_ns": point.data_slew_ns, "clock_slew_ns": point.clock_slew_ns,
                                            "load_pf": point.load_pf, "short": constraints.SHORT,
                                            "cases": measured.bench}
+            costs.append({"session": job.name, "cell": job.cell, "corner": job.corner.name,
+                          "points": len(job.points) + len(job.widths),
+                          "searches": len(measured.constraints[0]) + len(measured.widths[0]),
+                          "transients": measured.usage.transients, "cpu_s": round(measured.usage.cpu_s, 1),
+                          "wall_s": round(seconds, 1)})
+            say(f"{job.cell} {job.corner.name}: {measured.usage.transients} transients, "
+                f"{measured.usage.cpu_s:.1f} s of ngspice CPU, {seconds:.1f} s")
         else:
             raise CharError(f"{job.name}: no tables for a job of kind {job.kind}")
         parts[job.name] = part
         for line in _progress(job, part, seconds):
             say(line)
-        if job.kind == "flop":
-            say(f"{job.cell} {job.corner.name}: {costs[-1]['transients']} transients, "
-                f"{costs[-1]['cpu_s']:.1f} s of ngspice CPU")
 
     run_jobs(jobs, setup, out / "runs", workers, done, binary, say)
     written = []

@@ -7,6 +7,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from .. import kit
 from . import program, session
 from .config import CharError, Corner, Grid
@@ -506,7 +508,6 @@ def predict(history: list[tuple[Point, float]], point: Point, lattice: Lattice, 
 
 
 def _least_squares(rows: list[tuple], values: list[float]) -> list[float]:
-    import numpy
     solution, *_ = numpy.linalg.lstsq(numpy.array(rows, dtype=float), numpy.array(values, dtype=float), rcond=None)
     return [float(value) for value in solution]
 
@@ -516,12 +517,11 @@ def _least_squares(rows: list[tuple], values: list[float]) -> list[float]:
 @dataclass
 class Result:
     """One search at one point, in ns: the least passing value, the greatest failing one, and the
-    settled delay that the push-out is taken from; and the runs it took."""
+    settled delay that the push-out is taken from; and how many runs lay past its first bracket."""
 
     value_ns: float
     failing_ns: float
     reference_ns: float
-    probes: int = 0
     widened: int = 0
 
 
@@ -596,20 +596,24 @@ def _search(live: Live, label: str, corner: Corner, logic: program.Logic, kind: 
                         hunt.record(k, probe)
             for k, hunt, reference in zip(members, hunts, references[key]):
                 result = Result(lattice.value(hunt.passing) * 1e9, lattice.value(hunt.failing) * 1e9,
-                                reference * 1e9, hunt.probes, hunt.widened)
+                                reference * 1e9, hunt.widened)
                 results[p][k] = result
                 slope = hunt.measured_slope()
                 history[k].append((point, result.value_ns, None if slope is None else slope / (lattice.step * 1e9)))
     return found, results
 
 
+def _session(binary: str, folder: Path, part: str, cell: str, netlist: Path, corner: Corner, options: str,
+             logic: program.Logic) -> Live:
+    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic) + [".end", ""])
+    return Live(binary, folder, f"{cell}-{corner.name}-{part}", text, f"{cell} {corner.name}")
+
+
 def run(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic, kind: str,
         points: list[Point], grid: Grid, folder: Path, binary: str) -> tuple[list[Search], list[list[Result]], Usage]:
     """One kind of search (constraints or widths) in a session of its own."""
-    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic) + [".end", ""])
-    label = f"{cell} {corner.name}"
-    with Live(binary, folder, f"{cell}-{corner.name}-{kind}", text, label) as live:
-        found, results = _search(live, label, corner, logic, kind, points, grid)
+    with _session(binary, folder, kind, cell, netlist, corner, options, logic) as live:
+        found, results = _search(live, live.label, corner, logic, kind, points, grid)
     return found, results, Usage(live.runs, live.cpu_s)
 
 
@@ -629,14 +633,12 @@ def run_flop(cell: str, netlist: Path, corner: Corner, options: str, logic: prog
     """Setup and hold, then the pulse widths, then for a dual-edge flop our own bench at
     bench_point on the tables that tables_of makes of the results, in one session, so the models
     load once."""
-    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic) + [".end", ""])
-    label = f"{cell} {corner.name}"
     bench_cases = None
-    with Live(binary, folder, f"{cell}-{corner.name}-flop", text, label) as live:
-        constraint_part = _search(live, label, corner, logic, "constraints", points, grid)
-        width_part = _search(live, label, corner, logic, "widths", width_points, grid)
+    with _session(binary, folder, "flop", cell, netlist, corner, options, logic) as live:
+        constraint_part = _search(live, live.label, corner, logic, "constraints", points, grid)
+        width_part = _search(live, live.label, corner, logic, "widths", width_points, grid)
         if bench_point is not None:
-            bench_cases = _bench(live, label, corner, logic, bench_point, grid, tables_of(*constraint_part))
+            bench_cases = _bench(live, live.label, corner, logic, bench_point, grid, tables_of(*constraint_part))
     return Flop(constraint_part, width_part, bench_cases, Usage(live.runs, live.cpu_s))
 
 
@@ -686,7 +688,5 @@ def bench(cell: str, netlist: Path, corner: Corner, options: str, logic: program
           tables: list[dict], folder: Path, binary: str) -> list[dict]:
     """Every search at its measured value must store the right value in time, and 30% short of it
     must not."""
-    text = "\n".join(netlist_lines(cell, netlist, corner, options, logic) + [".end", ""])
-    label = f"{cell} {corner.name}"
-    with Live(binary, folder, f"{cell}-{corner.name}-bench", text, label) as live:
-        return _bench(live, label, corner, logic, point, grid, tables)
+    with _session(binary, folder, "bench", cell, netlist, corner, options, logic) as live:
+        return _bench(live, live.label, corner, logic, point, grid, tables)
