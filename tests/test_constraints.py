@@ -82,20 +82,31 @@ def test_the_full_lattice_finds_the_least_passing_step(threshold):
     assert hunt.widened == 0 and hunt.probes <= 2 + 2 * constraints.STEPS
 
 
-@pytest.mark.parametrize("guess, widened", [(150.0, 0), (120.0, 6), (180.0, 6), (60.0, 10)])
-def test_a_guess_that_misses_widens_with_a_record(guess, widened):
+@pytest.mark.parametrize("guess", [150.0, 120.0, 180.0, 60.0])
+def test_a_guess_that_misses_widens_with_a_record(guess):
     # every run outside the bracket of 3 steps either side of the guess is counted
-    hunt = hunt_to_the_end(constraints.Hunt(LATTICE, guess, 3), 150.4, captured_to=0)
+    hunt = constraints.Hunt(LATTICE, guess, 3)
+    runs = []
+    original = hunt.record
+
+    def record(k, probe):
+        runs.append(k)
+        original(k, probe)
+
+    hunt.record = record
+    hunt_to_the_end(hunt, 150.4, captured_to=0)
     assert (hunt.failing, hunt.passing) == (150, 151)
-    assert hunt.widened == widened
+    outside = [k for k in runs if not math.floor(guess - 3) <= k <= math.ceil(guess + 3)]
+    assert hunt.widened == len(outside)
+    assert (hunt.widened > 0) == (guess != 150.0)
 
 
-@pytest.mark.parametrize("guess, runs", [(150.0, 3), (149.0, 2), (146.0, 3)])
-def test_the_slope_of_the_point_before_places_the_other_end(guess, runs):
-    # near the limit 1 / (ratio - 1) of the made-up flop rises by about 2 a step
-    hunt = hunt_to_the_end(constraints.Hunt(LATTICE, guess, 3, slope=2.0), 150.4)
+@pytest.mark.parametrize("guess, runs", [(150.0, 2), (149.0, 3), (153.0, 3), (146.0, 5)])
+def test_the_slope_of_the_point_before_steers_from_the_first_run(guess, runs):
+    # near the limit -ln(ratio - 1) of the made-up flop rises by about 0.2 a step
+    hunt = hunt_to_the_end(constraints.Hunt(LATTICE, guess, 3, slope=0.2), 150.4)
     assert (hunt.failing, hunt.passing, hunt.probes) == (150, 151, runs)
-    assert hunt.measured_slope() == pytest.approx(2.0, rel=0.3)
+    assert hunt.measured_slope() == pytest.approx(0.2, rel=0.1)
 
 
 def test_a_bracket_whose_lattice_end_does_not_hold_is_refused():
@@ -113,18 +124,48 @@ def test_a_bracket_whose_lattice_end_does_not_hold_is_refused():
 def test_a_pass_below_a_fail_is_refused():
     hunt = constraints.Hunt(LATTICE, 100.0, 10)
     hunt.record(hunt.next(), constraints.Probe(False, None))
-    hunt.record(90, constraints.Probe(True, 1.01))
-    with pytest.raises(constraints.BracketError, match="passes at step 90 and fails at step 110"):
+    hunt.record(90, constraints.Probe(True, 1.05))
+    with pytest.raises(constraints.BracketError, match="passes at step 90 and fails at step 100"):
         hunt.next()
 
 
-@pytest.mark.parametrize("passed, y, then", [(True, 19.99, 97), (True, 20.01, 90), (False, 5.01, 105),
-                                            (False, 4.99, 110)])
-def test_one_run_steers_only_near_the_limit(passed, y, then):
-    # 1 / (ratio - 1) within half and twice the limit's 10, with a slope of 2 a step
-    hunt = constraints.Hunt(LATTICE, 100.0, 10, slope=2.0)
-    assert hunt.next() == 102
-    hunt.record(102, constraints.Probe(passed, 1 + 1 / y))
+def below_the_limit(steps: float, slope: float) -> float:
+    """The ratio of a run whose -ln(ratio - 1) lies steps * slope above the limit's."""
+    return 1 + (constraints.PUSH_OUT - 1) * math.exp(-steps * slope)
+
+
+def test_without_a_delay_to_steer_by_a_search_goes_halfway_to_its_bracket_end():
+    hunt = constraints.Hunt(LATTICE, 100.0, 10)
+    assert hunt.next() == 100
+    hunt.record(100, constraints.Probe(False, None))
+    assert hunt.next() == 105
+    hunt = constraints.Hunt(LATTICE, 100.0, 10)
+    hunt.record(hunt.next(), constraints.Probe(True, 1.0))
+    assert hunt.next() == 95
+
+
+@pytest.mark.parametrize("steps, then", [(19.9, 80), (20.1, 79)])
+def test_one_run_steers_along_the_slope_at_most_the_bracket_width(steps, then):
+    # the bracket is 90 to 110, so the estimate from the pass at 100 stops 20 steps below it
+    hunt = constraints.Hunt(LATTICE, 100.0, 10, slope=0.1)
+    hunt.record(hunt.next(), constraints.Probe(True, below_the_limit(steps, 0.1)))
+    assert hunt.next() == then
+    hunt = constraints.Hunt(LATTICE, 100.0, 10, slope=0.1)
+    hunt.record(hunt.next(), constraints.Probe(False, below_the_limit(-8.6, 0.1)))
+    assert hunt.next() == 109
+
+
+@pytest.mark.parametrize("apart, then", [(0.099, 95), (0.101, 88)])
+def test_two_runs_give_a_slope_only_when_their_delays_differ(apart, then):
+    # too close, the slope of the point before (0.2 a step) steers from the run nearest the limit
+    hunt = constraints.Hunt(LATTICE, 100.0, 10, slope=0.2)
+    hunt.record(98, constraints.Probe(True, 1 + math.exp(-2.8)))
+    hunt.record(100, constraints.Probe(True, 1 + math.exp(-2.8 - apart)))
+    assert hunt.next() == then
+    # in the other order of runs
+    hunt = constraints.Hunt(LATTICE, 100.0, 10, slope=0.2)
+    hunt.record(100, constraints.Probe(True, 1 + math.exp(-2.8 - apart)))
+    hunt.record(98, constraints.Probe(True, 1 + math.exp(-2.8)))
     assert hunt.next() == then
 
 
@@ -137,7 +178,7 @@ def test_a_search_stops_at_its_count_of_runs():
         hunt.next()
 
 
-@pytest.mark.parametrize("ratio, kept", [(1.0199, False), (1.0201, True), (1.4999, True), (1.5001, False)])
+@pytest.mark.parametrize("ratio, kept", [(1.0099, False), (1.0101, True), (1.5999, True), (1.6001, False)])
 def test_only_delays_that_move_with_the_value_steer(ratio, kept):
     hunt = constraints.Hunt(LATTICE, 100.0, 10)
     hunt.record(110, constraints.Probe(True, ratio))
@@ -170,6 +211,14 @@ def test_a_fit_over_the_ramps_in_either_order():
     assert lattice.value(guess) * 1e9 == pytest.approx(60.0)
     step = lattice.step * 1e9
     assert spread * step == pytest.approx(constraints.SPREAD_FLOOR * step + 0.5 * (150 - 50 / 3))
+
+
+def test_a_guess_moves_by_the_mean_miss_of_the_searches_alike_and_stays_on_the_lattice():
+    assert constraints.moved(100.0, None, LATTICE) == 100.0
+    assert constraints.moved(100.0, [], LATTICE) == 100.0
+    assert constraints.moved(100.0, [2.0, -6.0], LATTICE) == constraints.moved(100.0, [-6.0, 2.0], LATTICE) == 98.0
+    assert constraints.moved(250.0, [10.0], LATTICE) == 256.0
+    assert constraints.moved(5.0, [-10.0], LATTICE) == 0.0
 
 
 # the session
@@ -259,6 +308,124 @@ def test_constraints_need_the_tables_of_the_same_netlist(tmp_path):
     (tmp_path / "gcs_dff_1.json").write_text('{"netlist_sha')
     with pytest.raises(config.CharError, match="not valid JSON"):
         characterise._tables_of(tmp_path / "gcs_dff_1.json", netlist)
+
+
+# restarts from a full run's node voltages
+
+def test_the_nodes_a_restart_holds_are_the_cells_nets_but_its_ports(tmp_path):
+    netlist = tmp_path / "case.spice"
+    netlist.write_text("* case\n"
+                       ".subckt other A Y\nX0 Y A hidden VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+                       ".subckt case A VGND VPWR Y\n"
+                       "X0 Y A n1 VGND sky130_fd_pr__nfet_01v8_lvt w=0.42\n+ l=0.15\n"
+                       "M1 n1 A VGND VGND nch w=1 l=1\n"
+                       "C0 n2 VGND 1e-17\n"
+                       "X2 n2 A Y VPWR sky130_fd_pr__pfet_01v8 ad=0.1 w=0.42 l=0.15\n"
+                       ".ends\n")
+    assert constraints.inner_nodes(netlist, "case") == ["n1", "n2"]
+    netlist.write_text(netlist.read_text().replace("C0 n2 VGND 1e-17", "V0 n2 VGND 0"))
+    with pytest.raises(config.CharError, match="holds V0, whose nodes this search cannot tell"):
+        constraints.inner_nodes(netlist, "case")
+    with pytest.raises(config.CharError, match="no .subckt nokit_cell"):
+        constraints.inner_nodes(netlist, "nokit_cell")
+
+
+def test_the_extracted_flop_is_held_at_its_own_nets_and_output():
+    held = constraints.held_nodes("gcs_dff_1", flop(), logic("gcs_dff_1"))
+    assert held[-1] == "Q" and sorted(held[:-1]) == [
+        f"xdut.{node}" for node in ("ckb", "cki", "m", "mb", "n0", "n1", "p0", "p1", "s", "sb")]
+
+
+def test_runs_part_after_the_last_breakpoint_they_share():
+    clock = [(0.0, 0.0), (9e-9, 0.0), (10e-9, 1.0)]
+    early = {"CK": clock, "D": [(0.0, 0.0), (4e-9, 0.0), (5e-9, 1.0)]}
+    late = {"CK": clock, "D": [(0.0, 0.0), (6e-9, 0.0), (7e-9, 1.0)]}
+    assert constraints.divergence(early, late) == constraints.divergence(late, early) == 4e-9
+    # a pulse that starts at the same time but rises to another level parts at its start
+    narrow = {"CK": [(0.0, 0.0), (1e-9, 0.0), (1.4e-9, 0.8), (1.8e-9, 0.0)]}
+    wide = {"CK": [(0.0, 0.0), (1e-9, 0.0), (2e-9, 1.0), (3e-9, 0.0)]}
+    assert constraints.divergence(narrow, wide) == constraints.divergence(wide, narrow) == 1e-9
+    assert constraints.divergence(early, dict(early)) == math.inf
+    # the earliest parting of any source, whichever source parts first
+    other = {"CK": [(0.0, 0.0), (2e-9, 0.0), (3e-9, 1.0)], "D": late["D"]}
+    assert constraints.divergence(early, other) == constraints.divergence(other, early) == 2e-9
+    assert constraints.divergence({"D": early["D"], "CK": other["CK"]}, {"CK": clock, "D": late["D"]}) == 2e-9
+    with pytest.raises(config.CharError, match="different sources"):
+        constraints.divergence(early, {"D": early["D"]})
+
+
+def test_a_restarted_run_starts_from_the_level_at_its_origin():
+    waves = {"D": [(0.0, 0.0), (4e-9, 0.0), (5e-9, 1.0)], "CK": [(0.0, 1.0)]}
+    found = constraints.shifted(waves, 4.5e-9)
+    assert found["CK"] == [(0.0, 1.0)]
+    assert [point for pair in found["D"] for point in pair] == pytest.approx([0.0, 0.5, 0.5e-9, 1.0], abs=1e-15)
+
+
+def test_a_setup_segment_restarts_a_ramp_before_its_earliest_data_move():
+    grid = SETUP.grids["tt_025C_0v50"]
+    point = constraints.Point(grid.slews_ns[0], grid.slews_ns[-1], grid.centre[1])
+    found = constraints.searches(logic("gcs_dff_1"), "constraints")
+    group = [s for s in found if s.name == "setup_d_rise_rise"]
+    lattice = constraints.Lattice(*constraints.bracket(point, grid, "constraints"))
+    origin, parting = constraints.origin_of(group, lattice, logic("gcs_dff_1"), point, grid, "constraints", 0.5)
+    edge = 3 * constraints.unit(point, grid, "constraints")
+    # the largest setup moves D earliest, half its ramp before its 50% point
+    assert parting == pytest.approx(edge - lattice.high - point.data_ramp * 1e-9 / 2)
+    assert origin == pytest.approx(parting - point.clock_ramp * 1e-9)
+
+
+def restart_of(checked: list[float]) -> constraints.Restart:
+    return constraints.Restart(1e-6, 2e-6, {}, [0.0] * len(checked), checked)
+
+
+@pytest.mark.parametrize("moved, refused", [(0.499e-3, False), (0.501e-3, True), (-0.501e-3, True)])
+def test_a_restart_is_refused_where_a_node_moved_from_its_full_run(moved, refused):
+    # half a millivolt is the limit at 0.5 V, and the worst node is named in either order
+    held = ["xdut.a", "xdut.b"]
+    for volts, checked in (([0.1 + moved, 0.2], [0.1, 0.2 + 0.1e-3]), ([0.2, 0.1 + moved], [0.2 + 0.1e-3, 0.1])):
+        if refused:
+            with pytest.raises(config.CharError, match="xdut.[ab] [+-]0.501 mV"):
+                constraints.check_restart(held, volts, restart_of(checked), 0.5)
+        else:
+            constraints.check_restart(held, volts, restart_of(checked), 0.5)
+
+
+def test_a_restart_with_a_missing_reading_is_refused():
+    with pytest.raises(config.CharError, match="holds 2 nodes, read 1"):
+        constraints.check_restart(["xdut.a", "xdut.b"], [0.1], restart_of([0.1, 0.2]), 0.5)
+    with pytest.raises(config.CharError, match="holds 0 nodes"):
+        constraints.check_restart([], [], restart_of([]), 0.5)
+
+
+def test_a_restarted_run_repeats_its_full_run_and_a_wrong_state_is_refused(tmp_path):
+    cell, corner_name = "gcs_dff_1", "tt_025C_1v80"
+    corner, grid, flop_logic = SETUP.corner(corner_name), SETUP.grids[corner_name], logic(cell)
+    point = constraints.Point(grid.centre[0], grid.centre[0], grid.centre[1])
+    group = [s for s in constraints.searches(flop_logic, "constraints") if s.name == "setup_d_rise_fall"]
+    lattice = constraints.Lattice(*constraints.bracket(point, grid, "constraints"))
+    held = constraints.held_nodes(cell, flop(), flop_logic)
+    with constraints._session(shutil.which("ngspice"), tmp_path, "case", cell, flop(), corner, SETUP.options,
+                              flop_logic) as live:
+        live.send(constraints._loads(flop_logic, point))
+        references = constraints._reference(live, group, flop_logic, point, grid, "constraints", corner.vdd)
+        run = (live, group, [lattice.value(160)], references, flop_logic, point, grid, "constraints", corner.vdd,
+               held)
+        record = constraints.origin_of(group, lattice, flop_logic, point, grid, "constraints", corner.vdd)
+        (full,), restart = constraints._probe(*run, record=record)
+        (again,), _ = constraints._probe(*run, restart=restart)
+        assert full.passed == again.passed
+        assert again.ratio == pytest.approx(full.ratio, abs=1e-4)
+        # the slave and the output stored the other way round stay so, and are refused
+        flipped = [corner.vdd - volts if node in ("xdut.s", "xdut.sb", "Q") else volts
+                   for node, volts in zip(held, restart.volts)]
+        wrong = constraints.Restart(restart.origin, restart.check, restart.waves, flipped, restart.checked)
+        with pytest.raises(config.CharError, match="do not hold its state"):
+            constraints._probe(*run, restart=wrong)
+        # a run whose data moves before the restart cannot start there
+        early = (live, group, [lattice.value(256) + restart.check], references, flop_logic, point, grid,
+                 "constraints", corner.vdd, held)
+        with pytest.raises(config.CharError, match="cannot restart there"):
+            constraints._probe(*early, restart=restart)
 
 
 # against a sweep read in Python

@@ -17,12 +17,13 @@ from .live import Live
 PUSH_OUT = 1.1
 # the lattice of every search: 2**STEPS steps across the full bracket
 STEPS = 8
-# ratios of output delay to the reference that steer a search; outside them the delay hardly moves
-# with the value, or the output barely switches
-USEFUL = (1.02, 1.5)
-# runs whose 1 / (ratio - 1) lies within these shares of the limit's are near enough to extrapolate
-# from
-NEAR = (0.5, 2.0)
+# ratios of output delay to the reference that steer a search: between them -ln(ratio - 1) grows
+# about linearly with the value, and outside them the delay hardly moves or the output barely
+# switches
+USEFUL = (1.01, 1.6)
+# two runs whose -ln(ratio - 1) lie closer than this give no slope, since the delays scatter
+# by about that much
+SEEN_APART = 0.1
 # a search probes at most this many lattice values at one point
 MAX_PROBES = 40
 # a segment's unit of time is twice the two ramps and the grid's settle time, and a bracket
@@ -33,6 +34,13 @@ BRACKET_SHARE = 0.25
 PULSE_SWING = 0.9
 # no average is read here, so a quiet stretch may take long steps
 QUIET_STEPS = 3
+# a restarted run holds each node of the flop at the voltage a full run had at the restart
+# instant through the operating point, with this conductance, which is gone after RELEASE
+HOLD_SIEMENS = 1e-3
+RELEASE = 1e-12
+# a restarted run's nodes where its sources first part from the other runs' may differ from its
+# full run's by this share of the supply
+RESTART_AGREES = 1e-3
 
 
 @dataclass(frozen=True)
@@ -129,9 +137,62 @@ def _capture(search: Search, logic: program.Logic) -> tuple[float, float]:
 
 # the circuit: one segment, its sources' waveforms set before each run
 
+_NODES = {"m": (1, 5), "c": (1, 3), "r": (1, 3), "d": (1, 3)}
+
+
+def inner_nodes(netlist: Path, cell: str) -> list[str]:
+    """The nets of the cell's subcircuit that are not its ports, in the order first met."""
+    cell_ports = {port.lower() for port in session.ports(netlist, cell)}
+    text = netlist.read_text()
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0] == "+" or words[0].startswith("+"):
+            if not lines:
+                raise CharError(f"{netlist}: .subckt {cell} starts with a continuation line")
+            lines[-1] += " " + line.lstrip("+")
+        else:
+            lines.append(line)
+    found = []
+    for line in lines:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            named = [word for word in words[1:] if "=" not in word]
+            nodes = named[:-1]
+        elif kind in _NODES:
+            first, last = _NODES[kind]
+            nodes = words[first:last]
+        else:
+            raise CharError(f"{netlist}: .subckt {cell} holds {words[0]}, whose nodes this search cannot tell")
+        for node in nodes:
+            if node.lower() not in cell_ports and node != "0" and node not in found:
+                found.append(node)
+    return found
+
+
+def held_nodes(cell: str, netlist: Path, logic: program.Logic) -> list[str]:
+    """Every node a restarted run holds: the flop's own nets, by their names in the flattened
+    circuit, and its outputs."""
+    return [f"xdut.{node}" for node in inner_nodes(netlist, cell)] + list(logic.outputs)
+
+
 def netlist_lines(cell: str, netlist: Path, corner: Corner, options: str, logic: program.Logic) -> list[str]:
-    """The flop between its sources, whose waveforms each run sets with alter."""
+    """The flop between its sources, whose waveforms each run sets with alter, and a held source at
+    each of its nodes, which draws no current unless a run restarts from a state."""
     cell_ports = session.ports(netlist, cell)
+    held = held_nodes(cell, netlist, logic)
     lines = [
         f"* constraints and pulse widths of {cell}, corner {corner.name}",
         ".option scale=1e-6",
@@ -144,7 +205,11 @@ def netlist_lines(cell: str, netlist: Path, corner: Corner, options: str, logic:
     ]
     lines += [f"V{pin} {pin} 0 PWL(0 0 1 0)" for pin in [logic.clock] + logic.data]
     lines += [f"Cload_{out} {out} 0 1e-15" for out in logic.outputs]
-    lines.append(".save " + " ".join(f"v({node})" for node in [logic.clock] + logic.outputs))
+    lines.append("Vhold hold 0 PWL(0 0 1 0)")
+    for k, node in enumerate(held):
+        lines += [f"Vheld{k} held{k} 0 0",
+                  f"Bheld{k} 0 {node} I = v(hold) * {HOLD_SIEMENS:g} * (v(held{k}) - v({node}))"]
+    lines.append(".save " + " ".join(f"v({node})" for node in [logic.clock] + held))
     return lines
 
 
@@ -258,16 +323,102 @@ class Probe:
     ratio: float | None     # output delay over the reference, where the output crossed half the swing
 
 
+# restarts: a run whose sources match a full run's up to an instant starts from that run's node
+# voltages there, and skips the clock edges that stored the old value
+
+@dataclass
+class Restart:
+    """The voltage of each held node of a full run at its instant origin and at the later instant
+    check (seconds), and that run's waveforms."""
+
+    origin: float
+    check: float
+    waves: dict
+    volts: list[float]
+    checked: list[float]
+
+
+def _level(points: list[tuple[float, float]], at: float) -> float:
+    """A PWL's value at a time: its first value before its first point, its last after its last."""
+    if at <= points[0][0]:
+        return points[0][1]
+    for (t1, v1), (t2, v2) in zip(points, points[1:]):
+        if t1 <= at <= t2:
+            return v1 if t2 == t1 else v1 + (v2 - v1) * (at - t1) / (t2 - t1)
+    return points[-1][1]
+
+
+def divergence(first: dict, second: dict) -> float:
+    """The last instant up to which two runs' sources are the same (seconds; inf if they always
+    are): both are linear between their merged breakpoints, so they part after the last breakpoint
+    at which they still agree."""
+    if set(first) != set(second):
+        raise CharError(f"runs with different sources ({sorted(first)} and {sorted(second)}) cannot be compared")
+    found = math.inf
+    for pin in first:
+        breaks = sorted({t for t, _ in first[pin]} | {t for t, _ in second[pin]})
+        before = breaks[0]
+        for at in breaks:
+            if abs(_level(first[pin], at) - _level(second[pin], at)) > 1e-9:
+                found = min(found, before)
+                break
+            before = at
+    return found
+
+
+def shifted(waves: dict, origin: float) -> dict:
+    """Each PWL from origin on, with origin moved to zero."""
+    return {pin: [(0.0, _level(points, origin))] + [(t - origin, v) for t, v in points if t > origin]
+            for pin, points in waves.items()}
+
+
+def origin_of(group: list[Search], lattice: Lattice, logic: program.Logic, point: Point, grid: Grid, kind: str,
+              vdd: float) -> tuple[float, float]:
+    """Where runs of a segment at a point restart, a ramp before the first instant at which the
+    runs at the two ends of the full lattice part, and that instant."""
+    ends = [waveforms(group, [value] * len(group), logic, point, grid, kind, vdd)
+            for value in (lattice.low, lattice.high)]
+    parting = divergence(*ends)
+    return max(0.0, parting - max(point.clock_ramp, point.data_ramp) * 1e-9), parting
+
+
+def check_restart(held: list[str], volts: list[float], restart: Restart, vdd: float) -> None:
+    """Refuse a restarted run whose held nodes, where the runs part, lie further than
+    RESTART_AGREES of the supply from its full run's."""
+    if not held or len(volts) != len(held) or len(restart.checked) != len(held):
+        raise CharError(f"a restart holds {len(held)} nodes, read {len(volts)} and compares {len(restart.checked)}")
+    node, worst = max(((node, now - before) for node, now, before in zip(held, volts, restart.checked)),
+                      key=lambda item: abs(item[1]))
+    if abs(worst) > RESTART_AGREES * vdd:
+        raise CharError(f"a run restarted at {restart.origin * 1e9:.6g} ns has {node} {worst * 1e3:+.3g} mV from "
+                        f"its full run's at {restart.check * 1e9:.6g} ns, so the held nodes do not hold its state")
+
+
 def _probe(live: Live, group: list[Search], values: list[float], references: list[float], logic: program.Logic,
-           point: Point, grid: Grid, kind: str, vdd: float) -> list[Probe]:
+           point: Point, grid: Grid, kind: str, vdd: float, held: list[str] | None = None,
+           restart: Restart | None = None, record: tuple[float, float] | None = None, check: bool = True
+           ) -> tuple[list[Probe], Restart | None]:
     """One run of the segment with each search at its value: whether the flop stored the right value
-    in time and kept it, and how late its output crossed half the swing."""
-    live.send(_alter(waveforms(group, values, logic, point, grid, kind, vdd)))
-    live.tran(tran(point, grid, _stop(group, logic, point, grid, kind)))
+    in time and kept it, and how late its output crossed half the swing. A full run reads the held
+    nodes at the two instants of record, where runs restart and where they part; a run given a
+    restart starts from it, and with check its nodes where the runs part must be the full run's."""
+    waves = waveforms(group, values, logic, point, grid, kind, vdd)
+    origin = 0.0
+    if restart is None:
+        live.send(_alter(waves) + ["alter @vhold[pwl] = [ 0 0 1 0 ]"])
+    else:
+        origin = restart.origin
+        if divergence(restart.waves, waves) < origin:
+            raise CharError(f"a run that parts from its full run before {origin * 1e9:.6g} ns cannot restart there")
+        live.send(_alter(shifted(waves, origin)) + [f"alter @vhold[pwl] = [ 0 1 {RELEASE:g} 0 ]"]
+                  + [f"alter vheld{k} dc = {volts:.9g}" for k, volts in enumerate(restart.volts)])
+    live.tran(tran(point, grid, _stop(group, logic, point, grid, kind) - origin))
     half, high, low = vdd / 2, PULSE_SWING * vdd, (1 - PULSE_SWING) * vdd
     commands, names = [], []
     for k, (search, value, reference) in enumerate(zip(group, values, references)):
         edge, share, end, window, stop = times(search, logic, point, grid, kind)
+        # a restarted run holds the clock at rest up to the restart, so its window starts there
+        edge, end, window, stop = edge - origin, end - origin, (max(0.0, window[0] - origin), window[1] - origin), stop - origin
         clock_at = edge + share * value
         start = clock_at - point.clock_ramp * 1e-9
         above = "gt" if search.sense == "rise" else "lt"
@@ -285,6 +436,14 @@ def _probe(live: Live, group: list[Search], values: list[float], references: lis
             extreme = "max" if search.kind == "high" else "min"
             commands.append(f"meas tran jk{k} {extreme} v({logic.clock}) from={window[0]:.12g} to={window[1]:.12g}")
             names.append(f"jk{k}")
+    instants = {}
+    if record is not None:
+        instants = {"at": record[0], "by": record[1]}
+    elif restart is not None and check:
+        instants = {"by": restart.check - origin}
+    for tag, instant in instants.items():
+        commands += [f"meas tran held{k}_{tag} find v({node}) at={instant:.12g}" for k, node in enumerate(held)]
+        names += [f"held{k}_{tag}" for k in range(len(held))]
     found = live.values(commands, names)
     live.send(["destroy all"])
     probes = []
@@ -298,13 +457,19 @@ def _probe(live: Live, group: list[Search], values: list[float], references: lis
             passed = passed and (found[f"jk{k}"] > high if search.kind == "high" else found[f"jk{k}"] < low)
         ratio = None
         edge, share, _, _, stop = times(search, logic, point, grid, kind)
+        edge, stop = edge - origin, stop - origin
         after, before = found[f"ta{k}"], found[f"tb{k}"]
         if after <= stop:
             va, vb = found[f"va{k}"], found[f"vb{k}"]
             crossing = after if va == vb else before + (half - vb) * (after - before) / (va - vb)
             ratio = (crossing - edge - share * value) / reference
         probes.append(Probe(passed, ratio))
-    return probes
+    if restart is not None and check:
+        check_restart(held, [found[f"held{k}_by"] for k in range(len(held))], restart, vdd)
+    if record is None:
+        return probes, None
+    return probes, Restart(record[0], record[1], waves, [found[f"held{k}_at"] for k in range(len(held))],
+                           [found[f"held{k}_by"] for k in range(len(held))])
 
 
 # the search
@@ -336,17 +501,17 @@ class BracketError(CharError):
 class Hunt:
     """One search at one point: the least passing lattice value, from a bracket around a guess.
 
-    The first run is the bracket's passing end, or two steps above the guess where the point
-    before gave a slope. Where a run shows the output delay near the 1.1 limit, the next goes where
-    1 / (ratio - 1) meets the limit, on a line through two runs or through one with that slope;
-    otherwise it is the bracket's other end. Each run past the bracket is counted in widened, and an
-    end of the full lattice that does not hold is refused. Inside a bracket the next value comes
-    from the delays the same way, or by halving where three runs did not halve the bracket."""
+    The first run is at the guess. Where runs show the output delay near the 1.1 limit, the next
+    goes where -ln(ratio - 1) meets the limit, on a line through two runs or through one with the
+    slope of the point before; otherwise it goes halfway to the bracket's end, and past it the reach
+    doubles. Each run past the bracket is counted in widened, and an end of the full lattice that
+    does not hold is refused. Inside a bracket the next value comes from the delays the same way,
+    or by halving where three runs did not halve the bracket."""
 
     lattice: Lattice
     guess: float | None = None      # a lattice index, or None for the full lattice
     spread: float = 0.0             # lattice steps either side of the guess
-    slope: float | None = None      # d(1 / (ratio - 1)) / dk at the limit, from the point before
+    slope: float | None = None      # d(-ln(ratio - 1)) / dk at the limit, from the point before
     failing: int | None = None
     passing: int | None = None
     widened: int = 0
@@ -362,8 +527,7 @@ class Hunt:
             spread = max(1.0, self.spread)
             self._high = min(size, max(1, math.ceil(self.guess + spread)))
             self._low = max(0, min(self._high - 1, math.floor(self.guess - spread)))
-            aim = math.ceil(self.guess + SPREAD_FLOOR) if self.slope is not None else self._high
-            self._first = min(self._high, max(1, aim))
+            self._first = min(self._high, max(self._low + 1, math.ceil(self.guess - 1e-9)))
         self._reach = self._high - self._low
         self._widths = []
 
@@ -388,7 +552,7 @@ class Hunt:
             if estimate is not None and estimate < self.passing:
                 return max(0, min(self.passing - 1, math.ceil(estimate - 1e-9) - 1))
             if self.passing > self._low:
-                return self._low
+                return self.passing - math.ceil((self.passing - self._low) / 2)
             self._reach *= 2
             return max(0, self.passing - self._reach)
         if self.passing is None:
@@ -397,7 +561,7 @@ class Hunt:
             if estimate is not None and estimate > self.failing:
                 return min(size, max(self.failing + 1, math.ceil(estimate - 1e-9)))
             if self.failing < self._high:
-                return self._high
+                return self.failing + math.ceil((self._high - self.failing) / 2)
             self._reach *= 2
             return min(size, self.failing + self._reach)
         low, high = self.failing, self.passing
@@ -423,34 +587,36 @@ class Hunt:
             self.failing = k if self.failing is None else max(self.failing, k)
 
     def _points(self) -> list[tuple[int, float]]:
-        return [(k, 1 / (ratio - 1)) for k, ratio in self.seen.items()]
+        return [(k, -math.log(ratio - 1)) for k, ratio in self.seen.items()]
 
     def _estimate(self) -> float | None:
-        """Where 1 / (ratio - 1) meets the push-out limit: on the line through two runs either side
-        of it, or through two runs near it, or through one run near it with the slope of the point
-        before. Far from the limit the line bends too much to say."""
-        target = 1 / (PUSH_OUT - 1)
+        """Where -ln(ratio - 1) meets the push-out limit: on the line through the nearest runs
+        either side of it, or else from the run nearest it along the line through the two nearest
+        or with the slope of the point before, at most the bracket's width away."""
+        target = -math.log(PUSH_OUT - 1)
         points = sorted(self._points(), key=lambda point: abs(point[1] - target))
-        near = [point for point in points if NEAR[0] * target <= point[1] <= NEAR[1] * target]
         below = [point for point in points if point[1] < target]
         above = [point for point in points if point[1] >= target]
-        pair = None
         if below and above:
-            pair = (max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1]))
-        elif len(near) >= 2:
-            pair = near[0], near[1]
-        if pair is not None:
-            (k1, y1), (k2, y2) = pair
-            if k1 != k2 and y2 != y1 and (y2 - y1) / (k2 - k1) > 0:
+            (k1, y1), (k2, y2) = max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])
+            if k1 < k2:
                 return k1 + (target - y1) * (k2 - k1) / (y2 - y1)
-        if near and self.slope:
-            k1, y1 = near[0]
-            return k1 + (target - y1) / self.slope
-        return None
+        if not points:
+            return None
+        slope = self.slope
+        if len(points) >= 2:
+            (k1, y1), (k2, y2) = points[:2]
+            if k1 != k2 and abs(y2 - y1) >= SEEN_APART and (y2 - y1) / (k2 - k1) > 0:
+                slope = (y2 - y1) / (k2 - k1)
+        if not slope:
+            return None
+        k1, y1 = points[0]
+        reach = max(SPREAD_FLOOR, self._reach)
+        return k1 + max(-reach, min(reach, (target - y1) / slope))
 
     def measured_slope(self) -> float | None:
-        """d(1 / (ratio - 1)) / dk through the two runs nearest the limit, for the point after."""
-        target = 1 / (PUSH_OUT - 1)
+        """d(-ln(ratio - 1)) / dk through the two runs nearest the limit, for the point after."""
+        target = -math.log(PUSH_OUT - 1)
         points = sorted(self._points(), key=lambda point: abs(point[1] - target))[:2]
         if len(points) < 2:
             return self.slope
@@ -507,6 +673,14 @@ def predict(history: list[tuple[Point, float]], point: Point, lattice: Lattice, 
     return lattice.index(guess * 1e-9), spread / step
 
 
+def moved(guess: float, misses: list[float] | None, lattice: Lattice) -> float:
+    """A lattice index moved by the mean of the misses (result less guess) of the searches of the
+    same kind already done at the point, and kept on the lattice."""
+    if not misses:
+        return guess
+    return min(float(lattice.size), max(0.0, guess + sum(misses) / len(misses)))
+
+
 def _least_squares(rows: list[tuple], values: list[float]) -> list[float]:
     solution, *_ = numpy.linalg.lstsq(numpy.array(rows, dtype=float), numpy.array(values, dtype=float), rcond=None)
     return [float(value) for value in solution]
@@ -556,45 +730,64 @@ def _where(label: str, point: Point) -> str:
 
 
 def _search(live: Live, label: str, corner: Corner, logic: program.Logic, kind: str, points: list[Point],
-            grid: Grid) -> tuple[list[Search], list[list[Result]]]:
-    """Each search at each point. Points go by clock slew, then data slew, so each starts from a fit
-    of the ones before; a reference delay is run once for each clock slew."""
+            grid: Grid, held: list[str]) -> tuple[list[Search], list[list[Result]]]:
+    """Each search at each point. Points go by data slew, then clock slew, so each starts from a fit
+    of the ones before; a reference delay is run once for each clock slew. The first run of a
+    segment at a point is a full one, and the others restart from its state before the data moves."""
     found = searches(logic, kind)
     label = f"{label} {kind}"
     results: list[list[Result | None]] = [[None] * len(found) for _ in points]
     history: dict[int, list] = {k: [] for k in range(len(found))}
     references: dict = {}
-    order = sorted(range(len(points)), key=lambda p: (points[p].clock_slew_ns, points[p].data_slew_ns))
+    order = sorted(range(len(points)), key=lambda p: (points[p].data_slew_ns, points[p].clock_slew_ns))
     for p in order:
         point = points[p]
         where = _where(label, point)
         lattice = Lattice(*bracket(point, grid, kind))
         live.send(_loads(logic, point))
+        # searches of the same kind miss their guesses alike at a point, so each later one is moved
+        # by the mean miss of those already done there
+        misses: dict[tuple, list[float]] = {}
         for members in _groups(found).values():
             group = [found[k] for k in members]
             key = (_moves(group, logic), point.clock_slew_ns)
             if key not in references:
                 references[key] = _reference(live, group, logic, point, grid, kind, corner.vdd)
-            hunts = []
+            hunts, guesses = [], []
             for k, reference in zip(members, references[key]):
                 guess, spread = predict([done[:2] for done in history[k]], point, lattice, reference * 1e9, kind)
+                guesses.append(guess)
+                guess = moved(guess, misses.get((found[k].kind, bool(history[k]))), lattice)
                 slopes = [done[2] for done in history[k] if done[2] is not None]
                 slope = slopes[-1] * lattice.step * 1e9 if slopes else None
                 hunts.append(Hunt(lattice, guess, spread, slope))
             # the data pins of one segment move together, since a neighbouring bit's move slows
             # the shared clock pair: the first search still open picks the value of each run
+            restart = None
             while not all(hunt.done for hunt in hunts):
                 lead, search = next((hunt, search) for hunt, search in zip(hunts, group) if not hunt.done)
                 try:
                     k = lead.next()
                 except BracketError as error:
                     raise CharError(f"{where}: {search.name} {error}; the bracket does not hold") from None
-                probes = _probe(live, group, [lattice.value(k)] * len(group), references[key], logic, point,
-                                grid, kind, corner.vdd)
+                values = [lattice.value(k)] * len(group)
+                run = (live, group, values, references[key], logic, point, grid, kind, corner.vdd, held)
+                # the first restart from a state shows whether the held nodes hold it
+                try:
+                    if restart is None:
+                        probes, restart = _probe(*run, record=origin_of(group, lattice, logic, point, grid, kind,
+                                                                        corner.vdd))
+                        check = True
+                    else:
+                        probes, _ = _probe(*run, restart=restart, check=check)
+                        check = False
+                except CharError as error:
+                    raise CharError(f"{where}: {search.name}: {error}") from None
                 for hunt, probe in zip(hunts, probes):
                     if not hunt.done:
                         hunt.record(k, probe)
-            for k, hunt, reference in zip(members, hunts, references[key]):
+            for k, hunt, reference, guess in zip(members, hunts, references[key], guesses):
+                misses.setdefault((found[k].kind, bool(history[k])), []).append(hunt.passing - guess)
                 result = Result(lattice.value(hunt.passing) * 1e9, lattice.value(hunt.failing) * 1e9,
                                 reference * 1e9, hunt.widened)
                 results[p][k] = result
@@ -613,7 +806,8 @@ def run(cell: str, netlist: Path, corner: Corner, options: str, logic: program.L
         points: list[Point], grid: Grid, folder: Path, binary: str) -> tuple[list[Search], list[list[Result]], Usage]:
     """One kind of search (constraints or widths) in a session of its own."""
     with _session(binary, folder, kind, cell, netlist, corner, options, logic) as live:
-        found, results = _search(live, live.label, corner, logic, kind, points, grid)
+        found, results = _search(live, live.label, corner, logic, kind, points, grid,
+                                 held_nodes(cell, netlist, logic))
     return found, results, Usage(live.runs, live.cpu_s)
 
 
@@ -635,8 +829,9 @@ def run_flop(cell: str, netlist: Path, corner: Corner, options: str, logic: prog
     load once."""
     bench_cases = None
     with _session(binary, folder, "flop", cell, netlist, corner, options, logic) as live:
-        constraint_part = _search(live, live.label, corner, logic, "constraints", points, grid)
-        width_part = _search(live, live.label, corner, logic, "widths", width_points, grid)
+        held = held_nodes(cell, netlist, logic)
+        constraint_part = _search(live, live.label, corner, logic, "constraints", points, grid, held)
+        width_part = _search(live, live.label, corner, logic, "widths", width_points, grid, held)
         if bench_point is not None:
             bench_cases = _bench(live, live.label, corner, logic, bench_point, grid, tables_of(*constraint_part))
     return Flop(constraint_part, width_part, bench_cases, Usage(live.runs, live.cpu_s))
@@ -673,7 +868,7 @@ def _bench(live: Live, label: str, corner: Corner, logic: program.Logic, point: 
         group = [found[k] for k in members]
         references = _reference(live, group, logic, point, grid, "constraints", corner.vdd)
         verdicts = [_probe(live, group, [values[k][pick] * 1e-9 for k in members], references, logic, point, grid,
-                           "constraints", corner.vdd) for pick in (0, 1)]
+                           "constraints", corner.vdd)[0] for pick in (0, 1)]
         for k, at, short in zip(members, *verdicts):
             cases.append({"search": found[k].name, "value_ns": values[k][0], "short_ns": values[k][1],
                           "captures": at.passed, "disturbed": not short.passed})

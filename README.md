@@ -70,20 +70,31 @@ delay and keeps it to the end of its segment; a pulse must also reach 90% of the
 reference comes from a run with the data settled, once per clock slew for the searches that
 capture at the same edge with the same output move.
 
+The two clock edges that store the old value take about half of a run's time points, so only the
+first run of a search at a point is simulated from time zero. It reads every net of the cell and its outputs a
+ramp before the runs at the two ends of the bracket first differ, and the other runs restart there.
+A restarted run holds each of those nodes at its recorded voltage through the operating point with
+a 1 mS behavioural source, which falls to zero within 1 ps, so from then on the circuit is the
+cell alone. The first restart from each recorded state must find every node within 0.1% of the
+supply of the full run's voltage where the runs part, or the step stops.
+
 Each search runs on a lattice of 256 steps across a fixed bracket per point, which reaches half the
 two ramps and a quarter of the settle time either side of the edge, and its result is the least
-passing step with the step below it run and failing. The points go by clock slew, then data
-slew. The first point starts from a bracket of the reference delay and half the two ramps around
-zero (a width from a quarter of the reference delay and half the clock ramp around half of it),
-and each later point from a least-squares fit of the results so far over the data and clock ramps.
-The first run is the bracket's passing end. Where a run shows the output delay near the limit, the
-next goes where 1 / (ratio - 1), which is close to linear in the value there, meets the limit,
-either through two runs or through one with the slope of the point before; otherwise the bracket's
-failing end is run, and halving takes over where three runs did not halve the bracket. A run past
-the bracket moves it out and is counted in the table's `widened` entry, and an end of the full
-bracket that does not hold stops the step. A width's bracket starts no lower than the least pulse
-that reaches 90% of the supply (0.8 times the full CK ramp). A dual-edge flop's search at the
-rising edge starts with CK high, since the falling edge before it stores the old value.
+passing step with the step below it run and failing. The points go by data slew, then clock slew.
+The first point starts from a bracket of the reference delay and half the two ramps around zero (a
+width from a quarter of the reference delay and half the clock ramp around half of it), and each
+later point from a least-squares fit of its own results so far over the data and clock ramps,
+moved by the mean amount by which the searches of the same kind already done at that point missed
+their own fits. The first run is at the guess. Where runs show an output delay between 1.01 and 1.6
+times the reference, the next goes where -ln(ratio - 1), which is close to linear in the value
+there, meets the limit: between the nearest runs either side, along the line through the two
+nearest, or along the slope of the point before, at most the bracket's width away. Otherwise the
+next run goes halfway to the bracket's end, and halving takes over where three runs did not halve
+the bracket. A run past the bracket moves it out and is counted in the table's `widened` entry,
+and an end of the full bracket that does not hold stops the step. A width's bracket starts no
+lower than the least pulse that reaches 90% of the supply (0.8 times the full CK ramp). A
+dual-edge flop's search at the rising edge starts with CK high, since the falling edge before it
+stores the old value.
 
 The two data pins of gcs_dff2_1 move together, one value a run, because a neighbouring bit's move
 slows the shared clock pair: at ss 0.5 V with a 30 ns data slew and a 3500 ns clock slew, each bit
