@@ -269,8 +269,8 @@ The review of the characterisation steps
        38.8 CPU-minutes on 8 cores (at fc26101) and 980 s and 31.5 CPU-minutes under
        ``taskset -c 0,1`` (at 041f70e, whose two-core run took 1933 s in all), against 15: a bracket two steps either side of the
        neighbouring point did not hold, so every point was bisected from its full bracket. The
-       search that replaced it, and its step times, are in row B13. D0 and D1 of gcs_dff2_1
-       share their runs.
+       search that replaced it, and its step times, are in rows B13 and B14. D0 and D1 of
+       gcs_dff2_1 share their runs.
    * - U2
      - medium
      - signoff's simulator options lived only in decks that every run empties, and the
@@ -514,8 +514,48 @@ Found while building
        5c4c22e and 8 moved by one step. ``tests/test_constraints.py`` compares every entry of the
        three flops at three corners with those tables (``tests/cases/constraints``), runs the
        lattice search on made-up flops (widening, refusals at the lattice ends, a pass below a
-       fail, the run count, the slope of the point before, one run steering only near the limit),
+       fail, the run count, the slope of the point before),
        and ``tests/test_constraint_fields.py`` holds every constraint, width and bench field and
        the run records of build/char to their conditions, the reference delays within 5% of the
-       tables' own CK to output delays. 15 CPU-minutes on two cores is not met
-       (``plan:budget:constraints``).
+       tables' own CK to output delays. 15 CPU-minutes on two cores was not met here; row B14
+       takes it further.
+   * - B14
+     - high
+     - At 9e33e16 the constraints step still took 18.4 CPU-minutes on two cores (row B13). One
+       setup run of gcs_dff2_1 at tt 0.5 V, repeated from that build's session deck, took 661
+       time points, 313 of them before the data move: the two clock edges that store the old
+       value and their settling. The same build's searches ran 5.4 transients a search on
+       gcs_dff_1 at tt 0.5 V (259 for 48 searches, read from a run with restarts that logged
+       every search). In a logged run of the same guesses, those at the largest data slew of the
+       first clock slew missed by a median of 6 to 15 steps a corner, since the fit extrapolated
+       from the two smaller data slews.
+     - The first run of a search at a point is a full one and reads every net of the cell and
+       its outputs a ramp before the runs at the two ends of the bracket first part; the other
+       runs restart there, each node held at its voltage through the operating point by a 1 mS
+       behavioural source that is gone after 1 ps. The first restart from each state must find
+       every node within 0.1% of the supply of the full run's where the runs part. Searches
+       steer by -ln(ratio - 1) between ratios of 1.01 and 1.6, start at the guess, go halfway to
+       the bracket's end where no delay steers, and extrapolate no further than the bracket's
+       width. Points go by data slew, then clock slew, and each guess is moved by the mean miss
+       of the searches of the same kind already done at the point.
+     - The ``constraints`` step of ``.ci/run`` on a clean clone at d32aee8: under ``taskset -c
+       0,1`` with nothing else running, 333 s wall and 10.8 CPU-minutes (631 s of ngspice CPU;
+       gcs_dff_1 35 to 46 s a corner, gcs_dedff_1 63 to 92 s, gcs_dff2_1 89 to 100 s), against
+       18.4 at e59424d; on all 8 cores with nothing else running, 168 s wall and 16.0
+       CPU-minutes (936 s of ngspice CPU), against 19.4 at aad75de, each session taking 1.5 to
+       1.6 times its CPU seconds of the two-core run. Both ran 2533 transients (3141 before).
+       Every entry of the nine flop files is the same as in a build of 9e33e16, so the committed
+       Liberty did not change, and against the tables of 5c4c22e 640 entries are unchanged and 8
+       moved by one step. ``gcs char sky130_fd_sc_hd__dfxtp_1 --like gcs_dff_1 ... --part
+       constraints`` with this search gives the centre values of the kit flop's setup, hold and
+       widths in the characterisation report to the digit. ``tests/test_constraints.py`` also
+       holds the nets a restart holds (a made-up subcircuit with a continuation line beside
+       another cell, and a source refused), where two runs part (in either order, and whichever
+       source parts first), a restarted run's waveforms, where a setup segment restarts, the
+       0.1% check just inside and just past its limit with the worst node named in either order,
+       a missing reading, and on gcs_dff_1 at tt 1.8 V a restarted run that repeats its full
+       run's delay within 1e-4 of the reference and a restart from a flipped slave, which is
+       refused; on made-up flops it holds the new steering (the slope of the point before,
+       halfway to the bracket's end, the bracket width as the furthest step, two runs too close
+       to give a slope in either order, the mean miss). Its two sweeps run every value from time
+       zero and meet the restarted search within one step.
