@@ -70,9 +70,10 @@ delay and keeps it to the end of its segment; a pulse must also reach 90% of the
 reference comes from a run with the data settled, once per clock slew for the searches that
 capture at the same edge with the same output move.
 
-The two clock edges that store the old value take about half of a run's time points, so only the
-first run of a search at a point is simulated from time zero. It reads every net of the cell and its outputs a
-ramp before the runs at the two ends of the bracket first differ, and the other runs restart there.
+The two clock edges that store the old value take about half of a run's time points (review row
+B14), so only the first run of a search at a point is simulated from time zero. It reads every net
+of the cell and its outputs a ramp before the runs at the two ends of the bracket first differ, and
+the other runs restart there.
 A restarted run holds each of those nodes at its recorded voltage through the operating point with
 a 1 mS behavioural source, which falls to zero within 1 ps, so from then on the circuit is the
 cell alone. The first restart from each recorded state must find every node within 0.1% of the
