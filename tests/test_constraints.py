@@ -328,6 +328,9 @@ def test_the_nodes_a_restart_holds_are_the_cells_nets_but_its_ports(tmp_path):
         constraints.inner_nodes(netlist, "case")
     with pytest.raises(config.CharError, match="no .subckt nokit_cell"):
         constraints.inner_nodes(netlist, "nokit_cell")
+    netlist.write_text(netlist.read_text().replace("* case\n", "+ case\n"))
+    with pytest.raises(config.CharError, match="case.spice:1: continuation line with nothing to continue"):
+        constraints.inner_nodes(netlist, "case")
 
 
 def test_the_extracted_flop_is_held_at_its_own_nets_and_output():

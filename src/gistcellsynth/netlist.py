@@ -58,7 +58,7 @@ class Cell:
         return tuple(p for p in self.ports if p not in SUPPLIES | BODIES)
 
 
-def _logical_lines(text: str):
+def logical_lines(text: str):
     """Join '+' continuations, drop comments, keep the first physical line number."""
     pending: tuple[int, str] | None = None
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -90,7 +90,7 @@ def _value(text: str, path: str, line: int, key: str) -> float:
 
 def parse(text: str, rules: Rules, path: str = "<cdl>", cell: str | None = None) -> Cell:
     try:
-        lines = list(_logical_lines(text))
+        lines = list(logical_lines(text))
     except NetlistError as error:
         raise NetlistError(path, error.line, str(error).split(": ", 1)[1]) from None
 

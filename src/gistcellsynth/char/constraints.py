@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 from .. import kit
+from ..netlist import NetlistError, logical_lines
 from . import program, session
 from .config import CharError, Corner, Grid
 from .live import Live
@@ -143,26 +144,18 @@ _NODES = {"m": (1, 5), "c": (1, 3), "r": (1, 3), "d": (1, 3)}
 def inner_nodes(netlist: Path, cell: str) -> list[str]:
     """The nets of the cell's subcircuit that are not its ports, in the order first met."""
     cell_ports = {port.lower() for port in session.ports(netlist, cell)}
-    text = netlist.read_text()
+    try:
+        logical = [line for _, line in logical_lines(netlist.read_text())]
+    except NetlistError as error:
+        raise CharError(f"{netlist}:{error.line}: {str(error).split(': ', 1)[1]}") from None
     lines, inside = [], False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
+    for line in logical:
         words = line.split()
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell.lower()
-            continue
-        if words[0].lower() == ".ends":
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        if not inside:
-            continue
-        if words[0] == "+" or words[0].startswith("+"):
-            if not lines:
-                raise CharError(f"{netlist}: .subckt {cell} starts with a continuation line")
-            lines[-1] += " " + line.lstrip("+")
-        else:
+        elif inside and not words[0].startswith("*"):
             lines.append(line)
     found = []
     for line in lines:
@@ -777,10 +770,10 @@ def _search(live: Live, label: str, corner: Corner, logic: program.Logic, kind: 
                     if restart is None:
                         probes, restart = _probe(*run, record=origin_of(group, lattice, logic, point, grid, kind,
                                                                         corner.vdd))
-                        check = True
+                        restarts = 0
                     else:
-                        probes, _ = _probe(*run, restart=restart, check=check)
-                        check = False
+                        probes, _ = _probe(*run, restart=restart, check=restarts == 0)
+                        restarts += 1
                 except CharError as error:
                     raise CharError(f"{where}: {search.name}: {error}") from None
                 for hunt, probe in zip(hunts, probes):
