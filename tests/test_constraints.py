@@ -253,6 +253,24 @@ def test_a_garbled_or_missing_reply_is_refused(tmp_path, reply, reason):
             live.values(["tran 1n 1u"], ["jq0"])
 
 
+def test_a_session_whose_ngspice_stopped_reading_still_closes(tmp_path):
+    # the process shuts its input but is still running when the session quits, so the quit
+    # cannot be written and stays in the pipe's buffer
+    from gistcellsynth.char.live import Live
+    script = tmp_path / "ngspice"
+    script.write_text("#!/usr/bin/env python3\nimport os, sys, time\n"
+                      "for line in sys.stdin:\n"
+                      "    if line.startswith('echo '):\n"
+                      "        print(line[5:].strip(), flush=True)\n"
+                      "        os.close(0)\n"
+                      "        time.sleep(1)\n"
+                      "        break\n")
+    script.chmod(0o755)
+    live = Live(str(script), tmp_path, "case", "* case\n.end\n", "case")
+    live.close()
+    assert live._process.returncode == 0
+
+
 def test_an_ngspice_that_stops_is_refused(tmp_path):
     from gistcellsynth.char.live import Live
     script = tmp_path / "ngspice"

@@ -83,13 +83,15 @@ class Live:
 
     def close(self) -> None:
         """Quit, and keep the process's own CPU time."""
-        if self._process.poll() is None:
-            try:
+        # a process that has stopped reading leaves the quit in the pipe's buffer, which closing
+        # the pipe tries to write again
+        try:
+            if self._process.poll() is None:
                 self._process.stdin.write("quit\n")
                 self._process.stdin.flush()
-            except BrokenPipeError:
-                pass
-        self._process.stdin.close()
+            self._process.stdin.close()
+        except BrokenPipeError:
+            pass
         rest = self._process.stdout.read()
         self._log.write(rest)
         self._process.stdout.close()
