@@ -16,7 +16,7 @@ STRUCTURES := gcs_gates2_test
 CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
 
-.PHONY: all setup cells cell views reports extract char constraints liberty liberty-views dual-edge char-report signoff test clean
+.PHONY: all setup cells cell views reports extract char constraints liberty liberty-views dual-edge char-report vmin vmin-ci vmin-hd signoff test clean
 
 all: cells
 
@@ -128,6 +128,38 @@ char-report: constraints
 	$(GCS) char gcs_dff_1 --corner ss_025C_0v50 --gmin 1e-12 --out build/char/gmin12
 	$(GCS) report characterisation
 
+# Vmin: our search of the five cells at the five corners, one ngspice session a cell, and the
+# independent sweep it must meet within one 10 mV step; `gcs report vmin` writes reports/vmin.md
+VMIN_SOURCES := $(CHAR_SOURCES) signoff/gcs_vmin.toml signoff/gcs.toml
+SWEEP := $(GCS) sweep
+
+vmin: build/extracted/.done
+	$(GCS) vmin $(LOGIC)
+	$(SWEEP) gcs_inv_1 gcs_dff_1 --corner tt_025C_0v50 --corner ss_025C_0v50 --kind vmin
+	$(SWEEP) gcs_dff_1 gcs_dedff_1 --corner sf_025C_0v50 --corner fs_025C_0v50 --kind hold
+	$(MAKE) --no-print-directory vmin-hd
+	$(GCS) report vmin
+
+# in CI, started beside the characterisation: the search of one cell, and the sweep of that
+# cell at one corner
+build/vmin/.search: build/extracted/.done $(VMIN_SOURCES)
+	$(GCS) vmin gcs_dff_1
+	touch $@
+
+build/vmin/sweep/.ci: build/extracted/.done $(VMIN_SOURCES)
+	$(SWEEP) gcs_dff_1 --corner fs_025C_0v50 --kind vmin --kind hold
+	touch $@
+
+vmin-ci: build/vmin/.search build/vmin/sweep/.ci
+
+# outside CI: the hd cells through the same search, for reports/vmin.md
+vmin-hd: build/extracted/.done
+	signoff extract signoff/gcs.toml $(HD)
+	$(GCS) vmin sky130_fd_sc_hd__inv_1 --like gcs_inv_1 --first-window 200000 --out build/vmin/hd
+	$(GCS) vmin sky130_fd_sc_hd__buf_2 --like gcs_buf_2 --first-window 200000 --out build/vmin/hd
+	$(GCS) vmin sky130_fd_sc_hd__dfxtp_1 --like gcs_dff_1 --rename CK=CLK --hold-nodes cells/vmin-kit.toml \
+	  --first-window 200000 --out build/vmin/hd
+
 # SIGNOFF OPEN and PASS exit 0; only a last line of SIGNOFF PASS is signed off
 signoff: extract
 	@mkdir -p build/logs
@@ -136,7 +168,7 @@ signoff: extract
 	  cat build/logs/$$(basename $$config .toml).txt; \
 	done; exit $$status
 
-test: cells char constraints liberty
+test: cells char constraints liberty vmin-ci
 	$(MAKE) --no-print-directory dual-edge
 	$(BIN)/python -m pytest
 	$(MAKE) --no-print-directory signoff

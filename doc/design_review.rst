@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows each finding of the plan's design reviews (the first, the second, the review
-of the changes for the second, and the review of the characterisation steps) to the test or run
+of the changes for the second, the review of the characterisation steps, and the review of the
+Vmin, length, keeper and block steps) to the test or run
 that covers it in this repository. A row whose part is not built yet
 names the step that brings it, and its open item stands in ``signoff/pending``.
 
@@ -157,8 +158,12 @@ runs in the tests on the cells' generated Verilog models.
      - For gcs_dedff_1, D is set to v before each clock edge and to the opposite value after
        the hold time, each level is held 1 ms, and both levels and both values are judged.
        This sequence fails every faulty model tried and passes the correct one.
-     - ``run.sh hold``; ``tests/cases/review2/hold_sequence.md`` gives the sequence. The
-       bench is not built yet; the ``vmin_*gcs_dedff_1`` rows are pending.
+     - ``run.sh hold``; ``tests/cases/review2/hold_sequence.md`` gives the sequence.
+       ``gistcellsynth.char.vmin.hold_wave`` builds it, and the ``vmin_gcs_dedff_1`` bench
+       prints ``vmin_hold``. ``tests/test_vmin.py`` passes the sequence on ideal latches of
+       both flops and fails it on a dual-edge model that drops either latch's value.
+       ``gcs sweep``, written separately, gives gcs_dedff_1 0.26 V at sf and 0.45 V at fs
+       against the search's 0.260 and 0.445 V (``reports/vmin.md``).
    * - S3
      - high
      - No minimum pulse width is characterised. A schematic master-slave flop with
@@ -232,7 +237,10 @@ The review of the changes for the second review
      - Judging every storage node within 10% of its rail fails a working gcs_dedff_1 at 0.60 V:
        the transparent latch follows D by design.
      - At each clock level judge only the opaque latch's nodes, from the hold time on.
-     - Not built yet: the vmin_NAME benches (``gcs_vmin:spec:*`` rows) are pending.
+     - The hold test judges, over each clock level, only the nodes listed for that level under
+       ``[CELL.hold]`` in ``cells/library.toml``, with Q, from the D flip to the level's end. All
+       three flops pass at 0.60 V at sf and fs in every ``vmin_NAME`` bench of
+       ``signoff run signoff/gcs_vmin.toml``, whose first point is 0.60 V.
    * - T4
      - medium
      - A keeper resized after the committed sweep leaves CI green while V_opt moves by about
@@ -304,6 +312,62 @@ The review of the characterisation steps
        OpenSTA's required width equals the test's own interpolation of the table.
        ``tests/test_verilog.py`` checks that each model's header says the timing checks are
        not simulated.
+
+The review of the Vmin, length, keeper and block steps
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - V1
+     - high
+     - With L 0.18, gcs_inv_1 holds 1.7% and 99.9% of a 0.15 V supply at tt, and gcs_dff_1
+       captures at 0.15 V, so a search that first asks 0.15 V to fail never brackets.
+     - The floor is 0.05 V, and a pass there is reported as "at most 0.05 V". The sweep goes
+       as low.
+     - ``tests/test_vmin.py`` reports a synthetic cell that passes at the floor as "at most
+       0.05 V" after two runs. ``gcs vmin gcs_inv_1 --corner tt_025C_0v50`` on the extracted
+       netlist with every ``l=0.15`` changed to ``l=0.18`` (the layout of 3431d12) passed at
+       0.100 V and failed at 0.095 V, with Y at 11.2% of the supply. It passes at 0.15 V, so a
+       floor there would not have bracketed it.
+   * - V2
+     - medium
+     - Wiring puts an extracted flop's CK to Q 1.6 to 1.7 times over its schematic's, so a 1.5x
+       bound on values fails a correct L 0.20 cell.
+     - Compare the ratio L 0.20 over L 0.15 of the extracted cells with the schematic's, within
+       1.3x.
+     - Not built yet: it comes with the length study (``plan:lengths:study``).
+   * - V3
+     - medium
+     - ``gcs vmin`` is one single-threaded session, so the one-cell CI step is serial work, and
+       with the constraints' overrun the two-core total reached about 65 minutes.
+     - The one-cell search starts beside the characterisation, and the length study searches
+       tt and sf only.
+     - VMIN_CI_RUN
+   * - V4
+     - medium
+     - Only ``vmin`` had a second simulation, so a hold deck that judges the transparent latch or
+       leaves D unflipped would give signoff and our search the same wrong ``vmin_hold``.
+     - The independent sweep also runs the hold sequences of gcs_dff_1 and gcs_dedff_1 at sf and
+       fs, and a planted bench with D unflipped must disagree with it.
+     - ``gcs sweep`` (``char/sweep.py``) writes its own decks, sequences and judges and reads
+       the waveforms with NumPy. ``reports/vmin.md`` compares it with the search for gcs_inv_1 and
+       gcs_dff_1 at tt and ss and for the hold of gcs_dff_1 and gcs_dedff_1 at sf and fs.
+       In CI, ``tests/test_vmin.py`` compares vmin and vmin_hold of gcs_dff_1 at fs, and runs the
+       search with ``tests/faults/hold_d_unflipped.patch``, whose vmin_hold must disagree.
+       VMIN_PLANTED
+   * - V5
+     - low
+     - At sf the keeper P's fighter is the transmission gate's 0.42 um nfet, at the floor, so
+       shrinking the fighter has nothing to shrink.
+     - At sf only the keeper P is widened, and if more is needed the fighter is made longer.
+     - Not built yet: it comes with keeper sizing (``plan:row:vmin_hold_own``).
 
 Found while building
 --------------------

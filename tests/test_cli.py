@@ -130,3 +130,23 @@ def test_debug_shows_the_traceback(tmp_path):
     assert "Traceback" in result.stderr and "RuleError" in result.stderr
     with pytest.raises(rules.RuleError):
         cli.main(["build", "--debug", "--out", str(tmp_path), "--rules", str(tmp_path / "absent.toml"), "gcs_inv_1"])
+
+
+def test_vmin_bench_outside_signoff_is_refused(monkeypatch):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "gistcellsynth.cli", "vmin", "gcs_inv_1", "--bench"], cwd=ROOT,
+                            env={**env, "PYTHONPATH": str(ROOT / "src")}, capture_output=True, text=True)
+    assert "sets SIGNOFF_HEADER" in one_line(result)
+
+
+def test_vmin_refuses_an_unknown_corner_and_a_cell_without_netlist(tmp_path):
+    assert "no corner 'nokit_tt'" in one_line(gcs("vmin", "gcs_inv_1", "--corner", "nokit_tt", cwd=ROOT))
+    result = gcs("vmin", "gcs_inv_1", "--extracted", str(tmp_path), "--out", str(tmp_path / "out"), cwd=ROOT)
+    assert "no extracted netlist" in one_line(result)
+
+
+def test_vmin_windows_at_060_are_each_cells_step_ns():
+    windows = cli._first_windows(ROOT / "signoff" / "gcs.toml")
+    assert windows["gcs_inv_1"] == pytest.approx(2000e-9)
+    assert windows["gcs_dff_1"] == pytest.approx(8000e-9)
+    assert windows["gcs_dedff_1"] == pytest.approx(8500e-9)

@@ -3,13 +3,16 @@
 from __future__ import annotations
 
 import argparse
+import os
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from . import access, euler, kit, library, netlist, pins, report, rules as rule_table, synth
-from .char import characterise, config as char_config, delay
+from .char import characterise, config as char_config, delay, sweep, vmin
 from .views import dualedge, gds, lef, libread, liberty, mag, verilog
 
 # refusals a user can act on: one line each, without a traceback unless --debug
@@ -125,7 +128,8 @@ def measure_delay(args) -> int:
     return 0
 
 
-def characterise_cells(args) -> int:
+def _entries(args) -> dict:
+    """The cell list, or with --like one kit cell taking an entry's function and pins."""
     entries = library.entries(args.library)
     if args.like:
         if len(args.cells) != 1:
@@ -138,9 +142,14 @@ def characterise_cells(args) -> int:
             if not equals or not old or not new:
                 raise char_config.CharError(f"--rename {pair!r} is not OLD=NEW")
             names[old] = new
-        entries = {args.cells[0]: characterise.renamed(entries[args.like], names)}
-    elif args.rename:
+        return {args.cells[0]: characterise.renamed(entries[args.like], names)}
+    if args.rename:
         raise char_config.CharError("--rename goes with --like")
+    return entries
+
+
+def characterise_cells(args) -> int:
+    entries = _entries(args)
     setup = char_config.load(Path("."), Path(args.config), Path(args.grids), args.corner)
     command = "gcs char " + " ".join(args.cells) + "".join(f" --corner {c}" for c in args.corner or [])
     if args.gmin is not None:
@@ -157,6 +166,111 @@ def characterise_cells(args) -> int:
     characterise.characterise(args.cells, entries, setup, args.corner, Path(args.extracted), Path(args.out),
                               args.jobs, command=command, part=args.part)
     return 0
+
+
+def _first_windows(config: Path) -> dict[str, float]:
+    """Each cell's step_ns in the cells' signoff configuration, as the window at 0.60 V."""
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise char_config.CharError(f"{config}: cannot read step_ns: {error}") from None
+    default = data.get("library", {}).get("step_ns")
+    found = {name: default * 1e-9 for name in data.get("library", {}).get("cells", []) if default}
+    for cell in data.get("cell", []):
+        if "step_ns" in cell:
+            found[cell["name"]] = cell["step_ns"] * 1e-9
+    return found
+
+
+def search_vmin(args) -> int:
+    entries = _entries(args)
+    windows = _first_windows(Path(args.windows))
+    if args.first_window is not None:
+        windows = {cell: args.first_window * 1e-9 for cell in args.cells}
+    if args.like and args.like in windows and args.first_window is None:
+        windows[args.cells[0]] = windows[args.like]
+    if args.hold_nodes:
+        try:
+            nodes = tomllib.loads(Path(args.hold_nodes).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise char_config.CharError(f"{args.hold_nodes}: cannot read: {error}") from None
+        for cell in args.cells:
+            if cell in nodes and cell in entries:
+                entries[cell] = {**entries[cell], "hold": nodes[cell].get("hold")}
+    if args.bench:
+        return vmin_bench(args, entries, windows)
+    corners, options = char_config.corners_and_options(Path(args.config), Path("."))
+    if args.corner:
+        known = {corner.name: corner for corner in corners}
+        for name in args.corner:
+            if name not in known:
+                raise char_config.CharError(f"no corner {name!r}; the corners are {', '.join(known)}")
+        corners = tuple(known[name] for name in args.corner)
+    command = "gcs vmin " + " ".join(args.cells) + "".join(f" --corner {c}" for c in args.corner or [])
+    if args.like:
+        command += f" --like {args.like}" + "".join(f" --rename {pair}" for pair in args.rename)
+    if args.hold_nodes:
+        command += f" --hold-nodes {args.hold_nodes}"
+    if args.first_window is not None:
+        command += f" --first-window {args.first_window:g}"
+    documents = vmin.run_cells(args.cells, entries, list(corners), options, Path(args.extracted), Path(args.out),
+                               windows, args.jobs, command=command)
+    lines = [line for document in documents for line in vmin.misses(document)]
+    print(f"gcs vmin: misses against {vmin.VMIN_TARGET_TT:.2f} V at tt and {vmin.VMIN_TARGET:.2f} V at every corner:"
+          if lines else "gcs vmin: no misses", flush=True)
+    for line in lines:
+        print(f"  {line}", flush=True)
+    not_run = [line for line in lines if "not run" in line]
+    return 1 if not_run else 0
+
+
+def vmin_bench(args, entries: dict, windows: dict) -> int:
+    """signoff's vmin_NAME bench: one corner, on signoff's header and netlist, printing the figures."""
+    if len(args.cells) != 1:
+        raise char_config.CharError("--bench takes one cell")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise char_config.CharError(f"--bench runs under signoff, which sets {', '.join(missing)}")
+    cell = args.cells[0]
+    if cell not in entries:
+        raise char_config.CharError(f"no cell-list entry for {cell}")
+    corner = char_config.Corner(os.environ["SIGNOFF_CORNER"], kit.check_section(os.environ["SIGNOFF_PROCESS"]),
+                                float(os.environ.get("SIGNOFF_VDD") or 0.5),
+                                float(os.environ.get("SIGNOFF_TEMP") or kit.TEMPERATURE))
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    document = vmin.run_cell(cell, entries[cell], Path(os.environ["SIGNOFF_NETLIST"]), [corner],
+                             Path(os.environ["SIGNOFF_DIR"]) / "vmin", windows.get(cell, vmin.FIRST_WINDOW_S),
+                             lambda _: [f".include {header}"], say=lambda line: print(line.replace("=", " "), flush=True))
+    status = 0
+    for name, result in document["corners"][corner.name].items():
+        if result["bound"] in ("above", "not run"):
+            print(f"{cell} {corner.name} {name}: {result['text']}", file=sys.stderr, flush=True)
+            status = 1
+            continue
+        if result["bound"] == "at most":
+            print(f"{name} passes at the floor, so the figure is a bound", flush=True)
+        print(f"{name} = {result['figure']:.3f}", flush=True)
+    return status
+
+
+def sweep_vmin(args) -> int:
+    """The independent descending sweep, each cell, corner and kind in one ngspice run of its own."""
+    runs = [(cell, corner, kind) for cell in args.cells for corner in args.corner for kind in args.kind]
+    workers = min(args.jobs or len(os.sched_getaffinity(0)) or 1, len(runs))
+    print(f"gcs sweep: {len(runs)} sweeps on {workers} workers", flush=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(sweep.run, cell, corner, [kind], Path(args.extracted), Path(args.out))
+                   for cell, corner, kind in runs]
+        failed = []
+        for (cell, corner, kind), future in zip(runs, futures):
+            try:
+                future.result()
+            except char_config.CharError as error:
+                failed.append(f"{cell} {corner} {kind}: {error}")
+    for line in failed:
+        print(f"gcs sweep: {line}", file=sys.stderr, flush=True)
+    return 1 if failed else 0
 
 
 def write_liberty(args) -> int:
@@ -248,6 +362,40 @@ def main(argv: list[str] | None = None) -> int:
                              help="with --like: a pin of the entry by its name on the kit cell")
     char_parser.set_defaults(run=characterise_cells)
 
+    vmin_parser = commands.add_parser(
+        "vmin", parents=[common], help="the lowest supply at which each extracted cell works, at every corner",
+        description="Searches build/extracted/CELL.spice at each corner of the Vmin configuration, one ngspice "
+                    "session a cell, and writes OUT/CELL.json with every simulated point in OUT/runs/CELL.")
+    vmin_parser.add_argument("cells", nargs="+", metavar="CELL")
+    vmin_parser.add_argument("--corner", action="append", metavar="NAME", help="default: every corner; may repeat")
+    vmin_parser.add_argument("--extracted", default="build/extracted")
+    vmin_parser.add_argument("--out", default="build/vmin")
+    vmin_parser.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once (default: nproc)")
+    vmin_parser.add_argument("--library", default="cells/library.toml")
+    vmin_parser.add_argument("--config", default="signoff/gcs_vmin.toml", help="corners and [spice] options")
+    vmin_parser.add_argument("--windows", default="signoff/gcs.toml", help="each cell's step_ns, the window at 0.60 V")
+    vmin_parser.add_argument("--first-window", type=float, metavar="NS", help="the window at 0.60 V for every cell")
+    vmin_parser.add_argument("--like", metavar="CELL", help="take the function and pins of this entry (kit cells)")
+    vmin_parser.add_argument("--rename", action="append", default=[], metavar="OLD=NEW",
+                             help="with --like: a pin of the entry by its name on the kit cell")
+    vmin_parser.add_argument("--hold-nodes", metavar="FILE",
+                             help="storage nodes of each cell under [CELL.hold], in place of its entry's (kit cells)")
+    vmin_parser.add_argument("--bench", action="store_true",
+                             help="signoff's vmin_CELL bench: one corner from the SIGNOFF_* variables")
+    vmin_parser.set_defaults(run=search_vmin)
+
+    sweep_parser = commands.add_parser(
+        "sweep", parents=[common], help="the independent Vmin check: every supply from 0.60 V down in 10 mV steps",
+        description="Runs the vector or hold sequence of each extracted CELL at every supply from 0.60 to 0.05 V "
+                    "with fixed long windows, and writes OUT/CELL/CORNER.json.")
+    sweep_parser.add_argument("cells", nargs="+", metavar="CELL")
+    sweep_parser.add_argument("--corner", action="append", required=True, metavar="NAME", help="may repeat")
+    sweep_parser.add_argument("--kind", action="append", required=True, choices=["vmin", "hold"], help="may repeat")
+    sweep_parser.add_argument("--extracted", default="build/extracted")
+    sweep_parser.add_argument("--out", default="build/vmin/sweep")
+    sweep_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
+    sweep_parser.set_defaults(run=sweep_vmin)
+
     liberty_parser = commands.add_parser("liberty", parents=[common],
                                          help="Liberty at each corner from the characterisation in build/char")
     liberty_parser.add_argument("cells", nargs="+", metavar="CELL")
@@ -273,7 +421,7 @@ def main(argv: list[str] | None = None) -> int:
 
     report_parser = commands.add_parser("report", parents=[common],
                                         help="write a report of this checkout into reports/")
-    report_parser.add_argument("name", choices=["template", "ordering", "characterisation"])
+    report_parser.add_argument("name", choices=["template", "ordering", "characterisation", "vmin"])
     report_parser.add_argument("--output", default=None, help="default reports/NAME.md")
     report_parser.set_defaults(run=write_report)
 

@@ -11,7 +11,8 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make         # creates .venv, builds every cell into build/ (GDS, LEF, Magic)
-make test    # signoff extract, the characterisation tables and constraints, the unit tests and signoff run on both configurations
+make test    # signoff extract, the characterisation tables and constraints, one cell's Vmin search and sweep,
+             # the unit tests and signoff run on both configurations
 ```
 
 Each cell's layout is made again only when its schematic, the rule table or the synthesiser
@@ -131,6 +132,53 @@ OpenSTA on gcs_dff_1 with CK high and low times 1% under and 1% over the least w
 shift register with Yosys onto each corner's file, and compares OpenSTA's CK to Q with the table.
 After `make liberty-views`, `make views` writes the models again.
 
+## Vmin
+
+A cell's Vmin at a corner is the lowest supply at which, on the extracted netlist, every output
+swings below 10% and above 90% of the supply through the whole vector sequence and the function
+is right at every step. The sequence comes from `cells/library.toml`: every input vector, and for
+a flop both stored values with every data vector at each clock level. `gcs vmin CELL...` (`make
+vmin` for the five cells, with the sweeps, the hd cells and the report) runs one ngspice session
+per cell over the five corners of `signoff/gcs_vmin.toml`, with its `[spice] options`, and the
+sessions share the cores in a pool. It writes build/vmin/CELL.json, logs every simulated point
+in build/vmin/runs/CELL/points.log, and prints each miss against 0.40 V at tt and 0.50 V at every
+corner.
+
+The search checks that 0.60 V passes and 0.05 V fails, bisects on a 5 mV grid, and then runs the
+edge and the point 5 mV below it again with windows ten times longer. Each step of the sequence
+gets one window. At 0.60 V that is the cell's `step_ns` in `signoff/gcs.toml`, and at any other
+supply it comes from the last passing point by equation (2) of the sizing paper, with
+n V_th = 39 mV and k = 10, where t(Vp) is the slowest time any output took there to pass its 10%
+or 90% mark. A point whose wrong output still moves by more than 1% of the supply over the last
+tenth of its window runs once more with ten times the window. If it still moves, or ngspice
+reports an error or stops short, the search ends and the corner is reported as not run, and `gcs
+vmin` exits 1. A cell that passes at 0.05 V is reported as "at most 0.05 V". Where the long window
+fails the edge, the bisection goes on above it with long windows. This happens to gcs_dff_1 at
+sf, which at 0.230 V stores a 1 through a 0.6 ms window and loses it in a 4.9 ms one. The same
+holds the other way round for a point below that passes with the long window.
+
+For a flop, `vmin_hold` is searched the same way at sf and fs. D takes v, the clock edge
+captures it, and a window later D takes the opposite value. The clock level is then held for
+1 ms, first high and then low, and this is done for both values of v. Over each level only the
+latch that is opaque there is judged, together with Q. Their nodes, listed under `[CELL.hold]` in
+`cells/library.toml` with their levels after a 1 is stored, must stay within 10% of their rails
+from the D flip to the end of the level. gcs_dedff_1 captures at both edges, so D is set back to v
+a window before its falling edge as well.
+
+signoff runs the same search through the `vmin_NAME` benches of `signoff/gcs_vmin.toml`. Each is a
+command, `gcs vmin CELL --bench`, that takes one corner, signoff's header and netlist from the
+`SIGNOFF_*` variables, and prints `vmin` and, at sf and fs for a flop, `vmin_hold`. Because the
+bench and our search share the deck, the figures are checked against `gcs sweep`, which was
+written separately. It runs every supply from 0.60 V down to 0.05 V in 10 mV steps in one ngspice
+batch run, with windows fixed in advance from the supply alone (200 ss FO4 delays, rounded up),
+and its own vector and hold sequences. Its figure is the last pass before the first failure, and
+the search must lie within one step of it. In CI `gcs vmin gcs_dff_1` and the sweep of
+gcs_dff_1 at fs start beside the characterisation (`make vmin-ci`). `tests/test_vmin.py` then
+compares vmin and vmin_hold at fs, and runs the search again with
+`tests/faults/hold_d_unflipped.patch`, which leaves D at the captured value, and that result must
+disagree with the sweep. `reports/vmin.md` (`gcs report vmin`) gives every figure, the hd cells
+through the same search, the sweep beside the search, and the misses.
+
 ## Using the package elsewhere
 
 The package installs with `pip install .` and carries its own copy of the rule table, so `gcs`
@@ -170,11 +218,11 @@ which are listed with their reasons in `signoff/pending`.
 | path | contents |
 |---|---|
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
-| `cells/` | the cell schematics, written from each cell's function, `library.toml` with each cell's function and pins, and the index grids of characterisation |
-| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (characterisation tables and constraint searches, `gcs char`, an ngspice session over a pipe, `live`, and the FO4 delay bench, `gcs delay`), `kit`, `report`, `cli` |
+| `cells/` | the cell schematics, written from each cell's function, `library.toml` with each cell's function, pins and hold-test nodes, the index grids of characterisation, and `vmin-kit.toml` with the storage nodes of the kit's dfxtp_1 |
+| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (characterisation tables and constraint searches, `gcs char`, an ngspice session over a pipe, `live`, the FO4 delay bench, `gcs delay`, the Vmin search, `vmin`, and the independent sweep, `sweep`), `kit`, `report`, `cli` |
 | `lef/`, `verilog/` | committed LEF views and behavioural Verilog models, made by `make views` (`gcs verilog` writes the models from `cells/library.toml` and their specify blocks from the tt 0.5 V Liberty) |
 | `liberty/` | committed Liberty at the three corners, made by `make liberty-views` (`gcs liberty` from build/char) |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
-| `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force, `cases/pins/` is given by path for its pin directions, `cases/access/` holds two older LEF views with short pins), `cases/liberty/` a Liberty file with unequal side states, `cases/sta/` the designs of the OpenSTA and Yosys tests, `faults/` planted patches |
+| `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force, `cases/pins/` is given by path for its pin directions, `cases/access/` holds two older LEF views with short pins), `cases/liberty/` a Liberty file with unequal side states, `cases/sta/` the designs of the OpenSTA and Yosys tests, `cases/sweep/` small waveform files for the sweep's reader, `faults/` planted patches |
 | `reports/` | short reports, each naming the command and commit that made it |
 | `doc/design_review.rst` | the design-review findings and what covers each |
