@@ -361,7 +361,8 @@ The review of the Vmin, length, keeper and block steps
        gcs_dff_1 at tt and ss and for the hold of gcs_dff_1 and gcs_dedff_1 at sf and fs.
        In CI, ``tests/test_vmin.py`` compares vmin and vmin_hold of gcs_dff_1 at fs, and runs the
        search with ``tests/faults/hold_d_unflipped.patch``, whose vmin_hold must disagree.
-       VMIN_PLANTED
+       On a copy patched so at 293a738, ``gcs vmin gcs_dff_1`` gave a vmin_hold of 0.420 V at
+       fs and 0.235 V at sf, against the sweep's 0.45 and 0.26 V.
    * - V5
      - low
      - At sf the keeper P's fighter is the transmission gate's 0.42 um nfet, at the floor, so

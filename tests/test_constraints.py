@@ -253,6 +253,17 @@ def test_a_garbled_or_missing_reply_is_refused(tmp_path, reply, reason):
             live.values(["tran 1n 1u"], ["jq0"])
 
 
+def test_an_operating_point_solved_after_failed_gmin_stepping_is_taken(tmp_path):
+    from gistcellsynth.char.live import Live
+    recovered = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\njq0 = 0.25"
+    with Live(fake_ngspice(tmp_path, recovered), tmp_path, "case", "* case\n.end\n", "case") as live:
+        assert live.values(["tran 1n 1u"], ["jq0"]) == {"jq0": 0.25}
+    unsolved = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\njq0 = 0.25"
+    with pytest.raises(config.CharError, match="stepping failed"):
+        with Live(fake_ngspice(tmp_path, unsolved), tmp_path, "case", "* case\n.end\n", "case") as live:
+            live.values(["tran 1n 1u"], ["jq0"])
+
+
 def test_a_session_whose_ngspice_stopped_reading_still_closes(tmp_path):
     # the process shuts its input but is still running when the session quits, so the quit
     # cannot be written and stays in the pipe's buffer

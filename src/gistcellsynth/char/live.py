@@ -12,6 +12,10 @@ from .config import CharError
 _TROUBLE = re.compile(r"^\s*error|failed|no such|too small|singular|aborted|interrupted|undefined|cannot|not found",
                       re.I)
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
+# an operating point whose dynamic gmin stepping fails goes on to true gmin and source stepping,
+# and is solved when one of them completes
+_FALLBACK = re.compile(r"^\s*warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$", re.I)
+_RECOVERED = re.compile(r"^\s*note: .*stepping completed", re.I)
 _VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -56,7 +60,8 @@ class Live:
                 break
             if not _PROMPT.match(line):
                 lines.append(line)
-        trouble = [line.strip() for line in lines if _TROUBLE.search(line)]
+        trouble = [line.strip() for index, line in enumerate(lines) if _TROUBLE.search(line)
+                   and not (_FALLBACK.search(line) and any(_RECOVERED.search(later) for later in lines[index + 1:]))]
         if trouble:
             raise CharError(f"{self.label}: ngspice reported: {' | '.join(trouble[:3])}")
         return lines
