@@ -624,3 +624,15 @@ Found while building
        halfway to the bracket's end, the bracket width as the furthest step, two runs too close
        to give a slope in either order, the mean miss). Its two sweeps run every value from time
        zero and meet the restarted search within one step.
+   * - B15
+     - medium
+     - With ``.lib sky130.lib.spice SECTION``, ngspice reads the whole combined library, and in
+       a session that has loaded other corners each load took longer: 8, 22, 35 and 54 s for
+       the circuit of gcs_inv_1 at tt, ss, ff and sf, one after another in one process. A Vmin
+       search of gcs_inv_1 at five corners took 211 s of ngspice CPU, almost all of it loading.
+     - ``gcs vmin`` includes only the section's own files, read from the library by
+       ``kit.section_lines``, as signoff's header does. Each load takes about 0.4 s.
+     - The same search of gcs_inv_1 took 3 s of ngspice CPU and gcs_dff_1 37 s (at 106626e
+       with the change, one core each, nothing else on them), with the same figures at every
+       corner. ``tests/test_vmin.py`` holds which files a section includes and refuses a
+       library with a section that is never closed or that holds another ``.lib``.

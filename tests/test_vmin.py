@@ -469,3 +469,39 @@ def test_hold_level_without_a_time_point_inside_is_judged_from_its_ends():
         fine = _flop_model(wave, 0.5, logic, hold, drop)
         traces = {"time": times, **{name: numpy.asarray(values) for name, values in fine(times).items()}}
         assert vmin.judge_hold(traces, wave, window, 0.5, logic).verdict == verdict
+
+
+# the models of one corner
+
+def test_section_lines_include_that_corners_files_only():
+    from gistcellsynth import kit
+    lines = kit.section_lines("sf")
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert all(Path(path).is_file() for path in includes)
+    assert any(path.endswith("parameters_fet_sf.spice") for path in includes)
+    assert any(path.endswith("corners/sf.spice") for path in includes)
+    assert not any("_tt" in path or "/tt" in path for path in includes)
+
+
+def _fake_kit(tmp_path, text):
+    folder = tmp_path / "nokit" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib tt\n.include a.spice\n", "no .lib tt"),
+    (".lib tt\n.include a.spice\n.lib other.spice ss\n.endl tt\n", "neither .include nor .param"),
+])
+def test_section_lines_refuse_a_garbled_library(tmp_path, monkeypatch, text, message):
+    from gistcellsynth import kit
+    monkeypatch.setenv("PDK_ROOT", str(_fake_kit(tmp_path, text)))
+    with pytest.raises(kit.KitError, match=message):
+        kit.section_lines("tt", "nokit")
+
+
+def test_section_lines_refuse_an_unknown_section():
+    from gistcellsynth import kit
+    with pytest.raises(kit.KitError, match="unknown model section"):
+        kit.section_lines("nokit")

@@ -62,6 +62,34 @@ def library(pdk: str | None = None) -> Path:
     return path
 
 
+def section_lines(section: str, pdk: str | None = None) -> list[str]:
+    """The lines of one section of the combined library, each include made absolute.
+
+    Reading one section's files takes well under a second; `.lib FILE SECTION` reads the whole
+    library, about 8 s, and ngspice keeps what it read, so each later load in a session is slower."""
+    path = library(pdk)
+    check_section(section)
+    lines, inside = [], False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if words[:2] == [".lib", section]:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if words[:2] == [".endl", section]:
+            return lines
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".include" and len(words) == 2:
+            lines.append(f".include {(path.parent / words[1].strip(chr(34))).resolve()}")
+        elif words[0] == ".param":
+            lines.append(line.strip())
+        else:
+            raise KitError(f"{path}:{number}: section {section} holds {words[0]!r}, which is neither .include nor .param")
+    raise KitError(f"{path}: no .lib {section} ... .endl {section}")
+
+
 def device_name(device: str) -> str:
     name = device.removeprefix(PREFIX)
     if name not in DEVICES:

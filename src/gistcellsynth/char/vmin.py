@@ -478,7 +478,13 @@ class Bench:
 # runs
 
 def header_lines(corner: Corner, options: str) -> list[str]:
-    return [f".option {options}", f'.lib "{kit.library()}" {corner.process}', f".temp {corner.temp:g}"]
+    # the section's own files, as signoff's header includes them, so that each corner loads in
+    # well under a second in a session that has loaded others
+    try:
+        models = kit.section_lines(corner.process)
+    except kit.KitError as error:
+        raise CharError(str(error)) from None
+    return [f".option {options}"] + models + [f".temp {corner.temp:g}"]
 
 
 def first_window(step_ns: float | None) -> float:

@@ -140,9 +140,11 @@ is right at every step. The sequence comes from `cells/library.toml`: every inpu
 a flop both stored values with every data vector at each clock level. `gcs vmin CELL...` (`make
 vmin` for the five cells, with the sweeps, the hd cells and the report) runs one ngspice session
 per cell over the five corners of `signoff/gcs_vmin.toml`, with its `[spice] options`, and the
-sessions share the cores in a pool. It writes build/vmin/CELL.json, logs every simulated point
-in build/vmin/runs/CELL/points.log, and prints each miss against 0.40 V at tt and 0.50 V at every
-corner.
+sessions share the cores in a pool. Each corner's models are included file by file from its
+section of the kit's combined library, as signoff's header does, because `.lib` reads the whole
+library and makes every later load in the session slower (review row B15). It writes
+build/vmin/CELL.json, logs every simulated point in build/vmin/runs/CELL/points.log, and prints
+each miss against 0.40 V at tt and 0.50 V at every corner.
 
 The search checks that 0.60 V passes and 0.05 V fails, bisects on a 5 mV grid, and then runs the
 edge and the point 5 mV below it again with windows ten times longer. Each step of the sequence
