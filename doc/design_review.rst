@@ -349,7 +349,25 @@ The review of the Vmin, length, keeper and block steps
        with the constraints' overrun the two-core total reached about 65 minutes.
      - The one-cell search starts beside the characterisation, and the length study searches
        tt and sf only.
-     - VMIN_CI_RUN
+     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone at 89d54b9, with nothing else
+       running, took 35.5 minutes and passed. Its step times against the plan's budgets:
+
+       ======================================  ========  ===========  ======
+       step                                    wall (s)  CPU-minutes  budget
+       ======================================  ========  ===========  ======
+       setup and build                         272       7.2          serial
+       extract                                 12        0.3          3
+       char (tables)                           591       19.6         20
+       vmin (search and sweep, beside char)    90        2.0          6
+       constraints                             369       11.7         15
+       test (unit tests and both sign-offs)    884       21.6         45
+       ======================================  ========  ===========  ======
+
+       The vmin step is ``gcs vmin gcs_dff_1`` at five corners and the sweep of gcs_dff_1 at
+       fs, both kinds. In the test step the ``spec`` check of ``gcs_vmin`` (25 bench runs) took
+       228 s. Before the models were loaded by section (row B15), the same step at 293a738
+       took 555 s and 5.9 CPU-minutes, and the char step beside it 23.4 CPU-minutes, in a
+       two-core run while other jobs used the remaining cores.
    * - V4
      - medium
      - Only ``vmin`` had a second simulation, so a hold deck that judges the transparent latch or

@@ -68,6 +68,15 @@ def test_a_cell_that_passes_lower_but_fails_in_between_gives_the_top_of_the_fail
     assert result.figure == pytest.approx(0.45)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: bisection does not see a failing band that no probe lands "
+                                        "in; the descending sweep does, as a pass below its first failure")
+def test_a_failing_band_between_the_probes_is_found():
+    # passes from 0.15 V up except between 0.40 and 0.45 V; the probes 0.325, 0.185, ... pass
+    cell = Cell(lambda vdd: vdd >= 0.15 and not 0.40 <= vdd < 0.45)
+    result = vmin.search(cell, "vmin", "tt", 1e-6)
+    assert result.figure == pytest.approx(0.45)
+
+
 def test_a_cell_that_fails_at_060_has_no_figure():
     result = vmin.search(Cell(edge_at(0.62)), "vmin", "tt", 1e-6)
     assert result.bound == "above" and result.figure is None

@@ -157,7 +157,10 @@ reports an error or stops short, the search ends and the corner is reported as n
 vmin` exits 1. A cell that passes at 0.05 V is reported as "at most 0.05 V". Where the long window
 fails the edge, the bisection goes on above it with long windows. This happens to gcs_dff_1 at
 sf, which at 0.230 V stores a 1 through a 0.6 ms window and loses it in a 4.9 ms one. The same
-holds the other way round for a point below that passes with the long window.
+holds the other way round for a point below that passes with the long window. Bisection assumes
+that a cell passing at one supply passes at every higher one, so a failing band that no point of
+the search lands in goes unseen (a listed miss in `tests/test_vmin.py`); the sweep below runs
+every 10 mV and lists any pass below its first failure.
 
 For a flop, `vmin_hold` is searched the same way at sf and fs. D takes v, the clock edge
 captures it, and a window later D takes the opposite value. The clock level is then held for
