@@ -4,11 +4,11 @@ from __future__ import annotations
 
 import argparse
 import os
-from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import access, euler, kit, library, netlist, pins, report, rules as rule_table, synth
@@ -201,11 +201,8 @@ def search_vmin(args) -> int:
         return vmin_bench(args, entries, windows)
     corners, options = char_config.corners_and_options(Path(args.config), Path("."))
     if args.corner:
-        known = {corner.name: corner for corner in corners}
-        for name in args.corner:
-            if name not in known:
-                raise char_config.CharError(f"no corner {name!r}; the corners are {', '.join(known)}")
-        corners = tuple(known[name] for name in args.corner)
+        setup = char_config.Setup(corners, options, {})
+        corners = tuple(setup.corner(name) for name in args.corner)
     command = "gcs vmin " + " ".join(args.cells) + "".join(f" --corner {c}" for c in args.corner or [])
     if args.like:
         command += f" --like {args.like}" + "".join(f" --rename {pair}" for pair in args.rename)
@@ -306,6 +303,10 @@ def write_report(args) -> int:
 def main(argv: list[str] | None = None) -> int:
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--debug", action="store_true", help="show the traceback of a refusal")
+    kit_cell = argparse.ArgumentParser(add_help=False)
+    kit_cell.add_argument("--like", metavar="CELL", help="take the function and pins of this entry (kit cells)")
+    kit_cell.add_argument("--rename", action="append", default=[], metavar="OLD=NEW",
+                          help="with --like: a pin of the entry by its name on the kit cell")
     parser = argparse.ArgumentParser(prog="gcs", description="gistcellsynth row-cell synthesiser")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -342,7 +343,7 @@ def main(argv: list[str] | None = None) -> int:
     delay_parser.set_defaults(run=measure_delay)
 
     char_parser = commands.add_parser(
-        "char", parents=[common], help="delay, transition, energy, capacitance and leakage tables of extracted cells",
+        "char", parents=[common, kit_cell], help="delay, transition, energy, capacitance and leakage tables of extracted cells",
         description="Simulates build/extracted/CELL.spice at each corner of the signoff configuration and writes "
                     "OUT/CORNER/CELL.json.")
     char_parser.add_argument("cells", nargs="+", metavar="CELL")
@@ -357,13 +358,10 @@ def main(argv: list[str] | None = None) -> int:
                              help="the tables, or the flops' setup, hold and pulse widths, which join the tables' files")
     char_parser.add_argument("--gmin", type=float, metavar="SIEMENS",
                              help="another gmin than the configuration's, for a study only")
-    char_parser.add_argument("--like", metavar="CELL", help="take the function and pins of this entry (kit cells)")
-    char_parser.add_argument("--rename", action="append", default=[], metavar="OLD=NEW",
-                             help="with --like: a pin of the entry by its name on the kit cell")
     char_parser.set_defaults(run=characterise_cells)
 
     vmin_parser = commands.add_parser(
-        "vmin", parents=[common], help="the lowest supply at which each extracted cell works, at every corner",
+        "vmin", parents=[common, kit_cell], help="the lowest supply at which each extracted cell works, at every corner",
         description="Searches build/extracted/CELL.spice at each corner of the Vmin configuration, one ngspice "
                     "session a cell, and writes OUT/CELL.json with every simulated point in OUT/runs/CELL.")
     vmin_parser.add_argument("cells", nargs="+", metavar="CELL")
@@ -375,9 +373,6 @@ def main(argv: list[str] | None = None) -> int:
     vmin_parser.add_argument("--config", default="signoff/gcs_vmin.toml", help="corners and [spice] options")
     vmin_parser.add_argument("--windows", default="signoff/gcs.toml", help="each cell's step_ns, the window at 0.60 V")
     vmin_parser.add_argument("--first-window", type=float, metavar="NS", help="the window at 0.60 V for every cell")
-    vmin_parser.add_argument("--like", metavar="CELL", help="take the function and pins of this entry (kit cells)")
-    vmin_parser.add_argument("--rename", action="append", default=[], metavar="OLD=NEW",
-                             help="with --like: a pin of the entry by its name on the kit cell")
     vmin_parser.add_argument("--hold-nodes", metavar="FILE",
                              help="storage nodes of each cell under [CELL.hold], in place of its entry's (kit cells)")
     vmin_parser.add_argument("--bench", action="store_true",

@@ -82,7 +82,8 @@ def section_lines(section: str, pdk: str | None = None) -> list[str]:
         if not words or words[0].startswith("*"):
             continue
         if words[0] == ".include" and len(words) == 2:
-            lines.append(f".include {(path.parent / words[1].strip(chr(34))).resolve()}")
+            included = (path.parent / words[1].strip('"')).resolve()
+            lines.append(f".include {included}")
         elif words[0] == ".param":
             lines.append(line.strip())
         else:

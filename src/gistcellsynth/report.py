@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from . import access, euler, fold, library, netlist, place, rules as rule_table, synth
-from .char import config as char_config, constraints
+from .char import config as char_config, constraints, vmin as search
 from .views import lef
 
 
@@ -502,8 +502,6 @@ def _sweep_pairs() -> list[tuple[str, str, str]]:
 def vmin(root: Path, commit: str) -> str:
     """reports/vmin.md from build/vmin: the search of the five cells and the hd cells, and the
     independent sweep."""
-    from .char import vmin as search
-
     folder = root / "build" / "vmin"
     hint = "run `make vmin`"
     found = {cell: _vmin_doc(folder / f"{cell}.json", hint) for cell in LOGIC_CELLS}

@@ -346,22 +346,35 @@ def read_waves(path: Path, names: list[str]) -> dict[str, numpy.ndarray]:
     return found
 
 
-def judge_vectors(waves: dict, wave: Wave, window: float, vdd: float, logic: program.Logic) -> Outcome:
-    """Every output on its right side of 10%-90% at each step's end; a wrong one still moving over
-    the last tenth of the window leaves the point undecided."""
+def _times(waves: dict, wave: Wave):
     times = waves["time"]
     if times[-1] < wave.stop * (1 - 1e-9):
         raise CharError(f"the run stopped at {times[-1]:.4g} s, short of {wave.stop:.4g} s")
+    return times
+
+
+def _reading(times, trace, at: float, window: float, level: int, vdd: float) -> tuple[float | None, bool]:
+    """None when the trace is on its right side of 10%-90% at the instant; else its value there,
+    and whether it moved by more than 1% of the supply over the last tenth of the window."""
+    final = float(numpy.interp(at, times, trace))
+    if (final < SWING * vdd) if level == 0 else (final > (1 - SWING) * vdd):
+        return None, False
+    earlier = float(numpy.interp(at - window / 10, times, trace))
+    return final, abs(final - earlier) > MOVING * vdd
+
+
+def judge_vectors(waves: dict, wave: Wave, window: float, vdd: float, logic: program.Logic) -> Outcome:
+    """Every output on its right side of 10%-90% at each step's end; a wrong one still moving over
+    the last tenth of the window leaves the point undecided."""
+    times = _times(waves, wave)
     settle, wrong, moving = 0.0, [], []
     for end, start, expected in wave.ends:
         for out, level in expected.items():
             trace = waves[probe_name(out, logic)]
-            final = float(numpy.interp(end, times, trace))
-            earlier = float(numpy.interp(end - window / 10, times, trace))
-            right = final < SWING * vdd if level == 0 else final > (1 - SWING) * vdd
-            if not right:
+            final, still = _reading(times, trace, end, window, level, vdd)
+            if final is not None:
                 note = f"{out} at {final / vdd:.1%} of the supply at {end:.4g} s, expected {level}"
-                (moving if abs(final - earlier) > MOVING * vdd else wrong).append(note)
+                (moving if still else wrong).append(note)
                 continue
             settle = max(settle, _crossing(times, trace, start, end, level, vdd) - start)
     if moving:
@@ -391,20 +404,15 @@ def _crossing(times, trace, start: float, end: float, level: int, vdd: float) ->
 def judge_hold(waves: dict, wave: Wave, window: float, vdd: float, logic: program.Logic) -> Outcome:
     """Each capture complete by its hold instant, then every judged node within 10% of its rail
     over its whole span."""
-    times = waves["time"]
-    if times[-1] < wave.stop * (1 - 1e-9):
-        raise CharError(f"the run stopped at {times[-1]:.4g} s, short of {wave.stop:.4g} s")
+    times = _times(waves, wave)
     settle = 0.0
     for edge, flip, expected in wave.captures:
         for out, level in expected.items():
             trace = waves[probe_name(out, logic)]
-            final = float(numpy.interp(flip, times, trace))
-            earlier = float(numpy.interp(flip - window / 10, times, trace))
-            right = final < SWING * vdd if level == 0 else final > (1 - SWING) * vdd
-            if not right:
+            final, still = _reading(times, trace, flip, window, level, vdd)
+            if final is not None:
                 note = f"{out} at {final / vdd:.1%} of the supply one window after the edge at {edge:.4g} s"
-                verdict = "undecided" if abs(final - earlier) > MOVING * vdd else "fail"
-                return Outcome("hold", vdd, window, verdict, reason=note)
+                return Outcome("hold", vdd, window, "undecided" if still else "fail", reason=note)
             settle = max(settle, _crossing(times, trace, edge, flip, level, vdd) - edge)
     for start, end, expected, what in wave.spans:
         inside = (times > start) & (times < end)
