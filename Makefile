@@ -13,10 +13,11 @@ CELLS := $(LOGIC) $(PHYSICAL)
 LIBERTY_SOURCES := src/gistcellsynth/views/liberty.py src/gistcellsynth/views/libread.py src/gistcellsynth/views/dualedge.py
 SOURCES := $(filter-out $(LIBERTY_SOURCES),$(shell find src -name '*.py' -not -path '*/char/*')) rules/gcs7t.toml
 STRUCTURES := gcs_gates2_test
-CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4
+CHAINS := case_nand2 case_nor2 case_aoi21 case_aoi222 case_invp case_split case_inv4 \
+  case_len015 case_len018 case_len020 case_len025 case_lenmix
 CONFIGS := signoff/gcs.toml signoff/gcs_vmin.toml
 
-.PHONY: all setup cells cell views reports extract char constraints liberty liberty-views dual-edge char-report vmin vmin-ci vmin-hd signoff test clean
+.PHONY: all setup cells cell views reports extract char constraints liberty liberty-views dual-edge char-report vmin vmin-ci vmin-hd lengths signoff test clean
 
 all: cells
 
@@ -159,6 +160,13 @@ vmin-hd: build/extracted/.done
 	$(GCS) vmin sky130_fd_sc_hd__buf_2 --like gcs_buf_2 --first-window 200000 --out build/vmin/hd
 	$(GCS) vmin sky130_fd_sc_hd__dfxtp_1 --like gcs_dff_1 --rename CK=CLK --hold-nodes cells/vmin-kit.toml \
 	  --first-window 200000 --out build/vmin/hd
+
+# outside CI: the channel-length study, each cell built, extracted and measured at L 0.15, 0.18,
+# 0.20 and 0.25 um beside its hd cell; `gcs lengths --apply` writes the choice into the schematics
+lengths: build/extracted/.done
+	signoff extract signoff/gcs.toml $(HD)
+	$(GCS) lengths $(LOGIC)
+	$(GCS) report lengths
 
 # SIGNOFF OPEN and PASS exit 0; only a last line of SIGNOFF PASS is signed off
 signoff: extract

@@ -2,8 +2,9 @@ Design review
 =============
 
 This table follows each finding of the plan's design reviews (the first, the second, the review
-of the changes for the second, the review of the characterisation steps, and the review of the
-Vmin, length, keeper and block steps) to the test or run
+of the changes for the second, the review of the characterisation steps, the review of the
+Vmin, length, keeper and block steps, and the review of the length screen and keeper sizing) to
+the test or run
 that covers it in this repository. A row whose part is not built yet
 names the step that brings it, and its open item stands in ``signoff/pending``.
 
@@ -342,7 +343,13 @@ The review of the Vmin, length, keeper and block steps
        bound on values fails a correct L 0.20 cell.
      - Compare the ratio L 0.20 over L 0.15 of the extracted cells with the schematic's, within
        1.3x.
-     - Not built yet: it comes with the length study (``plan:lengths:study``).
+     - ``tests/test_lengths.py`` builds and extracts gcs_dff_1 and gcs_inv_1 at L 0.15 and
+       0.20 and runs the bench of the plan's kit facts (D held, 0.1 us CK ramps, 40 us period,
+       four gcs_inv_1 at the same length, leakage over the four states of CK and Q, tt 0.5 V) on
+       them and on the schematics. A run of it gave CK to Q (mean of the two edges) of 204.3
+       and 550.3 ns on the schematic and 338.0 and 992.6 ns extracted, ratios 2.69 and 2.94,
+       and leakage of 20.89 and 0.82 pA on the schematic and 20.78 and 0.71 pA extracted,
+       ratios 0.039 and 0.034. Both lie within 1.3x.
    * - V3
      - medium
      - ``gcs vmin`` is one single-threaded session, so the one-cell CI step is serial work, and
@@ -387,6 +394,61 @@ The review of the Vmin, length, keeper and block steps
        shrinking the fighter has nothing to shrink.
      - At sf only the keeper P is widened, and if more is needed the fighter is made longer.
      - Not built yet: it comes with keeper sizing (``plan:row:vmin_hold_own``).
+
+The review of the length screen and keeper sizing
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - W1
+     - high
+     - Screening lengths on the 0.30 V target drops L 0.18 for gcs_dff_1, though it wins on
+       energy, and picks L 0.20, where a minimum keeper already holds to 0.285 V, so keeper
+       sizing stops at round zero and the keeper fault can never fail.
+     - Lengths are screened on the locked rows and energy alone. 0.30 V is the keeper step's
+       target.
+     - ``gcs lengths`` screens each candidate on vmin at tt (0.40 V), vmin at sf and vmin_hold
+       at sf (0.50 V), and ``tests/test_lengths.py`` holds the screen just past each row. The
+       screen column of ``reports/lengths.md`` gives each candidate's misses. The keeper fault
+       comes with keeper sizing (``plan:fault:keeper``).
+   * - W2
+     - high
+     - Narrowing the transmission-gate pfets MP2 and MP6 to 0.42 um with a 0.84 um keeper N
+       loses the capture of a 1 at fs, and the search ends "not run".
+     - A transmission-gate device is never narrowed, and a round whose search is not run is
+       undone.
+     - Not built yet: it comes with keeper sizing (``plan:row:vmin_hold_own``).
+   * - W3
+     - medium
+     - After one round the slave's forward inverter fails at fs, while more keeper widening
+       raises the sf hold, so the loop would run all eight rounds.
+     - A round sizes the driver of the node the judge names, and is kept only if the failing
+       corner falls by a step.
+     - Not built yet: it comes with keeper sizing (``plan:row:vmin_hold_own``).
+   * - W4
+     - high
+     - One sizing round makes gcs_dff2_1 26.68 um wide, the whole tap segment, and two make it
+       28.52 um, which fits no segment.
+     - A round that makes a cell wider than the tap segment is a miss, and a resize rebuilds
+       the block in CI.
+     - Not built yet: it comes with the block (``gcs:routed``) and keeper sizing. The length
+       study's area column already shows it at L 0.20 and 0.25, where gcs_dff2_1 is 26.68 um
+       wide (58 sites) because a contact beside a gate over 0.18 um sits two positions away.
+   * - W5
+     - low
+     - The study and sizing budgets used gcs_dff_1's search time, while gcs_dff2_1's search and
+       build take several times longer.
+     - gcs_dff_1 is sized and its sizes copied to the other flops; budgets from measured times.
+     - ``gcs lengths`` records each build's time and each cell's ngspice CPU seconds in
+       build/lengths/lengths.json, and ``reports/lengths.md`` gives the study's wall and CPU
+       time. Sizing is not built yet.
 
 Found while building
 --------------------

@@ -23,6 +23,8 @@ def inverter(text=None):
 
 
 CHAINS = sorted(path.stem for path in (ROOT / "tests" / "cases" / "chains").glob("*.cdl"))
+# the gate-length cases fold an output stage whose pins ask for room
+SMALL_CHAINS = [name for name in CHAINS if not name.startswith("case_len")]
 
 
 def source(cell):
@@ -221,7 +223,7 @@ def test_buffer_folds_its_output_stage_into_two_gates():
     assert round(drawing.width, 3) == 2.76
 
 
-@pytest.mark.parametrize("cell", ["gcs_inv_1"] + CHAINS)
+@pytest.mark.parametrize("cell", ["gcs_inv_1"] + SMALL_CHAINS)
 def test_small_cells_route_without_room(cell):
     done = built(cell)[1]
     assert done.tries <= synth.ORDERS_TRIED and done.rounds <= 40 and not done.placement.spread
@@ -268,7 +270,8 @@ def test_the_flop_builds_the_same_bytes_twice(tmp_path):
 
 
 def test_the_chain_cases_are_all_here():
-    assert CHAINS == ["case_aoi21", "case_aoi222", "case_inv4", "case_invp", "case_nand2", "case_nor2", "case_split"]
+    assert CHAINS == ["case_aoi21", "case_aoi222", "case_inv4", "case_invp", "case_len015", "case_len018",
+                      "case_len020", "case_len025", "case_lenmix", "case_nand2", "case_nor2", "case_split"]
 
 
 # the chain synthesiser on netlists other than the library's

@@ -137,6 +137,8 @@ REFUSED = [
     ("template.tap_spacing", 28.52, "template.tap_spacing"),
     ("template.pad_grade", 0.015, "template.pad_grade"),
     ("template.max_graded_run", 6, "template.max_graded_run"),
+    ("template.gate_l_max", 0.145, "template.gate_l_max"),
+    ("template.gate_l_max", 0.645, "template.gate_l_max"),
     ("devices.nmos", "nfet_01v8", "devices.nmos"),
     ("layers.poly", [66, 21], "layers.poly"),
 ]
@@ -168,6 +170,7 @@ ACCEPTED = [
     ("template.wp_max", 0.89),
     ("template.tap_spacing", 28.06),
     ("template.max_graded_run", 4),
+    ("template.gate_l_max", 0.64),
 ]
 
 

@@ -11,7 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import access, euler, kit, library, netlist, pins, report, rules as rule_table, synth
+from . import access, euler, kit, library, lengths, netlist, pins, report, rules as rule_table, synth
 from .char import characterise, config as char_config, delay, sweep, vmin
 from .views import dualedge, gds, lef, libread, liberty, mag, verilog
 
@@ -19,7 +19,7 @@ from .views import dualedge, gds, lef, libread, liberty, mag, verilog
 REFUSALS = (rule_table.RuleError, netlist.NetlistError, synth.SynthError, euler.OrderError,
             mag.MagicError, report.ReportError, verilog.VerilogError, delay.DelayError, kit.KitError,
             library.LibraryError, pins.PinError, access.AccessError, char_config.CharError,
-            liberty.LibertyError)
+            liberty.LibertyError, lengths.LengthsError)
 
 
 def _commit(root: Path) -> str:
@@ -270,6 +270,41 @@ def sweep_vmin(args) -> int:
     return 1 if failed else 0
 
 
+def study_lengths(args) -> int:
+    """The length study of each cell beside its hd cell, or with --apply the choice written back."""
+    out = Path(args.out)
+    if args.apply:
+        document = char_config.read_tables(out / "lengths.json", "run `make lengths`")
+        for cell in args.cells:
+            found = document["cells"].get(cell)
+            if found is None:
+                raise lengths.LengthsError(f"{out / 'lengths.json'} has no study of {cell}")
+            if found["chosen"] is None:
+                raise lengths.LengthsError(f"{cell}: {found['reason']}")
+            path = lengths.apply(cell, Path(args.cells_dir), float(found["chosen"]), "reports/lengths.md")
+            print(f"gcs lengths: {path} at L {found['chosen']} um ({found['reason']})", flush=True)
+        return 0
+    entries = library.entries(args.library)
+    corners, options = char_config.corners_and_options(Path(args.config), Path("."))
+    setup = char_config.Setup(corners, options, {})
+    chosen_corners = [setup.corner(name) for name in lengths.SCREEN_CORNERS]
+    try:
+        kit_nodes = tomllib.loads(Path(args.hold_nodes).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise char_config.CharError(f"{args.hold_nodes}: cannot read: {error}") from None
+    command = "gcs lengths " + " ".join(args.cells) + "".join(f" --length {value:g}" for value in args.length or [])
+    study = lengths.Study(args.cells, tuple(args.length or lengths.LENGTHS), out, Path(args.cells_dir),
+                          Path(args.library), options, chosen_corners, _first_windows(Path(args.windows)),
+                          args.jobs or lengths.workers())
+    hd = None if args.no_hd else Path(args.extracted)
+    document = lengths.run(study, entries, hd, kit_nodes, command, _commit(Path.cwd()))
+    for cell, found in document["cells"].items():
+        print(f"gcs lengths: {cell}: L {found['chosen']} ({found['reason']})" if found["chosen"]
+              else f"gcs lengths: {cell}: no choice ({found['reason']})", flush=True)
+    print(f"gcs lengths: {document['wall_s']} s wall, {document['cpu_s'] / 60:.1f} CPU-minutes", flush=True)
+    return 0 if all(found["chosen"] for found in document["cells"].values()) else 1
+
+
 def write_liberty(args) -> int:
     entries = library.entries(args.library)
     setup = char_config.load(Path("."), Path(args.config), Path(args.grids))
@@ -391,6 +426,27 @@ def main(argv: list[str] | None = None) -> int:
     sweep_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
     sweep_parser.set_defaults(run=sweep_vmin)
 
+    lengths_parser = commands.add_parser(
+        "lengths", parents=[common], help="the channel-length study of each cell beside its hd cell",
+        description="Builds a copy of each CELL with every gate at each length, extracts it, and measures at "
+                    "tt 0.5 V its leakage, delay, energy per cycle at 1, 10 and 100 kHz and area, and its Vmin "
+                    "at tt and sf; writes OUT/lengths.json. With --apply, writes each cell's chosen length into "
+                    "its schematic.")
+    lengths_parser.add_argument("cells", nargs="+", metavar="CELL")
+    lengths_parser.add_argument("--length", action="append", type=float, metavar="UM",
+                                help="default: 0.15, 0.18, 0.20 and 0.25; may repeat")
+    lengths_parser.add_argument("--out", default="build/lengths")
+    lengths_parser.add_argument("--cells-dir", default="cells")
+    lengths_parser.add_argument("--library", default="cells/library.toml")
+    lengths_parser.add_argument("--config", default="signoff/gcs_vmin.toml", help="corners and [spice] options")
+    lengths_parser.add_argument("--windows", default="signoff/gcs.toml", help="each cell's step_ns, the window at 0.60 V")
+    lengths_parser.add_argument("--extracted", default="build/extracted", help="where the hd cells' netlists lie")
+    lengths_parser.add_argument("--hold-nodes", default="cells/vmin-kit.toml", help="storage nodes of the hd flop")
+    lengths_parser.add_argument("--no-hd", action="store_true", help="leave the hd cells out")
+    lengths_parser.add_argument("--jobs", type=int, default=None, help="builds and ngspice runs at once (default: nproc)")
+    lengths_parser.add_argument("--apply", action="store_true", help="write the chosen lengths from OUT/lengths.json")
+    lengths_parser.set_defaults(run=study_lengths)
+
     liberty_parser = commands.add_parser("liberty", parents=[common],
                                          help="Liberty at each corner from the characterisation in build/char")
     liberty_parser.add_argument("cells", nargs="+", metavar="CELL")
@@ -416,7 +472,7 @@ def main(argv: list[str] | None = None) -> int:
 
     report_parser = commands.add_parser("report", parents=[common],
                                         help="write a report of this checkout into reports/")
-    report_parser.add_argument("name", choices=["template", "ordering", "characterisation", "vmin"])
+    report_parser.add_argument("name", choices=["template", "ordering", "characterisation", "vmin", "lengths"])
     report_parser.add_argument("--output", default=None, help="default reports/NAME.md")
     report_parser.set_defaults(run=write_report)
 

@@ -166,6 +166,10 @@ def parse(text: str, rules: Rules, path: str = "<cdl>", cell: str | None = None)
             raise NetlistError(path, number, f"W {w / nf:g} per finger is under the floor {floor:g} of {model_name}")
         if l < rules.gate_l_min - 1e-9:
             raise NetlistError(path, number, f"L {l:g} is under the floor {rules.gate_l_min:g}")
+        if l > rules.gate_l_max + 1e-9:
+            raise NetlistError(path, number, f"L {l:g} is over {rules.gate_l_max:g}, the longest gate the table places")
+        if not rules.on_grid(l):
+            raise NetlistError(path, number, f"L {l:g} is off the {rules.grid * 1000:g} nm grid")
         if kind == "p" and body != "VPB":
             raise NetlistError(path, number, f"P device {words[0]} has body {body}, not VPB")
         if kind == "n" and body != "VNB":

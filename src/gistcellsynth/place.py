@@ -1,8 +1,9 @@
 """Pairing of P and N groups into columns, and their placement in one row of gates.
 
 Positions count half sites: position i lies at x = i * site_width / 2, so odd positions are
-the li1 tracks. Gates sit one contacted pitch (two positions) apart where diffusion is
-shared, and diffusion contacts sit on the positions between them.
+the li1 tracks. A diffusion contact sits one position from a gate up to L 0.18 um and two
+beyond (licon.11), so gates that share diffusion sit one contacted pitch (two positions) apart
+up to that length and further apart above it.
 """
 
 from __future__ import annotations
@@ -18,7 +19,7 @@ STRIPS = ("n", "p")
 
 
 # the first contact sits on position 2; one on position 1 would bring diffusion too near the edge
-FIRST_GATE = 3
+FIRST_CONTACT = 2
 
 
 class PlaceError(ValueError):
@@ -173,17 +174,15 @@ def place(lines: list[Line], rules: Rules, spread: dict[int, int] | None = None)
         raise PlaceError("nothing to place")
     half = rules.site_width / 2
     end = diffusion_end(rules)
-    if half - lines[0].l / 2 + end < rules.diff_past_gate - 1e-9:
-        raise PlaceError("an end contact leaves too little diffusion past the gate (poly.7)")
+    reach = [rules.contact_reach(line.l) for line in lines]
     # contacts of two runs in one strip stay difftap.3 apart
     run_gap = math.ceil((2 * end + rules.difftap_space) / half - 1e-9)
-    break_positions = max(run_gap + 2, math.ceil(rules.break_width / half - 1e-9))
 
     gates: list[int] = []
     last: dict[str, int | None] = {"n": None, "p": None}
     breaks = 0
     for k, line in enumerate(lines):
-        need = FIRST_GATE if k == 0 else gates[-1] + 2
+        need = FIRST_CONTACT + reach[0] if k == 0 else gates[-1] + line_pitch(lines[k - 1], line, rules)
         for strip in STRIPS:
             here = line.half(strip)
             if here is None or last[strip] is None:
@@ -193,7 +192,9 @@ def place(lines: list[Line], rules: Rules, spread: dict[int, int] | None = None)
                 if abs(before.w - here.w) > 1e-9:
                     need = max(need, gates[-1] + _jog_positions(lines[k - 1], line, rules))
                 continue
-            need = max(need, last[strip] + break_positions)
+            width = rules.break_width_for(lines[last[strip]].l, line.l)
+            positions = max(reach[last[strip]] + run_gap + reach[k], math.ceil(width / half - 1e-9))
+            need = max(need, gates[last[strip]] + positions)
         if k and spread:
             need += 2 * spread.get(k, 0)
         seen = tuple(last[strip] is not None for strip in STRIPS)
@@ -201,7 +202,7 @@ def place(lines: list[Line], rules: Rules, spread: dict[int, int] | None = None)
         gates.append(need)
         for strip in STRIPS:
             if line.half(strip) is not None:
-                last[strip] = need
+                last[strip] = k
 
     # diffusion runs and their nodes
     nodes: list[Node] = []
@@ -213,7 +214,7 @@ def place(lines: list[Line], rules: Rules, spread: dict[int, int] | None = None)
             joins = (here is not None and run and run[-1] == k - 1
                      and lines[k - 1].half(strip).right == here.left)
             if run and not joins:
-                _run(strip, run, lines, gates, rules, end, nodes, diffusion)
+                _run(strip, run, lines, gates, reach, rules, end, nodes, diffusion)
                 run = []
             if here is not None:
                 run.append(k)
@@ -223,6 +224,11 @@ def place(lines: list[Line], rules: Rules, spread: dict[int, int] | None = None)
     return Placement(lines, gates, nodes, diffusion, sites, breaks, dict(spread or {}))
 
 
+def line_pitch(left: Line, right: Line, rules: Rules) -> int:
+    """Half sites between neighbouring gates: room for a diffusion contact between them."""
+    return max(2, rules.contact_reach(left.l) + rules.contact_reach(right.l))
+
+
 def _jog_positions(left: Line, right: Line, rules: Rules) -> int:
     """Half sites between two gates whose shared diffusion changes width between them.
 
@@ -230,7 +236,7 @@ def _jog_positions(left: Line, right: Line, rules: Rules) -> int:
     the narrower gate's end cap.
     """
     room = left.l / 2 + rules.diff_past_gate + rules.poly_diff_space + right.l / 2
-    return max(2, math.ceil(room / (rules.site_width / 2) - 1e-9))
+    return max(line_pitch(left, right, rules), math.ceil(room / (rules.site_width / 2) - 1e-9))
 
 
 def _jog(x_left: float, x_right: float, w_left: float, w_right: float, l_left: float, l_right: float,
@@ -246,12 +252,12 @@ def diffusion_end(rules: Rules) -> float:
     return rules.snap(rules.licon_size / 2 + rules.diff_enclose_licon)
 
 
-def _run(strip, run, lines, gates, rules, end, nodes, diffusion) -> None:
+def _run(strip, run, lines, gates, reach, rules, end, nodes, diffusion) -> None:
     half = rules.site_width / 2
     xs = [gates[k] * half for k in run]
     first, last = lines[run[0]].half(strip), lines[run[-1]].half(strip)
-    left_x = xs[0] - half - end
-    right_x = xs[-1] + half + end
+    left_x = xs[0] - reach[run[0]] * half - end
+    right_x = xs[-1] + reach[run[-1]] * half + end
 
     # rectangles: one per line, split at the contact between lines of unequal width
     widths = [lines[k].half(strip).w for k in run]
@@ -260,7 +266,7 @@ def _run(strip, run, lines, gates, rules, end, nodes, diffusion) -> None:
         if abs(widths[j] - widths[j + 1]) > 1e-9:
             bounds.append(_jog(a, b, widths[j], widths[j + 1], lines[run[j]].l, lines[run[j + 1]].l, rules))
         else:
-            bounds.append(a + half)
+            bounds.append(a + reach[run[j]] * half)
     bounds.append(right_x)
     start = 0
     for k in range(1, len(run) + 1):
@@ -273,13 +279,13 @@ def _run(strip, run, lines, gates, rules, end, nodes, diffusion) -> None:
 
     # nodes: the run's two ends and one between each pair of lines
     length = lambda k: lines[k].l
-    entries = [(gates[run[0]] - 1, first.left, left_x, xs[0] - length(run[0]) / 2, widths[0])]
+    entries = [(gates[run[0]] - reach[run[0]], first.left, left_x, xs[0] - length(run[0]) / 2, widths[0])]
     for j in range(len(run) - 1):
         a, b = run[j], run[j + 1]
         x0 = xs[j] + length(a) / 2
         x1 = xs[j + 1] - length(b) / 2
         w = min(widths[j], widths[j + 1])
-        entries.append((gates[a] + 1, lines[a].half(strip).right, x0, x1, w))
-    entries.append((gates[run[-1]] + 1, last.right, xs[-1] + length(run[-1]) / 2, right_x, widths[-1]))
+        entries.append((gates[a] + reach[a], lines[a].half(strip).right, x0, x1, w))
+    entries.append((gates[run[-1]] + reach[run[-1]], last.right, xs[-1] + length(run[-1]) / 2, right_x, widths[-1]))
     for position, net, x0, x1, w in entries:
         nodes.append(Node(strip, position, net, rules.snap(x0), rules.snap(x1), round((x1 - x0) * w, 6), w))

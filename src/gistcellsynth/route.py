@@ -468,6 +468,16 @@ def cell_grid(placement: Placement, ports: tuple[str, ...], rules: Rules, sites:
             _, i = node
             conflicts[node] = {po_node(j) for j in (i - 1, i, i + 1) if first <= j <= last}
 
+    # a gate too long for an unshifted foreign pad two positions off keeps the pad a position further
+    half = rules.site_width / 2
+    for line, g in zip(placement.lines, gates):
+        reach = math.ceil(rules.pad_clearance(0.0, line.l) / half - 1e-9) - 1
+        if reach > 1:
+            near = {po_node(j) for j in range(g - reach, g + reach + 1) if first <= j <= last}
+            conflicts[po_node(g)] |= near
+            for other in near:
+                conflicts[other].add(po_node(g))
+
     fixed: dict = {}
     terminals: dict[str, list[set]] = defaultdict(list)
     for line, g in zip(placement.lines, gates):

@@ -100,9 +100,28 @@ class Rules:
     @property
     def break_width(self) -> float:
         """Gate-centre distance across a diffusion break with both ends contacted."""
+        return self.break_width_for(self.gate_l_min, self.gate_l_min)
+
+    def break_width_for(self, left: float, right: float) -> float:
+        """The break width between gates of these lengths."""
         end = self.licon_gate_space + self.licon_size + self.diff_enclose_licon
         end = max(end, self.diff_past_gate)
-        return round(self.gate_l_min + 2 * end + self.difftap_space, 6)
+        return round((left + right) / 2 + 2 * end + self.difftap_space, 6)
+
+    def contact_reach(self, length: float) -> int:
+        """Half sites from the centre of a gate this long to a diffusion contact beside it.
+
+        The contact keeps licon.11 from the gate, and an end contact leaves poly.7 of diffusion past it.
+        """
+        half = self.site_width / 2
+        end = self.snap(self.licon_size / 2 + self.diff_enclose_licon)
+        need = max(length / 2 + self.licon_gate_space + self.licon_size / 2, length / 2 + self.diff_past_gate - end)
+        return max(1, math.ceil(need / half - EPS))
+
+    def pad_clearance(self, shift: float, length: float) -> float:
+        """Centre distance a poly pad shifted this far towards a foreign gate this long must keep (poly.2)."""
+        pad = self.licon_size + 2 * self.poly_enclose_licon
+        return pad / 2 + abs(shift) + self.poly_space + length / 2
 
 
 _LAYER_NAMES = (
@@ -122,7 +141,7 @@ _TEMPLATE_NUMBERS = (
     "li1_rail_width", "rail_mcon_pitch", "strip_margin", "wn_max", "wp_max", "channel",
     "diff_edge_margin", "nwell_y", "nwell_top_extension", "nwell_side_extension", "implant_y",
     "lvtn_y", "contacted_gate_pitch", "stack_gate_pitch", "pad_grade", "max_graded_run",
-    "tap_cell_width", "tap_spacing",
+    "tap_cell_width", "tap_spacing", "gate_l_max",
 )
 
 
@@ -253,6 +272,7 @@ def _check(r: Rules) -> None:
     _need(r.nfet_w_min >= 0.42 - EPS, "kit.nfet_w_min", f"below the model floor 0.42: {r.nfet_w_min}")
     _need(r.pfet_w_min >= 0.42 - EPS, "kit.pfet_w_min", f"below the template floor 0.42: {r.pfet_w_min}")
     _need(r.gate_l_min >= 0.15 - EPS, "kit.gate_l_min", f"below 0.15: {r.gate_l_min}")
+    _need(r.gate_l_max >= r.gate_l_min - EPS, "template.gate_l_max", f"under kit.gate_l_min {r.gate_l_min}")
     _need(r.li1_rail_width >= r.li_width - EPS, "template.li1_rail_width", "narrower than li.1")
 
     for key in _TEMPLATE_NUMBERS:
@@ -303,6 +323,11 @@ def _check(r: Rules) -> None:
     _need(shift <= (pad - r.poly_width) / 2 + EPS, "template.max_graded_run", "the outermost pad would leave its gate")
     _need(r.contacted_gate_pitch - r.poly_width / 2 - pad / 2 - shift >= r.poly_space - EPS,
           "template.max_graded_run", "the outermost pad would come within poly.2 of the next gate line")
+    # the router keeps a foreign pad out of a long gate's reach, and three positions must do
+    _need(1.5 * r.site_width >= r.pad_clearance(0.0, r.gate_l_max) - EPS, "template.gate_l_max",
+          "a foreign pad three positions from the longest gate would break poly.2")
+    _need(r.contact_reach(r.gate_l_max) <= 2, "template.gate_l_max",
+          "a diffusion contact would sit more than two positions from the longest gate")
 
     # taps: the tap implants sit between a rail band and nsdm.1 from the neighbours' implant
     band = r.implant_space / 2

@@ -107,6 +107,11 @@ def synthesise(cell: Cell, rules: Rules) -> Synthesis:
         except RouteError as error:
             failures.append(error)
             return None, _crowded(placement, error.positions)
+        near = _pads_near_gates(placement, routes, rules)
+        if near:
+            failures.append(RouteError(f"gate contacts at positions {', '.join(map(str, near))} come within "
+                                       "poly.2 of a neighbouring gate", near))
+            return None, _crowded(placement, near)
         return Synthesis(ordering, placement, grid, routes, placement.sites, rounds, len(failures) + 1), None
 
     # every order with the fewest breaks at its own width
@@ -232,9 +237,11 @@ def draw_cell(cell: Cell, placement: Placement, grid: CellGrid, routes: dict[str
         add(node.net, "li1", x - r.li_width / 2, y0, x + r.li_width / 2, y1)
 
     # pads, with graded offsets along runs of neighbouring pads
-    pads = sorted((a[1], net) for net, route in routes.items() for edge in route.edges
-                  for a in edge if a[0] == "po" and any(b[0] == "li" for b in edge))
+    pads = _pads(routes)
     offsets = _pad_offsets(pads, r)
+    near = _pads_near_gates(placement, routes, r)
+    if near:
+        raise SynthError(f"gate contacts at positions {', '.join(map(str, near))} come within poly.2 of a neighbouring gate")
     if pads:
         drawing.npc_band()
     for position, net in pads:
@@ -309,6 +316,34 @@ def _m1_edge(add, net, a, b, geo, r, x_of):
         y = geo.tracks[a[2]]
         i, j = sorted((a[1], b[1]))
         add(net, "met1", x_of(i) - half, y - half, x_of(j) + half, y + half)
+
+
+def _pads(routes: dict[str, Route]) -> list[tuple[int, str]]:
+    """The position and net of every gate contact."""
+    return sorted({(a[1], net) for net, route in routes.items() for edge in route.edges
+                   for a in edge if a[0] == "po" and any(b[0] == "li" for b in edge)})
+
+
+def _pads_near_gates(placement: Placement, routes: dict[str, Route], rules: Rules) -> list[int]:
+    """Positions of graded pads that come within poly.2 of another net's gate line.
+
+    A gate over 0.15 um leaves less room beside it than the table's grading assumes.
+    """
+    pads = _pads(routes)
+    try:
+        offsets = _pad_offsets(pads, rules)
+    except SynthError:
+        return [position for position, _ in pads]
+    half = rules.site_width / 2
+    near = set()
+    for position, net in pads:
+        x = position * half + offsets[position]
+        for line, g in zip(placement.lines, placement.gates):
+            if line.gate == net or g == position:
+                continue
+            if abs(g * half - x) < rules.pad_clearance(0.0, line.l) - 1e-9:
+                near.add(position)
+    return sorted(near)
 
 
 def _pad_offsets(pads: list[tuple[int, str]], rules: Rules) -> dict[int, float]:

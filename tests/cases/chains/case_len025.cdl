@@ -1,0 +1,13 @@
+* case_len025: X = (A1 & A2) | B1 with every L at 0.25 um; an AOI21 with a series stack, shared
+* contacted nodes and neighbouring gate contacts, driving a folded output inverter
+* common Euler path: no
+.SUBCKT case_len025 A1 A2 B1 VGND VNB VPB VPWR X
+MN0 y A1 n0 VNB nfet_01v8_lvt W=0.42 L=0.25
+MN1 n0 A2 VGND VNB nfet_01v8_lvt W=0.42 L=0.25
+MN2 y B1 VGND VNB nfet_01v8_lvt W=0.42 L=0.25
+MP0 p0 A1 VPWR VPB pfet_01v8 W=0.895 L=0.25
+MP1 p0 A2 VPWR VPB pfet_01v8 W=0.895 L=0.25
+MP2 y B1 p0 VPB pfet_01v8 W=0.895 L=0.25
+MN3 X y VGND VNB nfet_01v8_lvt W=0.84 L=0.25
+MP3 X y VPWR VPB pfet_01v8 W=1.79 L=0.25
+.ENDS case_len025
