@@ -308,8 +308,9 @@ The review of the characterisation steps
      - Pulse widths are enforced by OpenSTA's pulse-width check from the Liberty; the Verilog
        header says timing checks are not simulated.
      - ``tests/test_sta.py`` runs OpenSTA on one gcs_dff_1 at tt 0.5 V with a 300 ns CK slew,
-       between the width table's points at 90 and 700 ns: a CK high time 1% under the least
-       width (529.2 ns) is reported VIOLATED and 1% over it MET, and the same for the low time;
+       between the width table's points at 100 and 1800 ns (90 and 700 ns, with a least high
+       width of 529.2 ns, before the L 0.18 grid): a CK high time 1% under the least
+       width is reported VIOLATED and 1% over it MET, and the same for the low time;
        OpenSTA's required width equals the test's own interpolation of the table.
        ``tests/test_verilog.py`` checks that each model's header says the timing checks are
        not simulated.
@@ -446,9 +447,10 @@ The review of the length screen and keeper sizing
      - The study and sizing budgets used gcs_dff_1's search time, while gcs_dff2_1's search and
        build take several times longer.
      - gcs_dff_1 is sized and its sizes copied to the other flops; budgets from measured times.
-     - ``gcs lengths`` records each build's time and each cell's ngspice CPU seconds in
-       build/lengths/lengths.json, and ``reports/lengths.md`` gives the study's wall and CPU
-       time. Sizing is not built yet.
+     - ``gcs lengths`` records each build's time in build/lengths/lengths.json, and
+       ``reports/lengths.md`` gives the study's wall and CPU time (8.1 minutes and 32.9
+       CPU-minutes for the five cells at four lengths and the hd cells at 26b71cd, beside a
+       library build). Sizing is not built yet.
 
 Found while building
 --------------------
@@ -716,3 +718,49 @@ Found while building
        with the change, one core each, nothing else on them), with the same figures at every
        corner. ``tests/test_vmin.py`` holds which files a section includes and refuses a
        library with a section that is never closed or that holds another ``.lib``.
+   * - B16
+     - medium
+     - The table's grading lets the outermost pad of a run shift 0.04 um towards the next gate
+       line, which poly.2 allows beside a 0.15 um gate only. Beside a 0.18 um gate a run of
+       four leaves 0.43 um where 0.435 um is needed, beside a 0.20 um gate a run of three
+       leaves 0.44 um where 0.445 um is needed, and an unshifted pad two positions from a
+       0.25 um gate leaves 0.20 um of poly space.
+     - After routing, the synthesiser checks every pad against the other nets' gate lines and
+       tries again with room where one comes too near. The router keeps another net's pad off
+       the two positions beside a gate over 0.23 um.
+     - ``tests/test_gate_lengths.py`` finds the pad of a run of three beside a 0.20 um gate and
+       of a run of four beside a 0.18 um gate, and passes both beside 0.15 um gates. It holds
+       the router's conflicts beside 0.25 and 0.20 um gates. ``case_len015`` to
+       ``case_len025`` and ``case_lenmix`` pass drc and lvs in ``signoff run
+       signoff/gcs_vmin.toml``.
+   * - B17
+     - medium
+     - ``gcs delay`` moved its inputs every 2000 ns, and at L 0.18 and ss 0.5 V gcs_dedff_1's
+       CK to Q is about 2.2 us, so the bench gave 239.8 ns for CK falling and Q falling and
+       196.0 ns for CK rising and Q falling, each the next edge's delay.
+     - ``gcs delay --period NS``. The step_ns of each cell in ``signoff/gcs.toml`` comes from a
+       run with a 10 us period, which gave 2359.9 and 1478.4 ns for the same arcs.
+     - The comments beside each step_ns in ``signoff/gcs.toml`` give the command and figures.
+   * - B18
+     - low
+     - In 1 kHz runs of dfxtp_1 the leakage at CLK low and Q low still moved from 0.124 to
+       0.103 pA over its 250 us hold, so the energy bench refused it. Separately, the CPU
+       seconds of one energy run were read from the process-wide count of children, which
+       mixes the runs that a pool starts at once.
+     - The length study reads leakage from 100 Hz runs, whose holds are 2.5 ms. Each energy
+       run's CPU seconds come from ``os.wait4`` on its own ngspice process.
+     - ``tests/test_energy.py`` refuses a leakage that has not settled. ``make lengths`` at
+       26b71cd measured every candidate and hd cell with the 100 Hz leakage runs.
+   * - B19
+     - high
+     - With every gate of gcs_dedff_1 at 0.18 um, the dual-edge bench at tt 0.5 V failed the
+       constraints step: hold_d_fall_rise, searched at 234.4 ns at the centre point, still passed
+       30% short of it at 164.1 ns. Full runs at that point passed at 120, 164.1, 170, 200, 215,
+       228 and 240 ns and failed at 84, 119, 140, 150.5, 159.6 and 168 ns, so Q's delay sits at
+       the 1.1 push-out limit over that whole span while latch b's new value reaches the output
+       mux as CK rises.
+     - gcs_dedff_1 keeps 0.15 um until the race is fixed, and the bench is unchanged. The length
+       study's choice for it stands in ``reports/lengths.md`` with "Not applied".
+     - ``plan:lengths:gcs_dedff_1`` and ``plan:leakage:gcs_dedff_1`` in ``signoff/pending``.
+       The runs were made with the bench of ``char/constraints.py`` on the L 0.18 layout, each
+       value in a session of its own.

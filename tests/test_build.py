@@ -149,7 +149,7 @@ def test_inverter_device_sizes_come_from_the_netlist():
     diffs = sorted((s for s in drawing.rects if s.layer == "diff"), key=lambda s: s.y0)
     (gate,) = [s for s in drawing.rects if s.layer == "poly" and s.height > 1.0]
     assert [round(d.height, 3) for d in diffs] == [0.42, 0.895]
-    assert round(gate.width, 3) == 0.15
+    assert round(gate.width, 3) == 0.18
 
 
 # antenna figures against a hand calculation
@@ -158,9 +158,10 @@ def test_lef_antenna_areas_match_the_drawn_devices():
     text = lef.text(drawn("gcs_inv_1"))
     gate = re.search(r"PIN A\b.*?ANTENNAGATEAREA ([\d.]+)", text, re.S)
     diff = re.search(r"PIN Y\b.*?ANTENNADIFFAREA ([\d.]+)", text, re.S)
-    # (0.42 + 0.895) x 0.15 of gate; drain from the diffusion end at 0.335 to the gate edge at 0.615
-    assert float(gate.group(1)) == pytest.approx((0.42 + 0.895) * 0.15, abs=1e-6)
-    assert float(diff.group(1)) == pytest.approx((0.615 - 0.335) * (0.42 + 0.895), abs=1e-6)
+    # (0.42 + 0.895) x 0.18 of gate; drain from the diffusion end at 0.335 to the gate edge at
+    # 0.69 - 0.09 = 0.60
+    assert float(gate.group(1)) == pytest.approx((0.42 + 0.895) * 0.18, abs=1e-6)
+    assert float(diff.group(1)) == pytest.approx((0.60 - 0.335) * (0.42 + 0.895), abs=1e-6)
     assert "ANTENNAGATEAREA" not in text.split("PIN Y")[1].split("END Y")[0]
 
 
@@ -207,9 +208,9 @@ def test_buffer_antenna_areas_by_hand():
     text = lef.text(drawn("gcs_buf_2"))
     gate = re.search(r"PIN A\b.*?ANTENNAGATEAREA ([\d.]+)", text, re.S)
     diff = re.search(r"PIN X\b.*?ANTENNADIFFAREA ([\d.]+)", text, re.S)
-    # X lies between the two output gates, 0.46 - 0.15 apart, over both strips
-    assert float(gate.group(1)) == pytest.approx((0.42 + 0.895) * 0.15, abs=1e-6)
-    assert float(diff.group(1)) == pytest.approx((0.46 - 0.15) * (0.42 + 0.895), abs=1e-6)
+    # X lies between the two output gates, 0.46 - 0.18 apart, over both strips
+    assert float(gate.group(1)) == pytest.approx((0.42 + 0.895) * 0.18, abs=1e-6)
+    assert float(diff.group(1)) == pytest.approx((0.46 - 0.18) * (0.42 + 0.895), abs=1e-6)
 
 
 # the buffer

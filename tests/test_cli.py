@@ -147,6 +147,6 @@ def test_vmin_refuses_an_unknown_corner_and_a_cell_without_netlist(tmp_path):
 
 def test_vmin_windows_at_060_are_each_cells_step_ns():
     windows = cli._first_windows(ROOT / "signoff" / "gcs.toml")
-    assert windows["gcs_inv_1"] == pytest.approx(2000e-9)
-    assert windows["gcs_dff_1"] == pytest.approx(8000e-9)
+    assert windows["gcs_inv_1"] == pytest.approx(3000e-9)
+    assert windows["gcs_dff_1"] == pytest.approx(9500e-9)
     assert windows["gcs_dedff_1"] == pytest.approx(8500e-9)

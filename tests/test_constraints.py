@@ -596,6 +596,6 @@ def test_the_bench_refuses_values_that_do_not_capture(tmp_path):
     point = constraints.Point(grid.centre[0], grid.centre[0], grid.centre[1])
     tables = [table(f"{kind}_{edge}", "D", -0.4, -0.4, 0.01)
               for kind in ("setup", "hold") for edge in ("rising", "falling")]
-    with pytest.raises(config.CharError, match="did not capture at the measured value"):
+    with pytest.raises(config.CharError, match="does not capture at -0.4 ns"):
         constraints.bench("gcs_dedff_1", path, SETUP.corner(corner_name), SETUP.options, logic("gcs_dedff_1"),
                           point, grid, tables, tmp_path, shutil.which("ngspice"))

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sta"
 CORNERS = ["tt_025C_0v50", "ss_025C_0v50", "tt_025C_1v80"]
 TT = ROOT / "liberty" / "gcs__tt_025C_0v50.lib"
-SLEW = 300.0  # ns: between the width table's points at 90 and 700 ns
+SLEW = 300.0  # ns: between the width table's points at 100 and 1800 ns
 
 
 def sta(tmp_path: Path, script: str) -> str:

@@ -119,7 +119,7 @@ def measure_delay(args) -> int:
     entries = library.entries(args.library)
     if args.cell not in entries:
         raise verilog.VerilogError(f"{args.library}: no entry [{args.cell}]")
-    waves, arcs, stop = delay.stimulus(args.cell, entries[args.cell])
+    waves, arcs, stop = delay.stimulus(args.cell, entries[args.cell], args.period)
     extracted = Path(args.extracted)
     found = delay.measure(args.cell, extracted / f"{args.cell}.spice", extracted / f"{delay.LOAD_CELL}.spice",
                           waves, arcs, args.section, args.vdd, stop)
@@ -375,6 +375,8 @@ def main(argv: list[str] | None = None) -> int:
     delay_parser.add_argument("--vdd", type=float, default=0.5)
     delay_parser.add_argument("--extracted", default="build/extracted")
     delay_parser.add_argument("--library", default="cells/library.toml")
+    delay_parser.add_argument("--period", type=float, default=2000.0, metavar="NS",
+                              help="time between input moves, which must exceed every delay")
     delay_parser.set_defaults(run=measure_delay)
 
     char_parser = commands.add_parser(

@@ -222,13 +222,27 @@ def ngspice(binary: str, run: Path, name: str, text: str) -> tuple[int, str]:
     A run is as long as its deck's analysis, and ngspice in batch reads no input, so no clock
     limits it: a run that fails to converge stops with its own error and exit code.
     """
+    returncode, output, _ = ngspice_timed(binary, run, name, text)
+    return returncode, output
+
+
+def ngspice_timed(binary: str, run: Path, name: str, text: str) -> tuple[int, str, float]:
+    """As ngspice, with the CPU seconds of that one process, which the process-wide count of
+    children mixes with the other runs of a pool."""
     (run / ".spiceinit").write_text("set num_threads=1\n")
     (run / f"{name}.sp").write_text(text)
-    done = subprocess.run([binary, "-b", f"{name}.sp"], cwd=run, stdin=subprocess.DEVNULL, capture_output=True,
-                          text=True, errors="replace")
-    output = done.stdout + "\n" + done.stderr
+    with open(run / f"{name}.stdout", "w+b") as out, open(run / f"{name}.stderr", "w+b") as err:
+        process = subprocess.Popen([binary, "-b", f"{name}.sp"], cwd=run, stdin=subprocess.DEVNULL, stdout=out,
+                                   stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        output = out.read().decode(errors="replace") + "\n" + err.read().decode(errors="replace")
+    (run / f"{name}.stdout").unlink()
+    (run / f"{name}.stderr").unlink()
     (run / f"{name}.log").write_text(output)
-    return done.returncode, output
+    return process.returncode, output, usage.ru_utime + usage.ru_stime
 
 
 def simulate(

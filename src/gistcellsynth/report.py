@@ -623,6 +623,15 @@ def energy_check(candidate: dict) -> tuple[float, float]:
     return measured, fast + leakage * 1e-12 * (1e-3 - 1e-5) * 1e15
 
 
+def schematic_lengths(path: Path) -> set[float]:
+    """Every gate length of a cell's schematic."""
+    try:
+        read = netlist.read(path, rule_table.load())
+    except (OSError, netlist.NetlistError) as error:
+        raise ReportError(f"{path}: {error}") from None
+    return {device.l for device in read.devices}
+
+
 def lengths(root: Path, commit: str) -> str:
     """reports/lengths.md from build/lengths/lengths.json, which `make lengths` writes."""
     document = _vmin_doc(root / "build" / "lengths" / "lengths.json", "run `make lengths`")
@@ -692,17 +701,26 @@ def lengths(root: Path, commit: str) -> str:
         chosen = found["candidates"][found["chosen"]]
         measured, expected = energy_check(chosen)
         lines += [f"Chosen: L {found['chosen']} um, {found['reason']}."]
+        kept = schematic_lengths(root / "cells" / f"{cell}.cdl")
+        if kept != {float(found["chosen"])}:
+            lines += ["", textwrap.fill(
+                f"Not applied: cells/{cell}.cdl keeps L {', '.join(f'{length:g}' for length in sorted(kept))} um, "
+                f"and the reason stands in signoff/pending as plan:lengths:{cell}.", 100)]
         if expected is not None:
             lines += ["", textwrap.fill(
                 f"Hand check at L {found['chosen']}: the 100 kHz energy per cycle plus the mean leakage over "
                 f"the remaining 990 us of a 1 kHz period gives {expected:.3g} fJ, against {measured:.3g} fJ "
                 "measured at 1 kHz.", 100)]
         if hd:
-            ratio = leakage_ratio(chosen, hd, count)
+            shipped = found["candidates"].get(f"{min(kept):g}") if len(kept) == 1 else None
+            if shipped is None:
+                raise ReportError(f"cells/{cell}.cdl: its lengths {sorted(kept)} are no candidate of the study")
+            ratio = leakage_ratio(shipped, hd, count)
             if ratio > LEAKAGE_BOUND:
-                over.append(f"{cell} at L {found['chosen']}: largest leakage {ratio:.0f} times hd's")
+                over.append(f"{cell} at L {min(kept):g} in its schematic: largest leakage {ratio:.0f} times hd's")
         lines += [""]
     lines += ["## Leakage against hd", "",
-              f"Cells whose largest leakage at the chosen length stays over {LEAKAGE_BOUND} times the hd cell's:", ""]
+              f"Cells whose largest leakage at the length in their schematic stays over {LEAKAGE_BOUND} times the hd "
+              "cell's:", ""]
     lines += [f"- {line}" for line in over] or ["- none"]
     return "\n".join(lines) + "\n"

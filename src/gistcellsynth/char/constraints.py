@@ -865,10 +865,13 @@ def _bench(live: Live, label: str, corner: Corner, logic: program.Logic, point: 
         for k, at, short in zip(members, *verdicts):
             cases.append({"search": found[k].name, "value_ns": values[k][0], "short_ns": values[k][1],
                           "captures": at.passed, "disturbed": not short.passed})
-    wrong = [c["search"] for c in cases if not (c["captures"] and c["disturbed"])]
+    wrong = [c for c in cases if not (c["captures"] and c["disturbed"])]
     if wrong:
-        raise CharError(f"{label}: {', '.join(wrong)} did not capture at the measured value or was not "
-                        f"disturbed 30% short of it")
+        shown = "; ".join(f"{c['search']} {'captures' if c['captures'] else 'does not capture'} at "
+                          f"{c['value_ns']:.4g} ns and {'is' if c['disturbed'] else 'is not'} disturbed at "
+                          f"{c['short_ns']:.4g} ns" for c in wrong)
+        raise CharError(f"{label}: each search must capture at its measured value and be disturbed 30% short of "
+                        f"it: {shown}")
     return cases
 
 

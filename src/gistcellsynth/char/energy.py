@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 import re
-import resource
 import shutil
 import tempfile
 from dataclasses import dataclass
@@ -379,11 +378,9 @@ def simulate(cell: str, netlist: Path, load: Path, load_cell: str, options: str,
     abstol = option_value(options, "abstol") or session.DEFAULT_ABSTOL
 
     def execute(run: Path) -> Run:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        returncode, output = kit.ngspice(executable, run, "energy", text)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        returncode, output, cpu_s = kit.ngspice_timed(executable, run, "energy", text)
         result = read(output, returncode, steps, cell, abstol, leakage)
-        result.cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        result.cpu_s = cpu_s
         return result
 
     if folder is None:

@@ -16,8 +16,8 @@ make test    # signoff extract, the characterisation tables and constraints, one
 ```
 
 Each cell's layout is made again only when its schematic, the rule table or the synthesiser
-changes, and `make -j` builds cells side by side; the three flops take about 12 s, 93 s
-and 150 s (`gcs build` prints each cell's time). `make views` copies the built LEF into
+changes, and `make -j` builds cells side by side; the three flops take about 20 s, 140 s
+and 260 s (`gcs build` prints each cell's time). `make views` copies the built LEF into
 the committed `lef/`. One cell is built with
 `make cell CELL=gcs_buf_2` (GDS, LEF and Magic layout into `build/`), or with
 `.venv/bin/gcs build gcs_buf_2`, which prints one line per cell.
@@ -99,7 +99,7 @@ dual-edge flop's search at the rising edge starts with CK high, since the fallin
 stores the old value.
 
 The two data pins of gcs_dff2_1 move together, one value a run, because a neighbouring bit's move
-slows the shared clock pair: at ss 0.5 V with a 30 ns data slew and a 3500 ns clock slew, each bit
+slows the shared clock pair: at L 0.15, ss 0.5 V, a 30 ns data slew and a 3500 ns clock slew, each bit
 moved alone still met setup at the lowest value tried, four (D0) and five (D1) steps below where
 both moved together. The tables are 3 x 3 over data and clock slew (the first, centre and last
 slew of the grid), and the widths are tables over the clock slew. `build/char/run-constraints.json`
@@ -124,7 +124,7 @@ index. It prints one line per thing missing and exits 1.
 `gcs verilog` writes each logic cell's model with a `specify` block from the committed
 `liberty/gcs__tt_025C_0v50.lib`: each path delay, setup and hold is its table's entry at the
 middle point of the index (where several timing groups give the same path, the greatest), and
-each `$width` is the least CK pulse width at the Liberty's `default_max_transition` (700 ns),
+each `$width` is the least CK pulse width at the Liberty's `default_max_transition` (1800 ns),
 until the block gives its own largest CK slew. Icarus Verilog does not simulate these timing
 checks and Yosys skips the block (it stops on `$width` under `read_verilog -specify`), so
 pulse widths are held by OpenSTA's check from the Liberty tables; `tests/test_sta.py` runs
@@ -156,7 +156,8 @@ tenth of its window runs once more with ten times the window. If it still moves,
 reports an error or stops short, the search ends and the corner is reported as not run, and `gcs
 vmin` exits 1. A cell that passes at 0.05 V is reported as "at most 0.05 V". Where the long window
 fails the edge, the bisection goes on above it with long windows. This happens to gcs_dff_1 at
-sf, which at 0.230 V stores a 1 through a 0.6 ms window and loses it in a 4.9 ms one. The same
+sf, which in the run of `reports/vmin.md` at L 0.18 stores a 1 at 0.240 V through a 2.0 ms window
+and loses it in a 19 ms one. The same
 holds the other way round for a point below that passes with the long window. Bisection assumes
 that a cell passing at one supply passes at every higher one, so a failing band that no point of
 the search lands in goes unseen (a listed miss in `tests/test_vmin.py`); the sweep below runs
@@ -183,6 +184,44 @@ compares vmin and vmin_hold at fs, and runs the search again with
 `tests/faults/hold_d_unflipped.patch`, which leaves D at the captured value, and that result must
 disagree with the sweep. `reports/vmin.md` (`gcs report vmin`) gives every figure, the hd cells
 through the same search, the sweep beside the search, and the misses.
+
+## Channel lengths
+
+Every gate of gcs_inv_1, gcs_buf_2, gcs_dff_1 and gcs_dff2_1 is 0.18 um long. At 0.5 V the client clocks at kHz rates, so a
+cell's energy per cycle is mostly its leakage over the period, and the minimum-length pfet_01v8
+carries most of it. `gcs lengths CELL...` (`make lengths`, not part of CI) builds a copy of each
+schematic with every gate at 0.15, 0.18, 0.20 and 0.25 um in build/lengths/LNNN, extracts it with
+`signoff extract`, and measures at tt 0.5 V its leakage in every state, its slowest delay, its
+energy per cycle at clocks of 100 Hz to 100 kHz, its area, and its Vmin at tt and sf from the
+search above. The hd cells go through the same benches. A flop's D toggles every cycle and a
+gate's input once a cycle, each output carries four inverters of its own library, and the energy
+is the charge drawn from the cell's own supply over whole cycles, times the supply
+(`char/energy.py`). The choice is the candidate with the least energy per cycle at 10 kHz among
+those that meet the locked Vmin rows at tt and sf, the shorter where two lie within 5%, and `gcs
+lengths --apply CELL...` writes it into the schematics with a comment naming the report.
+`reports/lengths.md` (`gcs report lengths`) gives every candidate beside the hd cell and a hand
+check of each choice (the 100 kHz energy plus the mean leakage over the rest of a 1 kHz period,
+against the 1 kHz figure). In the run at 26b71cd all five cells chose 0.18 um, where their largest
+leakage is 17 to 25 times hd's against 296 to 330 times at 0.15 um. gcs_dedff_1 keeps 0.15 um for
+now, because at 0.18 um its own dual-edge constraint bench fails at tt 0.5 V (a hold whose pass
+and fail alternate within a few ns, `plan:lengths:gcs_dedff_1` in signoff/pending).
+
+A diffusion contact keeps licon.11 from its gate, so it sits one position (0.23 um) from a gate up
+to 0.18 um and two positions from a longer one. Gates over 0.18 um therefore sit three or four
+positions apart where they share diffusion, and gcs_dff_1 grows from 22 to 29 sites at 0.20 um.
+The router keeps another net's gate contact three positions from a 0.25 um gate, and a graded pad
+that would come within poly.2 of a longer neighbour makes the synthesiser try again with room
+there. `gate_l_max` in the rule table (0.25 um) is the longest gate drawn, since the chain cases
+`case_len015` to `case_len025` and `case_lenmix` hold 0.15 to 0.25 um to drc and lvs. A longer L,
+or one off the 5 nm grid, is refused with its line.
+
+The study's figures are our own, so `tests/test_lengths.py` compares them once with a second
+simulation. Wiring puts the extracted flop's CK to Q well over its schematic's, so the test
+compares ratios. It builds and extracts gcs_dff_1 at 0.15 and 0.20 um and runs one bench on
+those and on the schematics (D held, 0.1 us CK ramps, a 40 us period, four gcs_inv_1 at the same
+length, tt 0.5 V). The ratio of 0.20 to 0.15 um of the extracted cell, for CK to Q and for the
+leakage averaged over the four states of CK and Q, must lie within a factor of 1.3 of the
+schematic's.
 
 ## Using the package elsewhere
 
