@@ -764,3 +764,18 @@ Found while building
      - ``plan:lengths:gcs_dedff_1`` and ``plan:leakage:gcs_dedff_1`` in ``signoff/pending``.
        The runs were made with the bench of ``char/constraints.py`` on the L 0.18 layout, each
        value in a session of its own.
+   * - B20
+     - high
+     - signoff's ``arcs`` check failed 17 items of the L 0.18 cells, all at ss 0.5 V: gcs_inv_1
+       fell in 1.52 us at 45 fF in our table and in 1.12 us in signoff's run of the same deck,
+       and the leakage differed both ways. signoff's ngspice runs in the kit's HSPICE
+       compatibility mode (``set ngbehavior=hsa`` in the kit's ``libs.tech/ngspice/spinit``) and
+       ours did not. The two agree at L 0.15, so it stayed unseen until the lengths changed.
+     - Every run folder of ours (batch runs, piped sessions and the sweep) starts from the
+       kit's start-up file with one thread added (``kit.spiceinit``), and a kit without that
+       file, or one that sets no ngbehavior, is refused. The tables, constraints, Liberty, Vmin
+       figures and the length study were made again with it.
+     - ``tests/test_kit_facts.py`` holds the start-up lines, refuses a missing and a garbled
+       file, and measures an L 0.18 nfet_01v8_lvt at ss with and without the mode (more than
+       1.1 times apart) and an L 0.15 one (within 1%). ``signoff run signoff/gcs.toml`` passes
+       ``arcs`` on the tables made with it.

@@ -1,6 +1,7 @@
 """Kit facts the cell library rests on, measured with ngspice."""
 
 import os
+import subprocess
 import stat
 
 import pytest
@@ -146,3 +147,47 @@ def test_parser_names_binless_device():
     with pytest.raises(NoBinError) as caught:
         kit.parse_output(text, probes, "ss")
     assert caught.value.device == PFET and caught.value.w == 0.3
+
+
+# the kit's ngspice start-up file, which every run folder takes
+
+def test_every_run_starts_as_the_kit_asks():
+    lines = kit.spiceinit().splitlines()
+    assert "set ngbehavior=hsa" in lines and lines[-1] == "set num_threads=1"
+
+
+def test_a_kit_without_its_start_up_file_is_refused(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(KitError, match="nokit.*cannot read the kit's ngspice start-up file"):
+        kit.spiceinit()
+
+
+def test_a_start_up_file_without_ngbehavior_is_refused(monkeypatch, tmp_path):
+    folder = tmp_path / "nokit" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    (folder / "spinit").write_text("* garbled\nset ng_nomodcheck\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(KitError, match="sets no ngbehavior"):
+        kit.spiceinit()
+
+
+def test_the_hsa_mode_moves_an_l018_nfet_at_ss(tmp_path):
+    # at ss an L 0.18 um nfet_01v8_lvt carries more current with the kit's start-up file than
+    # without it, while at L 0.15 both agree; gcs_inv_1's fall at 45 fF moved from 1.52 to 1.12 us
+    currents = {}
+    for mode, init in (("kit", kit.spiceinit()), ("plain", "set num_threads=1\n")):
+        for length in (0.15, 0.18):
+            run = tmp_path / f"{mode}{length:g}"
+            run.mkdir()
+            deck = "\n".join(["* ion", *kit.section_lines("ss"), ".temp 25", "Vd d 0 0.5", "Vg g 0 0.5",
+                              f"X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l={length:g}",
+                              ".control", "op", "print -i(vd)", ".endc", ".end", ""])
+            (run / ".spiceinit").write_text(init)
+            (run / "ion.sp").write_text(deck)
+            done = subprocess.run(["ngspice", "-b", "ion.sp"], cwd=run, capture_output=True, text=True)
+            value = [line for line in done.stdout.splitlines() if "-i(vd)" in line]
+            assert value, done.stdout + done.stderr
+            currents[(mode, length)] = float(value[0].split("=")[1])
+    assert currents[("kit", 0.15)] == pytest.approx(currents[("plain", 0.15)], rel=0.01)
+    assert currents[("kit", 0.18)] > 1.1 * currents[("plain", 0.18)]

@@ -41,12 +41,12 @@ def test_inverter_cell(table):
     assert len(cell.devices) == 2
 
     nmos, pmos = cell.devices
-    assert (nmos.name, nmos.kind, nmos.w, nmos.l) == ("MN0", "n", 0.42, 0.15)
+    assert (nmos.name, nmos.kind, nmos.w, nmos.l) == ("MN0", "n", 0.42, 0.18)
     assert (nmos.drain, nmos.gate, nmos.source, nmos.body) == ("Y", "A", "VGND", "VNB")
-    assert (pmos.name, pmos.kind, pmos.w, pmos.l) == ("MP0", "p", 0.895, 0.15)
+    assert (pmos.name, pmos.kind, pmos.w, pmos.l) == ("MP0", "p", 0.895, 0.18)
     assert (pmos.drain, pmos.gate, pmos.source, pmos.body) == ("Y", "A", "VPWR", "VPB")
     assert (nmos.m, nmos.nf, pmos.m, pmos.nf) == (1, 1, 1, 1)
-    assert (nmos.line, pmos.line) == (4, 5)
+    assert (nmos.line, pmos.line) == (5, 6)
 
 
 # Accepted forms

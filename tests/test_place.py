@@ -71,9 +71,9 @@ def test_end_node_area_by_hand():
     (unit,) = cell_units("gcs_inv_1")
     placed = place.place(unit.lines((False, False, False)), TABLE)
     (node,) = [n for n in placed.nodes if n.strip == "n" and n.net == "Y"]
-    # contact at 0.46, diffusion from 0.46 - 0.125 to the gate edge at 0.69 - 0.075
-    assert (node.x0, node.x1) == (pytest.approx(0.335), pytest.approx(0.615))
-    assert node.area == pytest.approx(0.28 * 0.42)
+    # contact at 0.46, diffusion from 0.46 - 0.125 to the gate edge at 0.69 - 0.09
+    assert (node.x0, node.x1) == (pytest.approx(0.335), pytest.approx(0.60))
+    assert node.area == pytest.approx(0.265 * 0.42)
 
 
 def test_a_break_keeps_difftap_space_and_the_break_width():

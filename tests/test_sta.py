@@ -40,9 +40,9 @@ def pulse_check(tmp_path: Path, high: float, low: float) -> tuple[float, float, 
     out = sta(tmp_path, f"""read_liberty {TT}
 read_verilog {CASES / 'pulse.v'}
 link_design pulse
-create_clock -name ck -period {high + low:.4f} -waveform {{0 {high:.4f}}} [get_ports CK]
+create_clock -name ck -period {high + low:.6f} -waveform {{0 {high:.6f}}} [get_ports CK]
 set_clock_transition {SLEW} [get_clocks ck]
-report_check_types -min_pulse_width -verbose -digits 4""")
+report_check_types -min_pulse_width -verbose -digits 6""")
     found = re.findall(r"([-\d.]+)\s+required pulse width \((high|low)\)\s+([-\d.]+)\s+actual pulse width"
                        r"\s+-+\s+([-\d.]+)\s+slack \((MET|VIOLATED)\)", out)
     assert len(found) == 1, out

@@ -11,6 +11,6 @@ module gcs_buf_2 (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (205.4526, 301.1574);  // A slew 100 ns, X load 0.005 pF
+    (A +=> X) = (205.4526, 301.1573);  // A slew 100 ns, X load 0.005 pF
   endspecify
 endmodule

@@ -20,8 +20,8 @@ module gcs_dff2_1 (CK, D0, D1, Q0, Q1);
   assign Q0 = IQ0;
   assign Q1 = IQ1;
   specify
-    (posedge CK => (Q0 +: D0)) = (707.0591, 656.9661);  // CK slew 100 ns, Q0 load 0.005 pF
-    (posedge CK => (Q1 +: D1)) = (678.9303, 629.3407);  // CK slew 100 ns, Q1 load 0.005 pF
+    (posedge CK => (Q0 +: D0)) = (707.0578, 656.9667);  // CK slew 100 ns, Q0 load 0.005 pF
+    (posedge CK => (Q1 +: D1)) = (678.9271, 629.3421);  // CK slew 100 ns, Q1 load 0.005 pF
     $setuphold(posedge CK, posedge D0, -13.02083333, 169.2708333);  // D0 slew 100 ns, CK slew 100 ns
     $setuphold(posedge CK, negedge D0, 247.3958333, 0);  // D0 slew 100 ns, CK slew 100 ns
     $setuphold(posedge CK, posedge D1, 0, 156.25);  // D1 slew 100 ns, CK slew 100 ns

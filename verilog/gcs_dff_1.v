@@ -16,7 +16,7 @@ module gcs_dff_1 (CK, D, Q);
   end
   assign Q = IQ;
   specify
-    (posedge CK => (Q +: D)) = (651.0501, 622.1392);  // CK slew 100 ns, Q load 0.005 pF
+    (posedge CK => (Q +: D)) = (651.0535, 622.1372);  // CK slew 100 ns, Q load 0.005 pF
     $setuphold(posedge CK, posedge D, -26.04166667, 156.25);  // D slew 100 ns, CK slew 100 ns
     $setuphold(posedge CK, negedge D, 247.3958333, -13.02083333);  // D slew 100 ns, CK slew 100 ns
     $width(posedge CK, 2402.34375);  // CK slew 1800 ns

@@ -91,6 +91,25 @@ def section_lines(section: str, pdk: str | None = None) -> list[str]:
     raise KitError(f"{path}: no .lib {section} ... .endl {section}")
 
 
+def spiceinit(pdk: str | None = None) -> str:
+    """The kit's own ngspice start-up lines and one thread a run, for the .spiceinit of a run folder.
+
+    The kit asks for HSPICE compatibility (ngbehavior=hsa), as signoff's runs have it. Without it
+    an L 0.18 nfet_01v8_lvt at ss is slower: gcs_inv_1 fell in 1.52 us at 45 fF where signoff's
+    runs gave 1.12 us, while L 0.15 gave the same either way."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / (pdk or os.environ.get("PDK") or "sky130A") / "libs.tech" / "ngspice" / "spinit"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the kit's ngspice start-up file: {error.strerror}") from None
+    if not re.search(r"^\s*set\s+ngbehavior\s*=", text, re.M):
+        raise KitError(f"{path} sets no ngbehavior, which the kit's models need")
+    return text.rstrip("\n") + "\nset num_threads=1\n"
+
+
 def device_name(device: str) -> str:
     name = device.removeprefix(PREFIX)
     if name not in DEVICES:
@@ -229,7 +248,7 @@ def ngspice(binary: str, run: Path, name: str, text: str) -> tuple[int, str]:
 def ngspice_timed(binary: str, run: Path, name: str, text: str) -> tuple[int, str, float]:
     """As ngspice, with the CPU seconds of that one process, which the process-wide count of
     children mixes with the other runs of a pool."""
-    (run / ".spiceinit").write_text("set num_threads=1\n")
+    (run / ".spiceinit").write_text(spiceinit())
     (run / f"{name}.sp").write_text(text)
     with open(run / f"{name}.stdout", "w+b") as out, open(run / f"{name}.stderr", "w+b") as err:
         process = subprocess.Popen([binary, "-b", f"{name}.sp"], cwd=run, stdin=subprocess.DEVNULL, stdout=out,

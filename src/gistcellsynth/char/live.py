@@ -7,6 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from .. import kit
 from .config import CharError
 
 _TROUBLE = re.compile(r"^\s*error|failed|no such|too small|singular|aborted|interrupted|undefined|cannot|not found",
@@ -31,7 +32,7 @@ class Live:
         self.cpu_s = 0.0
         self._marks = 0
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / ".spiceinit").write_text(kit.spiceinit())
         (folder / f"{name}.sp").write_text(netlist)
         self._log = open(folder / f"{name}.log", "w")
         self._process = subprocess.Popen([binary, "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,

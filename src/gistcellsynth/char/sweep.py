@@ -410,7 +410,7 @@ def simulate(run: Path, text: str) -> tuple[dict[float | None, list[str]], float
     binary = shutil.which("ngspice")
     if binary is None:
         raise CharError("ngspice not found on PATH")
-    (run / ".spiceinit").write_text("set num_threads=1\n")
+    (run / ".spiceinit").write_text(kit.spiceinit())
     (run / "deck.sp").write_text(text)
     # -o keeps the echoed marks and the error lines in order, in one file.
     with open(run / "console.txt", "w") as console:

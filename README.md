@@ -41,7 +41,8 @@ there. `gcs report template` and
 (build/extracted) at the corners of `signoff/gcs.toml` and writes build/char/CORNER/CELL.json;
 `make char` does the five logic cells at all three corners. We run ngspice with the kit's
 combined models and the `[spice] options` of `signoff/gcs.toml`, which signoff applies to its
-own simulations as well. Thresholds and units are those of the kit's hd Liberty (50% delay,
+own simulations as well, and every run folder starts from the kit's own ngspice start-up file
+(`set ngbehavior=hsa`), as signoff's runs do. Thresholds and units are those of the kit's hd Liberty (50% delay,
 20% to 80% transitions, ns, pF, nW, with energies in pJ), and every input is a straight ramp
 whose 20% to 80% time is the index slew. The index grids, 5 x 5 over input slew and output
 load, are set per corner in `cells/characterisation.toml`, and `gcs char` refuses a grid
