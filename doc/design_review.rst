@@ -448,9 +448,9 @@ The review of the length screen and keeper sizing
        build take several times longer.
      - gcs_dff_1 is sized and its sizes copied to the other flops; budgets from measured times.
      - ``gcs lengths`` records each build's time in build/lengths/lengths.json, and
-       ``reports/lengths.md`` gives the study's wall and CPU time (8.1 minutes and 32.9
-       CPU-minutes for the five cells at four lengths and the hd cells at 26b71cd, beside a
-       library build). Sizing is not built yet.
+       ``reports/lengths.md`` gives the study's wall and CPU time (11.8 minutes and 33.1
+       CPU-minutes for the five cells at four lengths and the hd cells at 4b04151, beside other
+       runs on the same cores). Sizing is not built yet.
 
 Found while building
 --------------------
@@ -750,7 +750,7 @@ Found while building
      - The length study reads leakage from 100 Hz runs, whose holds are 2.5 ms. Each energy
        run's CPU seconds come from ``os.wait4`` on its own ngspice process.
      - ``tests/test_energy.py`` refuses a leakage that has not settled. ``make lengths`` at
-       26b71cd measured every candidate and hd cell with the 100 Hz leakage runs.
+       26b71cd and at 4b04151 measured every candidate and hd cell with the 100 Hz leakage runs.
    * - B19
      - high
      - With every gate of gcs_dedff_1 at 0.18 um, the dual-edge bench at tt 0.5 V failed the
@@ -763,7 +763,8 @@ Found while building
        study's choice for it stands in ``reports/lengths.md`` with "Not applied".
      - ``plan:lengths:gcs_dedff_1`` and ``plan:leakage:gcs_dedff_1`` in ``signoff/pending``.
        The runs were made with the bench of ``char/constraints.py`` on the L 0.18 layout, each
-       value in a session of its own.
+       value in a session of its own, before row B20's start-up file. At tt both modes give the
+       same figures (the ratio bench of row V2 gave the same digits with and without it).
    * - B20
      - high
      - signoff's ``arcs`` check failed 17 items of the L 0.18 cells, all at ss 0.5 V: gcs_inv_1

@@ -202,7 +202,7 @@ those that meet the locked Vmin rows at tt and sf, the shorter where two lie wit
 lengths --apply CELL...` writes it into the schematics with a comment naming the report.
 `reports/lengths.md` (`gcs report lengths`) gives every candidate beside the hd cell and a hand
 check of each choice (the 100 kHz energy plus the mean leakage over the rest of a 1 kHz period,
-against the 1 kHz figure). In the run at 26b71cd all five cells chose 0.18 um, where their largest
+against the 1 kHz figure). In the run at 4b04151 all five cells chose 0.18 um, where their largest
 leakage is 17 to 25 times hd's against 296 to 330 times at 0.15 um. gcs_dedff_1 keeps 0.15 um for
 now, because at 0.18 um its own dual-edge constraint bench fails at tt 0.5 V (a hold whose pass
 and fail alternate within a few ns, `plan:lengths:gcs_dedff_1` in signoff/pending).
