@@ -372,7 +372,10 @@ The review of the Vmin, length, keeper and block steps
        ======================================  ========  ===========  ======
 
        The vmin step is ``gcs vmin gcs_dff_1`` at five corners and the sweep of gcs_dff_1 at
-       fs, both kinds. In the test step the ``spec`` check of ``gcs_vmin`` (25 bench runs) took
+       fs, both kinds. With the L 0.18 cells, the same run on a clean clone at f2193f7 took
+       38.6 minutes and passed (1122 tests passed and 4 listed misses): setup and build 299 s
+       and 8.0 CPU-minutes, extract 19 s and 0.5, char 666 s and 22.0 (over its 20, a pending
+       row), vmin beside it 122 s and 2.0, constraints 373 s and 11.8, and test 959 s and 22.8. In the test step the ``spec`` check of ``gcs_vmin`` (25 bench runs) took
        228 s. Before the models were loaded by section (row B15), the same step at 293a738
        took 555 s and 5.9 CPU-minutes, and the char step beside it 23.4 CPU-minutes, in a
        two-core run while other jobs used the remaining cores.

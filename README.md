@@ -264,10 +264,10 @@ which are listed with their reasons in `signoff/pending`.
 |---|---|
 | `rules/gcs7t.toml` | the design-rule table, with the kit rule behind each value |
 | `cells/` | the cell schematics, written from each cell's function, `library.toml` with each cell's function, pins and hold-test nodes, the index grids of characterisation, and `vmin-kit.toml` with the storage nodes of the kit's dfxtp_1 |
-| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (characterisation tables and constraint searches, `gcs char`, an ngspice session over a pipe, `live`, the FO4 delay bench, `gcs delay`, the Vmin search, `vmin`, and the independent sweep, `sweep`), `kit`, `report`, `cli` |
+| `src/gistcellsynth/` | the synthesiser: `rules`, `draw`, `netlist`, `fold`, `euler`, `place`, `route`, `synth`, `structures`, `library` (finding a cell), `pins` (pin directions), `access` (OpenROAD's pin access count), `views/`, `char/` (characterisation tables and constraint searches, `gcs char`, an ngspice session over a pipe, `live`, the FO4 delay bench, `gcs delay`, the Vmin search, `vmin`, the independent sweep, `sweep`, and the energy bench of the length study, `energy`), `lengths` (`gcs lengths`), `kit`, `report`, `cli` |
 | `lef/`, `verilog/` | committed LEF views and behavioural Verilog models, made by `make views` (`gcs verilog` writes the models from `cells/library.toml` and their specify blocks from the tt 0.5 V Liberty) |
 | `liberty/` | committed Liberty at the three corners, made by `make liberty-views` (`gcs liberty` from build/char) |
 | `signoff/` | the sign-off configurations, their locked limits and `pending` |
-| `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, `cases/ordering/` is ordered against brute force, `cases/pins/` is given by path for its pin directions, `cases/access/` holds two older LEF views with short pins), `cases/liberty/` a Liberty file with unequal side states, `cases/sta/` the designs of the OpenSTA and Yosys tests, `cases/sweep/` small waveform files for the sweep's reader, `faults/` planted patches |
+| `tests/` | unit tests; `cases/` holds netlists we write (`cases/chains/` is signed off with the library, with `case_len*` at each gate length, `cases/ordering/` is ordered against brute force, `cases/pins/` is given by path for its pin directions, `cases/access/` holds two older LEF views with short pins), `cases/liberty/` a Liberty file with unequal side states, `cases/sta/` the designs of the OpenSTA and Yosys tests, `cases/sweep/` small waveform files for the sweep's reader, `faults/` planted patches |
 | `reports/` | short reports, each naming the command and commit that made it |
 | `doc/design_review.rst` | the design-review findings and what covers each |
