@@ -51,12 +51,18 @@ class Probe:
 
 # Kit lookup
 
-def library(pdk: str | None = None) -> Path:
+def _tech(pdk: str | None) -> tuple[str, Path]:
+    """The kit's name and its libs.tech folder under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
     pdk = pdk or os.environ.get("PDK") or "sky130A"
-    path = Path(root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    return pdk, Path(root) / pdk / "libs.tech"
+
+
+def library(pdk: str | None = None) -> Path:
+    pdk, tech = _tech(pdk)
+    path = tech / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise KitError(f"kit {pdk!r} has no combined model library under PDK_ROOT ({path})")
     return path
@@ -97,10 +103,7 @@ def spiceinit(pdk: str | None = None) -> str:
     The kit asks for HSPICE compatibility (ngbehavior=hsa), as signoff's runs have it. Without it
     an L 0.18 nfet_01v8_lvt at ss is slower: gcs_inv_1 fell in 1.52 us at 45 fF where signoff's
     runs gave 1.12 us, while L 0.15 gave the same either way."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    path = Path(root) / (pdk or os.environ.get("PDK") or "sky130A") / "libs.tech" / "ngspice" / "spinit"
+    path = _tech(pdk)[1] / "ngspice" / "spinit"
     try:
         text = path.read_text()
     except OSError as error:

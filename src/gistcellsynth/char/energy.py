@@ -262,17 +262,10 @@ class Run:
     cpu_s: float = 0.0
 
 
-def _trouble(text: str, name: str | None = None) -> str:
-    lines = [line.strip() for line in text.splitlines() if _TROUBLE.search(line)]
-    if name:
-        lines = [line for line in lines if name in line.lower()] or lines
-    return " | ".join(lines[:3]) or "no message"
-
-
 def values(text: str) -> dict[str, float]:
     marks = list(_MARKER.finditer(text))
     if not marks:
-        raise EnergyError(f"ngspice stopped before its measurements: {_trouble(text)}")
+        raise EnergyError(f"ngspice stopped before its measurements: {session.trouble(text, None, _TROUBLE)}")
     found = {}
     for match in _VALUE.finditer(text[marks[-1].end():]):
         try:
@@ -288,20 +281,14 @@ def read(text: str, returncode: int, plan: Plan, cell: str, abstol: float, leaka
     frequency = 1 / plan.period
     label = f"{cell} at {frequency:g} Hz"
     if returncode != 0:
-        raise EnergyError(f"{label}: ngspice exited {returncode}: {_trouble(text)}")
+        raise EnergyError(f"{label}: ngspice exited {returncode}: {session.trouble(text, None, _TROUBLE)}")
     try:
         found = values(text)
     except EnergyError as error:
         raise EnergyError(f"{label}: {error}") from None
 
     def get(name: str) -> float:
-        if name not in found:
-            raise EnergyError(f"{label}: no {name} from ngspice, so the run stopped short or a measurement "
-                              f"failed: {_trouble(text, name)}")
-        value = found[name]
-        if not math.isfinite(value):
-            raise EnergyError(f"{label}: {name} is {value}")
-        return value
+        return session.printed(found, name, name, label, text, EnergyError, _TROUBLE)
 
     run = Run(cell, frequency, None, None, {}, {})
     misses = []

@@ -224,19 +224,32 @@ class Measured:
     leakage_nw: float | None = None
 
 
-def _trouble(text: str, name: str | None = None) -> str:
-    lines = [line.strip() for line in text.splitlines() if _TROUBLE.search(line)]
+def trouble(text: str, name: str | None = None, pattern: re.Pattern = _TROUBLE) -> str:
+    """ngspice's own lines of trouble, those naming name first."""
+    lines = [line.strip() for line in text.splitlines() if pattern.search(line)]
     if name:
         named = [line for line in lines if name in line.lower()]
         lines = named or lines
     return " | ".join(lines[:3]) or "no message"
 
 
+def printed(found: dict, key: str, name: str, where: str, text: str, error: type = CharError,
+            pattern: re.Pattern = _TROUBLE) -> float:
+    """One figure ngspice printed, refused where it printed none or no finite number."""
+    if key not in found:
+        raise error(f"{where}: no {name} from ngspice, so the run stopped short or failed: "
+                    f"{trouble(text, key, pattern)}")
+    value = found[key]
+    if not math.isfinite(value):
+        raise error(f"{where}: {name} is {value}")
+    return value
+
+
 def read(text: str, returncode: int, program: list[Step], points: list[Point], timing: Timing, vdd: float,
          label: str, abstol: float = DEFAULT_ABSTOL) -> list[list[Measured]]:
     """Every measured step at every point; a missing, unsettled or reversed figure is refused."""
     if returncode != 0:
-        raise CharError(f"{label}: ngspice exited {returncode}: {_trouble(text)}")
+        raise CharError(f"{label}: ngspice exited {returncode}: {trouble(text)}")
     found = values(text)
     results = []
     for index, point in enumerate(points):
@@ -244,14 +257,7 @@ def read(text: str, returncode: int, program: list[Step], points: list[Point], t
         where = f"{label} at slew {point.slew_ns:g} ns, load {point.load_pf:g} pF"
 
         def get(name: str) -> float:
-            key = prefix + name
-            if key not in found:
-                raise CharError(f"{where}: no {name} from ngspice, so the run stopped short or failed: "
-                                f"{_trouble(text, key)}")
-            value = found[key]
-            if not math.isfinite(value):
-                raise CharError(f"{where}: {name} is {value}")
-            return value
+            return printed(found, prefix + name, name, where, text)
 
         starts = _starts(program, timing)
         measured = []
